@@ -3,7 +3,7 @@ CELLS := robia_ref robia_input robia_output robia_cmfb robia_osdac
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 PYTHON ?= python3
 
-.PHONY: all netlist settle pytest signoff test clean
+.PHONY: all netlist settle pytest signoff test crossings clean
 
 all: netlist settle
 
@@ -28,6 +28,10 @@ signoff: netlist
 test: pytest signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# once, outside CI: every bench at the crossings of the ranges, into doc/crossings.rst
+crossings: netlist
+	$(PYTHON) bench/crossings.py
 
 clean:
 	rm -rf build

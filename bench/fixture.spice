@@ -1,6 +1,8 @@
 * supply, trim pins, monitor and loads around robia
 .param bias_code=16 os_code=0
-.param vcm={vdd/2} vid=0.25
+* vin_shift moves the input common mode from mid-supply, to the ends of its range
+.param vin_shift=0
+.param vcm={vdd/2+vin_shift} vid=0.25
 .param ramp=0 tramp=0.5u
 .param os_sign={os_code<0 ? 1 : 0}
 .param os_mag={min(abs(os_code), 63)}

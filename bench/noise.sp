@@ -3,6 +3,9 @@ robia noise: input-referred density at 1 MHz, held on
 .include spice/robia.spice
 .include bench/fixture.spice
 
+* the default reltol loses dynamic gmin stepping at -40 C, and the transient fallback leaves slow lines unsettled
+.option reltol=1e-4
+
 xdut vdd 0 inp inn outp outn pd bias_trim4 bias_trim3 bias_trim2 bias_trim1 bias_trim0
 + os_trim6 os_trim5 os_trim4 os_trim3 os_trim2 os_trim1 os_trim0 ibias_mon robia
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Least saturation margin of the amplifier core, held on."""
+"""Least saturation margin of the devices that carry the amplifier core's currents, held on."""
 
 import os
 import pathlib
@@ -13,6 +13,7 @@ from netlist import mos_devices, parse_subckts  # noqa: E402
 ROOT = pathlib.Path.cwd()
 LEVELS = ("spice/robia_core.spice", "spice/robia.spice")
 CONTROL = ("off", "on", "hold", "hold_b")
+CORE_LINES = ("in_nbias", "in_pbias", "in_ptail", "out_nbias", "out_pbias", "cm_nbias")
 VALUE = re.compile(r"^\s*(@\S+)\s*=\s*(\S+)\s*$")
 
 
@@ -35,12 +36,17 @@ def logic_nets(devices, control, vdd, vss):
 
 
 def stack_devices(subckts):
-    """Core devices that conduct in a stack: switches and gates driven by the control lines are left out."""
+    """Core devices that conduct in a stack, and the reference devices that feed the core's lines.
+
+    Switches and gates driven by the control lines are left out.
+    """
     devices = mos_devices(subckts, "robia", "xdut")
     logic = logic_nets(devices, {"xdut." + net for net in CONTROL}, "xdut.vdd", "xdut.vss")
+    lines = {"xdut." + net for net in CORE_LINES}
     chosen = [(path, model) for path, model, nets in devices
-              if path.startswith("xdut.xcore.") and nets["g"] not in logic]
-    if not chosen:
+              if nets["g"] not in logic
+              and (path.startswith("xdut.xcore.") or (path.startswith("xdut.xref.") and nets["d"] in lines))]
+    if not any(path.startswith("xdut.xcore.") for path, _ in chosen):
         raise MeasureError("no core device found below xdut.xcore")
     return chosen
 
@@ -58,22 +64,23 @@ def write_deck(directory, devices, header, netlist, shift):
 .include {ROOT / LEVELS[0]}
 .include {ROOT / LEVELS[1]}
 .include {ROOT / 'bench/fixture.spice'}
-.param vcm_shift={shift}
 
 xdut vdd 0 inp inn outp outn pd bias_trim4 bias_trim3 bias_trim2 bias_trim1 bias_trim0
 + os_trim6 os_trim5 os_trim4 os_trim3 os_trim2 os_trim1 os_trim0 ibias_mon robia
 
-* virtual-ground nodes follow 0.8 of the input common mode, so the input moves 1.25 times the shift
 vpd pd_src 0 0
 rpd pd_src pd 50
-vinp inp_src 0 {{vcm + 1.25*vcm_shift}}
-vinn inn_src 0 {{vcm + 1.25*vcm_shift}}
+vinp inp_src 0 {{vcm}}
+vinn inn_src 0 {{vcm}}
 rinp inp_src inp 50
 rinn inn_src inn 50
 
 .control
 option num_threads=1
+alterparam vin_shift={shift}
+reset
 op
+print v(xdut.hold) v(vdd)
 {prints}
 .endc
 .end
@@ -81,6 +88,23 @@ op
     path = directory / "op.sp"
     path.write_text(deck)
     return path
+
+
+def parse_hold(log):
+    """Fails unless hold has fallen at the operating point, which only then is the held-on state."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(v\(xdut\.hold\)|v\(vdd\))\s*=\s*(\S+)\s*$", line.lower())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError("unreadable value in %r" % line)
+    if len(values) != 2:
+        raise MeasureError("hold or vdd was not printed")
+    if values["v(xdut.hold)"] > values["v(vdd)"] / 2:
+        raise MeasureError("hold is still high at the operating point (%.3f V)" % values["v(xdut.hold)"])
+    return values["v(xdut.hold)"]
 
 
 def parse_values(log, devices):
@@ -110,7 +134,7 @@ def main():
         directory = pathlib.Path(os.environ["SIGNOFF_DIR"])
     except KeyError as error:
         sys.exit("op: %s is not set" % error)
-    shift = float(os.environ.get("SIGNOFF_VCM_SHIFT", "0"))
+    shift = float(os.environ.get("SIGNOFF_VIN_SHIFT", "0"))
 
     text = pathlib.Path(netlist).read_text()
     for level in LEVELS:
@@ -123,7 +147,11 @@ def main():
     if run.returncode != 0 or "error" in run.stderr.lower():
         sys.exit("op: ngspice failed, see %s" % (directory / "op.log"))
 
-    margins = parse_values(run.stdout, devices)
+    try:
+        parse_hold(run.stdout)
+        margins = parse_values(run.stdout, devices)
+    except MeasureError as error:
+        sys.exit("op: %s" % error)
     worst, where = min(margins)
     print("margin_mv = %.1f" % (worst * 1e3))
     print("worst device: %s" % where)

@@ -19,119 +19,5 @@ vinn inn_src 0 pwl(0 {vcm-vid/2} 1.5u {vcm-vid/2} 1.501u {vcm+vid/2} 2.5u {vcm+v
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-.control
-option num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(pd) v(xdut.in_nbias) v(xdut.in_pbias)
-
-* held on: final values at the end of each window
-alterparam held=1
-reset
-tran 0.1n 3.02u 0 0.2n
-let vodh = v(outp)-v(outn)
-let vcmh = 0.5*(v(outp)+v(outn))
-foreach k 0 1 2
-  let tend = 0.999u + $k*1u
-  meas tran fd$k find vodh at=$&tend
-  meas tran fc$k find vcmh at=$&tend
-end
-meas tran held_in_nbias find v(xdut.in_nbias) at=0.999u
-meas tran held_in_pbias find v(xdut.in_pbias) at=0.999u
-
-* pulsed
-alterparam held=0
-reset
-tran 0.1n 3.02u 0 0.2n
-let vod = v(outp)-v(outn)
-let vcm = 0.5*(v(outp)+v(outn))
-let vid = v(inp)-v(inn)
-let dvod = deriv(vod)
-let half = @vsupply[dc]/2
-set half = "$&half"
-let worst_d = 0
-let worst_c = 0
-let worst_ring = 0
-let worst_cmpk = 0
-foreach k 0 1 2
-  let tf = 0.8u + $k*1u
-  let tstart = tf - 1n
-  let tend = tf + 199n
-  meas tran tp$k when v(pd)=$half fall=1 from=$&tstart to=$&tend
-  let tpd = tp$k
-
-  * differential: last exit from the 1% band; no crossing means inside from the start
-  let final = tran1.fd$k
-  let band = 0.01*abs(final)
-  set bandv = "$&band"
-  let errd = abs(vod - final)
-  let last = tpd
-  meas tran last when errd=$bandv cross=last from=$&tstart to=$&tend
-  meas tran errend find errd at=$&tend
-  if errend > band
-    let last = tend
-  end
-  let settle = last - tpd
-  if settle > worst_d
-    let worst_d = settle
-  end
-
-  * largest extremum after first band entry
-  let entry = tend
-  meas tran entry when errd=$bandv cross=1 from=$&tstart to=$&tend
-  let textreme = tend
-  meas tran textreme when dvod=0 cross=1 from=$&entry to=$&tend
-  meas tran errext find errd at=$&textreme
-  let ring = errext/band
-  if textreme >= tend
-    let ring = 0
-  end
-  if ring > worst_ring
-    let worst_ring = ring
-  end
-
-  * common mode
-  let finalc = tran1.fc$k
-  let bandc = 0.01*abs(finalc)
-  set bandcv = "$&bandc"
-  let errc = abs(vcm - finalc)
-  let lastc = tpd
-  meas tran lastc when errc=$bandcv cross=last from=$&tstart to=$&tend
-  meas tran errcend find errc at=$&tend
-  if errcend > bandc
-    let lastc = tend
-  end
-  if lastc - tpd > worst_c
-    let worst_c = lastc - tpd
-  end
-  meas tran cmpk max errc from=$&tpd to=$&tend
-  if cmpk > worst_cmpk
-    let worst_cmpk = cmpk
-  end
-
-  * gain at the pins at the end of the window
-  meas tran vo find vod at=$&tend
-  meas tran vi find vid at=$&tend
-  let gain = 20*log10(abs(vo/vi))
-  echo "gain_db = $&gain"
-end
-
-* arrival of the input stage's NMOS and PMOS bias lines at 1% in the first pulse
-foreach line in_nbias in_pbias
-  let lfinal = tran1.held_$line
-  let lband = 0.01*abs(lfinal)
-  set lband = "$&lband"
-  let lerr = abs(v(xdut.$line) - lfinal)
-  let larrive_$line = 0.8u
-  meas tran larrive_$line when lerr=$lband cross=last from=0.799u to=0.999u
-end
-let line_skew_ns = (larrive_in_pbias - larrive_in_nbias)*1e9
-echo "line_skew_ns = $&line_skew_ns"
-
-let diff_ns = worst_d*1e9
-let cm_ns = worst_c*1e9
-let cm_peak_mv = worst_cmpk*1e3
-echo "diff_ns = $&diff_ns"
-echo "cm_ns = $&cm_ns"
-echo "ring_ratio = $&worst_ring"
-echo "cm_peak_mv = $&cm_peak_mv"
-.endc
+.include bench/settle.control
 .end

@@ -41,8 +41,6 @@ reset
 tran 0.1n 3.02u 0 0.2n
 let iref = $iref
 let imon = abs(i(vmon))
-let half = @vsupply[dc]/2
-set half = "$&half"
 let band = 0.01*iref
 set bandv = "$&band"
 let err = abs(imon - iref)
@@ -51,7 +49,17 @@ foreach k 0 1 2
   let tf = 0.8u + $k*1u
   let tstart = tf - 1n
   let tend = tf + 199n
+
+  * pd threshold from pd's own levels before and after the edge
+  let tlow = tf + 20n
+  meas tran pdhigh find v(pd) at=$&tstart
+  meas tran pdlow find v(pd) at=$&tlow
+  let half = (pdhigh + pdlow)/2
+  set half = "$&half"
   meas tran tpd when v(pd)=$half fall=1 from=$&tstart to=$&tend
+  if $k = 0
+    let tpd0 = tpd
+  end
   let last = tpd
   meas tran last when err=$bandv cross=last from=$&tstart to=$&tend
   meas tran errend find err at=$&tend
@@ -65,7 +73,6 @@ end
 meas tran ipulse find imon at=2.999u
 
 * each bias line to 1% of its held-on voltage in the first pulse, and the latest of each kind
-meas tran tpd0 when v(pd)=$half fall=1 from=0.79u to=0.81u
 foreach line in_nbias out_nbias cm_nbias os_nbias in_pbias in_ptail out_pbias
   let final = tran1.held_$line
   let lband = 0.01*abs(final)

@@ -71,3 +71,21 @@ def test_gates_behind_inverters_of_a_control_line_are_left_out():
     subckts = two_level()
     subckts["robia"] = subckts.pop("robia_with_header")
     assert op.stack_devices(subckts) == [("xdut.xcore.xm7", "sky130_fd_pr__nfet_01v8")]
+
+
+def test_reference_devices_that_feed_a_core_line_are_kept():
+    subckts = two_level()
+    subckts["robia"] = subckts.pop("robia_with_ref")
+    assert op.stack_devices(subckts) == [("xdut.xref.xm1", "sky130_fd_pr__pfet_01v8"),
+                                         ("xdut.xcore.x1.xm1", "sky130_fd_pr__nfet_01v8_lvt")]
+
+
+def test_operating_point_with_hold_high_fails():
+    with pytest.raises(op.MeasureError, match="hold is still high"):
+        op.parse_hold("v(xdut.hold) = 1.6e+00\nv(vdd) = 1.7e+00\n")
+    assert op.parse_hold("v(xdut.hold) = 2.0e-03\nv(vdd) = 1.7e+00\n") == pytest.approx(2e-3)
+
+
+def test_operating_point_without_hold_fails():
+    with pytest.raises(op.MeasureError):
+        op.parse_hold("v(vdd) = 1.7e+00\n")

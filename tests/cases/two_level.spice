@@ -25,3 +25,13 @@ XM7 out bias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
 .subckt robia_with_header vdd vss on out
 xcore vdd vss on out robia_core_header
 .ends
+* a reference feeding a core line, with a clamp on that line and a diode elsewhere
+.subckt ref_part vdd vss off in_nbias
+XM1 in_nbias vtp vdd vdd sky130_fd_pr__pfet_01v8 L=0.75 W=6 nf=1
+XM2 in_nbias off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XM3 vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 L=0.75 W=6 nf=1
+.ends
+.subckt robia_with_ref vdd vss off
+xref vdd vss off in_nbias ref_part
+xcore vdd vss in_nbias x off robia_core
+.ends

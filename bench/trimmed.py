@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Settling and loop margins of a part trimmed as production trims it."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim  # noqa: E402
+from trim import SimulationError, robia_trim  # noqa: E402
+
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+FAILED_MEASURE = re.compile(r"^Error: measure\s+(\S+)\s")
+
+# measures that may find no crossing, as the settle bench lists them
+MAY_FAIL = {"last", "lastc", "entry", "tzero", "tturn", "errext", "larrive_in_nbias", "larrive_in_pbias"}
+SETTLE = ("diff_ns", "cm_ns", "ring_ratio", "cm_error_mv", "vod_hold_mv", "line_share")
+STAB = ("pm_main_deg", "pm_cmfb_deg", "fc_main_mhz", "fc_cmfb_mhz")
+
+
+def pick_bias_code(folder, root, header, netlist, vdd):
+    deck = folder / "trim.sp"
+    trim.write_deck(deck, root, header, netlist)
+    with open(folder / "trim.log", "w") as log:
+        simulator = trim.Simulator(deck, log)
+        try:
+            simulator.command("option noinit")
+            part = trim.Part(simulator, vdd)
+            part.set_offset(0)
+            return robia_trim.trim_bias(part.bias_current)
+        finally:
+            simulator.close()
+
+
+def coded_deck(root, bench, header, netlist, code):
+    """The bench deck with absolute includes, the corner's header and the picked bias code.
+
+    The fixture's own parameter defaults would override the header's, because the last
+    definition wins, so the header's parameters and the code are set again after it.
+    """
+    lines = (root / bench).read_text().splitlines()
+    params = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
+    out = [lines[0] + f" (bias code {code} from the trim procedure)",
+           f'.include "{header}"', f'.include "{netlist}"']
+    for line in lines[1:]:
+        match = INCLUDE.match(line.strip())
+        if not match:
+            out.append(line)
+            continue
+        out.append(f'.include "{root / match.group(1)}"')
+        if match.group(1) == "bench/fixture.spice":
+            out += params + [f".param bias_code={code}"]
+    return "\n".join(out) + "\n"
+
+
+def run_deck(folder, name, text, wanted):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
+                         capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0:
+        raise SimulationError(f"ngspice exited with {run.returncode} on {deck.name}")
+
+    for line in log.splitlines():
+        failed = FAILED_MEASURE.match(line.strip())
+        if failed and failed.group(1) not in MAY_FAIL:
+            raise SimulationError(f"{deck.name}: measure {failed.group(1)} failed")
+        if line.startswith("Error") and not failed and "RHS" not in line:
+            raise SimulationError(f"{deck.name}: {line.strip()}")
+
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in wanted:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise SimulationError(f"{deck.name} printed no {', '.join(missing)}")
+    return figures
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+    bias = pick_bias_code(folder, root, header, netlist, vdd)
+    settle = run_deck(folder, "settle", coded_deck(root, "bench/settle.sp", header, netlist, bias.code), SETTLE)
+    stab = run_deck(folder, "stab", coded_deck(root, "bench/stab.sp", header, netlist, bias.code), STAB)
+
+    print(f"bias_code = {bias.code}")
+    print(f"ibias_error_pct = {bias.error_pct:.3f}")
+    for name, value in {**settle, **stab}.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, robia_trim.TrimError, OSError, KeyError) as failure:
+        print(f"trimmed bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

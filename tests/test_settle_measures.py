@@ -1,0 +1,55 @@
+import json
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+EXPECTED = json.loads((CASES / "settle_known.json").read_text())
+FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+
+# times to 0.1 ns, so a pd threshold at the foot of its 1 ns edge (0.5 ns late) fails; the later
+# extremum of the ring case is twice the first, and one pulse alone would read the 50 mV offset as gain
+TOLERANCE = {
+    "diff_ns": 0.1,
+    "cm_ns": 0.1,
+    "line_skew_ns": 0.1,
+    "ring_ratio": 0.02,
+    "cm_peak_mv": 0.1,
+    "cm_error_mv": 0.1,
+    "vod_hold_mv": 0.1,
+    "line_share": 0.005,
+    "gain_db": 0.01,
+}
+
+
+def run(deck):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    result = subprocess.run(["ngspice", "-b", str(CASES / deck)], capture_output=True, text=True,
+                            timeout=120, cwd=CASES)
+    assert result.returncode == 0, result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("order", sorted(EXPECTED))
+@pytest.mark.parametrize("name", sorted(TOLERANCE))
+def test_settle_measures_give_the_known_answers(order, name):
+    figures, log = run("settle_known_%s.sp" % order)
+    expected = EXPECTED[order][name]
+    expected = expected if isinstance(expected, list) else [expected]
+    assert figures.get(name) == pytest.approx(expected, abs=TOLERANCE[name]), log[-2000:]
+
+
+def test_hold_that_never_falls_fails_both_hold_rows():
+    figures, log = run("settle_stuck_hold.sp")
+    assert "out of interval" in log
+    assert figures["line_share"] == [0.0]
+    assert abs(figures["vod_hold_mv"][0]) > 10
