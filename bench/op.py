@@ -64,6 +64,7 @@ def write_deck(directory, devices, header, netlist, shift):
 .include {ROOT / LEVELS[0]}
 .include {ROOT / LEVELS[1]}
 .include {ROOT / 'bench/fixture.spice'}
+.option reltol=1e-4
 
 xdut vdd 0 inp inn outp outn pd bias_trim4 bias_trim3 bias_trim2 bias_trim1 bias_trim0
 + os_trim6 os_trim5 os_trim4 os_trim3 os_trim2 os_trim1 os_trim0 ibias_mon robia
