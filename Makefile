@@ -3,7 +3,7 @@ CELLS := robia_ref robia_input robia_output robia_cmfb robia_osdac
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 PYTHON ?= python3
 
-.PHONY: all netlist settle pytest signoff test crossings clean
+.PHONY: all netlist settle pytest signoff test crossings cc_sweep clean
 
 all: netlist settle
 
@@ -32,6 +32,10 @@ test: pytest signoff
 # once, outside CI: every bench at the crossings of the ranges, into doc/crossings.rst
 crossings: netlist
 	$(PYTHON) bench/crossings.py
+
+# once, outside CI: Miller capacitors 10% either side at ss_hot and ff_cold, into doc/cc_sweep.rst
+cc_sweep: netlist
+	$(PYTHON) bench/cc_sweep.py
 
 clean:
 	rm -rf build
