@@ -24,6 +24,21 @@ The op and trim command benches could not find robia_ref
 Bias-line 1% times printed under a broken name
    Cause: ngspice's echo does not join a quoted empty string to a variable. Fix: the line name ends the printed name (line_ns_in_nbias).
 
+pd's 50% point taken at the foot of the edge
+   Cause: the settle and startup benches took the level from @vsupply[dc], which is 0 for a PWL source, so every settling and start-up figure started 0.5 to 0.7 ns late. Fix: the threshold is the mean of pd's own levels just before and 20 ns after the edge, and the settle measures moved into bench/settle.control, which a known-answer deck in tests/cases also runs.
+
+A hold that never falls printed passing release figures
+   Cause: the failed measure of hold's fall left the line shares and the output at release unset, and their initial values (1 and 0) were printed. Fix: without a fall of hold the least share is 0 and the output at release is taken at the end of the window, so both rows fail. A known-answer case keeps it.
+
+Operating point at -40 C only by the transient fallback
+   Cause: with ngspice's default reltol of 1e-3, dynamic gmin stepping, true gmin stepping and source stepping all fail at -40 C, and the transient fallback ends before the slow lines settle (out_nbias 1.6 mV off at ss_cold, against the state after a power-up). A 1 F coupling capacitor in an early open-loop bench even kept the fallback at a wrong, latched point. Fix: reltol of 1e-4 in the benches that linearize the held-on state (ac, stab, noise, op, dcop, core_open), which then converge directly at every corner, and the dcop row, which holds the operating point to the powered-up state within 1 mV.
+
+Open-loop bench latched its outputs at 1.76 V
+   Cause: a choke from each output to its own input closed the common-mode loop through the input pairs at unity gain, where it is positive. Fix: the core runs in its own feedback network, and its gain is the ratio of its output and input nodes.
+
+robia_ref
+---------
+
 Trimmed line took 15 ns at tt
    Cause: 63 weak-inversion trim-DAC gates hung on a 10 uA diode, and the trimmed PMOS line slewed about 1.2 V from its clamp. Fix: MIM kick capacitors on the DAC line and both trimmed lines, a 20 uA DAC diode and a 40 uA trimmed line.
 
