@@ -25,6 +25,7 @@ proc device {name gencell x y args} {
     units default
     set cell [magic::gencell_makecell sky130::$gencell {*}$args]
     units microns
+
     load $cell
     select top cell
     lassign [box values] left bottom right top
@@ -38,7 +39,7 @@ proc device {name gencell x y args} {
     identify $name
     select clear
     set info [dict create x $x bottom $y top [expr {$y + $top - $bottom}] \
-        tie [expr {$x + $left + 0.265}]]
+        left [expr {$x + $left}] right [expr {$x + $right}] tie [expr {$x + $left + 0.265}]]
     dict set devices $name $info
     return $info
 }
@@ -48,7 +49,7 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# straight run, horizontal or vertical, ends at the centres of its end points
+# straight run, horizontal or vertical, between the centres of its end points
 proc wire {layer width x0 y0 x1 y1} {
     set half [expr {$width / 2.0}]
     if {$x0 == $x1} {
@@ -91,16 +92,100 @@ proc pin {channel net x y} {
     dict lappend ${channel}_pins $net $x
 }
 
+# metal3 from a metal2 point down or up to a channel track
+proc drop {channel net x y} {
+    global $channel ${channel}_pins
+    set track_y [dict get [set $channel] $net]
+    via2 $x $y
+    wire metal3 0.4 $x $y $x $track_y
+    via2 $x $track_y
+    dict lappend ${channel}_pins $net $x
+}
+
 # metal3 between the two channels
 proc feed {net x} {
-    global lower upper lower_pins upper_pins
-    set y0 [dict get $lower $net]
-    set y1 [dict get $upper $net]
-    wire metal3 0.4 $x $y0 $x $y1
-    via2 $x $y0
-    via2 $x $y1
-    dict lappend lower_pins $net $x
+    global upper upper_pins
+    drop lower $net $x [dict get $upper $net]
     dict lappend upper_pins $net $x
+}
+
+# a transistor from the generators, placed with its gate contacts on top only
+# strips alternate source and drain from the left, unless swap is set
+proc mos {name type w l nf x {swap 0}} {
+    global transistor
+    set info [device $name sky130_fd_pr__$type $x 0 w $w l $l nf $nf guard 1 botc 0 viagl 100]
+    dict set transistor $name [dict create type $type l $l nf $nf swap $swap]
+    return $info
+}
+
+# sources and drains down to the lower channel, guard ring to the body, gate up to the upper
+# channel or, with a side given, over that side and down to the lower one
+proc mos_pins {name source gate drain {gate_side ""}} {
+    global devices transistor
+    set info [dict get $devices $name]
+    dict with info {}
+    dict with transistor $name {}
+    set pitch [expr {$l + 0.29}]
+    set body [expr {[string match p* $type] ? "vdd" : "vss"}]
+    pin lower $body $tie [expr {$bottom + 0.4}]
+    set nets [list $source $drain]
+    if {$swap} {
+        set nets [list $drain $source]
+    }
+
+    # below 0.26 um the generator puts every other gate contact at the bottom
+    if {$nf > 1 && $l < 0.26} {
+        comb_pins $info $pitch $nf [lindex $nets 0] $gate [lindex $nets 1]
+        return
+    }
+
+    for {set k 0} {$k <= $nf} {incr k} {
+        set strip_x [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        pin lower [lindex $nets [expr {$k % 2}]] $strip_x [expr {$bottom + 0.74}]
+    }
+    set gate_y [expr {$top - 0.78}]
+    if {$nf > 1} {
+        set reach [expr {($nf - 1) / 2.0 * $pitch}]
+        wire metal1 0.23 [expr {$x - $reach}] $gate_y [expr {$x + $reach}] $gate_y
+    }
+    if {$gate_side eq ""} {
+        pin upper $gate $x $gate_y
+        return
+    }
+    set turn_y [expr {$top + 0.4}]
+    set drop_x [expr {$x + ($gate_side eq "left" ? -1.6 : 1.6)}]
+    wire metal1 0.23 $x $gate_y $x $turn_y
+    via1 $x $turn_y
+    wire metal2 0.4 $x $turn_y $drop_x $turn_y
+    drop lower $gate $drop_x $turn_y
+}
+
+# gate contacts on both ends: gate bars joined on the right, strips combed on metal2
+proc comb_pins {info pitch nf even_net gate odd_net} {
+    dict with info {}
+    set first_x [expr {$x - $nf / 2.0 * $pitch}]
+    set last_x [expr {$x + $nf / 2.0 * $pitch}]
+    set link_x [expr {$last_x + 0.39}]
+    set top_y [expr {$top - 0.775}]
+    set bottom_y [expr {$bottom + 0.775}]
+    wire metal1 0.23 [expr {$first_x + $pitch / 2.0}] $top_y $link_x $top_y
+    wire metal1 0.23 [expr {$first_x + $pitch / 2.0}] $bottom_y $link_x $bottom_y
+    wire metal1 0.23 $link_x [expr {$bottom_y - 0.115}] $link_x [expr {$top_y + 0.115}]
+
+    set middle_y [expr {($top + $bottom) / 2.0}]
+    set even_y [expr {$middle_y + 0.6}]
+    set odd_y [expr {$middle_y - 0.6}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set strip_x [expr {$first_x + $k * $pitch}]
+        via1 $strip_x [expr {$k % 2 ? $odd_y : $even_y}]
+    }
+    set even_exit [expr {$first_x - 0.5}]
+    set odd_exit [expr {$last_x + 0.5}]
+    wire metal2 0.4 $even_exit $even_y [expr {$last_x + 0.16}] $even_y
+    wire metal2 0.4 [expr {$first_x + $pitch - 0.16}] $odd_y $odd_exit $odd_y
+    drop lower $even_net $even_exit $even_y
+    drop lower $odd_net $odd_exit $odd_y
+    pin upper $gate $x $top_y
 }
 
 # metal2 tracks over the span of their pins

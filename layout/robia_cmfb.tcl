@@ -24,18 +24,18 @@ set transistors {
 }
 
 # the pair is ABBA with every source on the inner strip
-set source_right {XM6a XM7a}
+set swapped {XM6a XM7a}
 
 # the long mirror devices stand at the ends, and their gates drop straight to the lower channel
-set end_gates {XM3 -1 XM5 1}
+set gate_sides {XM3 left XM5 right}
 
 set lower_nets {cm_tail cm_load_s cm_load_r cm_nbias cm_ctrl divider_top divider_bottom vdd vss}
 set upper_nets {off on cm_load_s cm_load_r cm_ctrl cm_sense cm_ref divider_top divider_bottom vss}
 
 set row_top 0
 foreach {name type w l x source gate drain} $transistors {
-    set info [device $name sky130_fd_pr__$type $x 0 w $w l $l nf 1 guard 1 botc 0 viagl 100]
-    if {![dict exists $end_gates $name]} {
+    set info [mos $name $type $w $l 1 $x [expr {$name in $swapped}]]
+    if {![dict exists $gate_sides $name]} {
         set row_top [expr {max($row_top, [dict get $info top])}]
     }
 }
@@ -48,35 +48,9 @@ foreach net $upper_nets {
     dict set upper $net [expr {$row_top + 1.2 + 0.8 * [lsearch $upper_nets $net]}]
 }
 
-# sources and drains down, gates up, guard rings down to their supply
 foreach {name type w l x source gate drain} $transistors {
-    set info [dict get $devices $name]
-    set offset [expr {$l / 2 + 0.145}]
-    if {$name in $source_right} {
-        set offset [expr {-$offset}]
-    }
-    set body [expr {[string match p* $type] ? "vdd" : "vss"}]
-    set strip_bottom [expr {[dict get $info bottom] + 0.74}]
-    pin lower $source [expr {$x - $offset}] $strip_bottom
-    pin lower $drain [expr {$x + $offset}] $strip_bottom
-    pin lower $body [dict get $info tie] [expr {[dict get $info bottom] + 0.4}]
-
-    set gate_y [expr {[dict get $info top] - 0.78}]
-    if {[dict exists $end_gates $name]} {
-        set side [dict get $end_gates $name]
-        set turn_y [expr {[dict get $info top] + 0.4}]
-        set drop_x [expr {$x + $side * 1.6}]
-        set track_y [dict get $lower $gate]
-        wire metal1 0.23 $x $gate_y $x $turn_y
-        via1 $x $turn_y
-        wire metal2 0.4 $x $turn_y $drop_x $turn_y
-        via2 $drop_x $turn_y
-        wire metal3 0.4 $drop_x $turn_y $drop_x $track_y
-        via2 $drop_x $track_y
-        dict lappend lower_pins $gate $drop_x
-    } else {
-        pin upper $gate $x $gate_y
-    }
+    set side [expr {[dict exists $gate_sides $name] ? [dict get $gate_sides $name] : ""}]
+    mos_pins $name $source $gate $drain $side
 }
 
 # resistor units: name, l, x, bottom net, top net
