@@ -143,10 +143,11 @@ proc mos_pins {name source gate drain {gate_side ""}} {
         set strip_x [expr {$x + ($k - $nf / 2.0) * $pitch}]
         pin lower [lindex $nets [expr {$k % 2}]] $strip_x [expr {$bottom + 0.74}]
     }
-    set gate_y [expr {$top - 0.78}]
+    # the bar spans the gate contact heights of both nfet and pfet, 5 nm apart, so no notch is left
+    set gate_y [expr {$top - 0.775}]
     if {$nf > 1} {
         set reach [expr {($nf - 1) / 2.0 * $pitch}]
-        wire metal1 0.23 [expr {$x - $reach}] $gate_y [expr {$x + $reach}] $gate_y
+        rect metal1 [expr {$x - $reach}] [expr {$top - 0.895}] [expr {$x + $reach}] [expr {$top - 0.655}]
     }
     if {$gate_side eq ""} {
         pin upper $gate $x $gate_y

@@ -1,0 +1,113 @@
+source layout/draw.tcl
+
+start_cell robia_output {vdd vss outp outn pgate_p ngate_p pgate_n ngate_n out_nbias out_pbias off on hold hold_b}
+
+# name, type, w, l, fingers, source, gate, drain, in one row from the left
+# the outp half mirrors the outn half, and the shared bias stacks and switches sit between them
+set transistors {
+    XM16 nfet_01v8     2     0.15 1  vss        hold        ngate_p
+    XM14 pfet_01v8     4     0.15 1  vdd        hold_b      pgate_p
+    XM1  pfet_01v8     100.2 0.25 12 vdd        header_gate head_p
+    XM3  pfet_01v8_lvt 21.6  0.5  6  head_p     pgate_p     outp
+    XM5  nfet_01v8_lvt 18    0.35 6  vss        ngate_p     outp
+    XM11 nfet_01v8_lvt 3     0.35 1  vss        stack_n     stack_n
+    XM10 nfet_01v8_lvt 12    0.35 4  stack_n    out_nbias   out_nbias
+    XM13 nfet_01v8     1     0.15 1  vss        off         out_nbias
+    XM21 nfet_01v8     4     0.15 1  vss        on          header_gate
+    XM18 nfet_01v8     4     0.15 1  outp       hold        outn
+    XM19 pfet_01v8     8     0.15 1  outp       hold_b      outn
+    XM20 pfet_01v8     8     0.15 1  vdd        on          header_gate
+    XM12 pfet_01v8     1     0.15 1  vdd        on          out_pbias
+    XM9  pfet_01v8_lvt 28    0.35 4  stack_p    out_pbias   out_pbias
+    XM8  pfet_01v8_lvt 3.6   0.5  1  stack_head stack_p     stack_p
+    XM7  pfet_01v8     16.7  0.25 2  vdd        header_gate stack_head
+    XM6  nfet_01v8_lvt 18    0.35 6  vss        ngate_n     outn
+    XM4  pfet_01v8_lvt 21.6  0.5  6  head_n     pgate_n     outn
+    XM2  pfet_01v8     100.2 0.25 12 vdd        header_gate head_n
+    XM15 pfet_01v8     4     0.15 1  vdd        hold_b      pgate_n
+    XM17 nfet_01v8     2     0.15 1  vss        hold        ngate_n
+}
+set gap 1.4
+
+# devices right of the axis have their sources on the right
+set swapped {XM6 XM4 XM2 XM15 XM17}
+
+set lower_nets {
+    outp outn head_p head_n pgate_p pgate_n ngate_p ngate_n header_gate
+    stack_head stack_p stack_n out_pbias out_nbias vdd vss
+}
+set upper_nets {
+    hold hold_b on off header_gate stack_n out_nbias stack_p out_pbias
+    pgate_p pgate_n ngate_p ngate_n outp outn
+}
+
+# generator width is nf pitches plus the guard ring
+set row_width [expr {-$gap}]
+foreach {name type w l nf source gate drain} $transistors {
+    set row_width [expr {$row_width + $nf * ($l + 0.29) + 1.67 + $gap}]
+}
+set left [expr {-$row_width / 2.0}]
+set row_top 0
+foreach {name type w l nf source gate drain} $transistors {
+    set width [expr {$nf * ($l + 0.29) + 1.67}]
+    set info [mos $name $type [format %.3f [expr {$w / $nf}]] $l $nf [expr {$left + $width / 2.0}] [expr {$name in $swapped}]]
+    set row_top [expr {max($row_top, [dict get $info top])}]
+    dict set gap_after $name [expr {$left + $width + $gap / 2.0}]
+    set left [expr {$left + $width + $gap}]
+}
+
+foreach net $lower_nets {
+    dict set lower $net [expr {-1.2 - 0.8 * [lsearch $lower_nets $net]}]
+}
+foreach net $upper_nets {
+    dict set upper $net [expr {$row_top + 1.2 + 0.8 * [lsearch $upper_nets $net]}]
+}
+
+foreach {name type w l nf source gate drain} $transistors {
+    mos_pins $name $source $gate $drain
+}
+
+# feedthroughs in the gaps to the right of the devices named
+foreach {net device} {
+    ngate_p XM16 pgate_p XM14 outp XM3 stack_n XM11 out_nbias XM10 header_gate XM21
+    out_pbias XM9 stack_p XM8 outn XM6 pgate_n XM2 ngate_n XM15
+} {
+    feed $net [dict get $gap_after $device]
+}
+
+# miller capacitors over the upper channel, top plate on the output gate
+# name, centre, top plate net, top plate exit, bottom plate exit
+set cap_bottom [expr {[dict get $upper outn] + 2.4}]
+set capacitors {
+    XC1 -26.64 pgate_p -24.0 -30.0
+    XC2  -8.88 ngate_p  -6.0 -12.0
+    XC4   8.88 ngate_n   6.0  12.0
+    XC3  26.64 pgate_n  24.0  30.0
+}
+foreach {name x top_net top_x bottom_x} $capacitors {
+    device $name sky130_fd_pr__cap_mim_m3_1 $x $cap_bottom w 14.7 l 14.7 mirror [expr {$x < 0}]
+    set bottom_net [expr {$x < 0 ? "outp" : "outn"}]
+    set exit_y [expr {$cap_bottom - 1.5}]
+    wire metal4 0.6 $top_x [expr {$cap_bottom + 1.0}] $top_x $exit_y
+    via3 $top_x $exit_y
+    wire metal3 0.4 $top_x $exit_y $top_x [dict get $upper $top_net]
+    via2 $top_x [dict get $upper $top_net]
+    dict lappend upper_pins $top_net $top_x
+    wire metal3 0.4 $bottom_x [expr {$cap_bottom + 0.5}] $bottom_x [dict get $upper $bottom_net]
+    via2 $bottom_x [dict get $upper $bottom_net]
+    dict lappend upper_pins $bottom_net $bottom_x
+}
+
+tracks lower
+tracks upper
+
+foreach {net channel} {
+    vdd lower vss lower outp lower outn lower out_nbias lower out_pbias lower
+    pgate_p upper ngate_p upper pgate_n upper ngate_n upper off upper on upper hold upper hold_b upper
+} {
+    set x [lindex [lsort -real [dict get [set ${channel}_pins] $net]] 0]
+    port_label $net metal2 [expr {$x - 0.1}] [dict get [set $channel] $net]
+}
+
+finish_cell robia_output
+quit -noprompt
