@@ -11,7 +11,7 @@ proc start_cell {name ports} {
 }
 
 # a kit generator cell, centred on x with its bounding box bottom at y
-# tie is the x of the metal1 that viagl puts on the left side of its guard ring
+# tie is the x of the metal1 that viagl puts on the left side of its guard ring, or the right when mirrored
 proc device {name gencell x y args} {
     global devices
     set mirror 0
@@ -38,8 +38,8 @@ proc device {name gencell x y args} {
     }
     identify $name
     select clear
-    set info [dict create x $x bottom $y top [expr {$y + $top - $bottom}] \
-        left [expr {$x + $left}] right [expr {$x + $right}] tie [expr {$x + $left + 0.265}]]
+    set tie [expr {$mirror ? $x + $right - 0.265 : $x + $left + 0.265}]
+    set info [dict create x $x bottom $y top [expr {$y + $top - $bottom}] tie $tie]
     dict set devices $name $info
     return $info
 }
@@ -110,11 +110,11 @@ proc feed {net x} {
 }
 
 # a transistor from the generators, placed with its gate contacts on top only
-# strips alternate source and drain from the left, unless swap is set
-proc mos {name type w l nf x {swap 0}} {
+# strips alternate source and drain from the left, or from the right when mirrored
+proc mos {name type w l nf x {mirror 0}} {
     global transistor
-    set info [device $name sky130_fd_pr__$type $x 0 w $w l $l nf $nf guard 1 botc 0 viagl 100]
-    dict set transistor $name [dict create type $type l $l nf $nf swap $swap]
+    set info [device $name sky130_fd_pr__$type $x 0 w $w l $l nf $nf guard 1 botc 0 viagl 100 mirror $mirror]
+    dict set transistor $name [dict create type $type l $l nf $nf mirror $mirror]
     return $info
 }
 
@@ -126,21 +126,19 @@ proc mos_pins {name source gate drain {gate_side ""}} {
     dict with info {}
     dict with transistor $name {}
     set pitch [expr {$l + 0.29}]
+    set direction [expr {$mirror ? -1 : 1}]
     set body [expr {[string match p* $type] ? "vdd" : "vss"}]
     pin lower $body $tie [expr {$bottom + 0.4}]
-    set nets [list $source $drain]
-    if {$swap} {
-        set nets [list $drain $source]
-    }
 
     # below 0.26 um the generator puts every other gate contact at the bottom
     if {$nf > 1 && $l < 0.26} {
-        comb_pins $info $pitch $nf [lindex $nets 0] $gate [lindex $nets 1]
+        comb_pins $info $pitch $nf $direction $source $gate $drain
         return
     }
 
+    set nets [list $source $drain]
     for {set k 0} {$k <= $nf} {incr k} {
-        set strip_x [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        set strip_x [expr {$x + $direction * ($k - $nf / 2.0) * $pitch}]
         pin lower [lindex $nets [expr {$k % 2}]] $strip_x [expr {$bottom + 0.74}]
     }
     # the bar spans the gate contact heights of both nfet and pfet, 5 nm apart, so no notch is left
@@ -161,31 +159,32 @@ proc mos_pins {name source gate drain {gate_side ""}} {
     drop lower $gate $drop_x $turn_y
 }
 
-# gate contacts on both ends: gate bars joined on the right, strips combed on metal2
-proc comb_pins {info pitch nf even_net gate odd_net} {
+# gate contacts on both ends: gate bars joined on the far side from the tie, strips combed on metal2
+proc comb_pins {info pitch nf direction source gate drain} {
     dict with info {}
-    set first_x [expr {$x - $nf / 2.0 * $pitch}]
-    set last_x [expr {$x + $nf / 2.0 * $pitch}]
-    set link_x [expr {$last_x + 0.39}]
+    set first_x [expr {$x - $direction * $nf / 2.0 * $pitch}]
+    set last_x [expr {$x + $direction * $nf / 2.0 * $pitch}]
+    set link_x [expr {$last_x + $direction * 0.39}]
     set top_y [expr {$top - 0.775}]
     set bottom_y [expr {$bottom + 0.775}]
-    wire metal1 0.23 [expr {$first_x + $pitch / 2.0}] $top_y $link_x $top_y
-    wire metal1 0.23 [expr {$first_x + $pitch / 2.0}] $bottom_y $link_x $bottom_y
+    set bar_x [expr {$first_x + $direction * $pitch / 2.0}]
+    wire metal1 0.23 $bar_x $top_y $link_x $top_y
+    wire metal1 0.23 $bar_x $bottom_y $link_x $bottom_y
     wire metal1 0.23 $link_x [expr {$bottom_y - 0.115}] $link_x [expr {$top_y + 0.115}]
 
     set middle_y [expr {($top + $bottom) / 2.0}]
-    set even_y [expr {$middle_y + 0.6}]
-    set odd_y [expr {$middle_y - 0.6}]
+    set source_y [expr {$middle_y + 0.6}]
+    set drain_y [expr {$middle_y - 0.6}]
     for {set k 0} {$k <= $nf} {incr k} {
-        set strip_x [expr {$first_x + $k * $pitch}]
-        via1 $strip_x [expr {$k % 2 ? $odd_y : $even_y}]
+        set strip_x [expr {$first_x + $direction * $k * $pitch}]
+        via1 $strip_x [expr {$k % 2 ? $drain_y : $source_y}]
     }
-    set even_exit [expr {$first_x - 0.5}]
-    set odd_exit [expr {$last_x + 0.5}]
-    wire metal2 0.4 $even_exit $even_y [expr {$last_x + 0.16}] $even_y
-    wire metal2 0.4 [expr {$first_x + $pitch - 0.16}] $odd_y $odd_exit $odd_y
-    drop lower $even_net $even_exit $even_y
-    drop lower $odd_net $odd_exit $odd_y
+    set source_exit [expr {$first_x - $direction * 0.5}]
+    set drain_exit [expr {$last_x + $direction * 0.5}]
+    wire metal2 0.4 $source_exit $source_y [expr {$last_x + $direction * 0.16}] $source_y
+    wire metal2 0.4 [expr {$first_x + $direction * ($pitch - 0.16)}] $drain_y $drain_exit $drain_y
+    drop lower $source $source_exit $source_y
+    drop lower $drain $drain_exit $drain_y
     pin upper $gate $x $top_y
 }
 

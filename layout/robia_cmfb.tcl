@@ -24,7 +24,7 @@ set transistors {
 }
 
 # the pair is ABBA with every source on the inner strip
-set swapped {XM6a XM7a}
+set mirrored {XM6a XM7a}
 
 # the long mirror devices stand at the ends, and their gates drop straight to the lower channel
 set gate_sides {XM3 left XM5 right}
@@ -34,7 +34,7 @@ set upper_nets {off on cm_load_s cm_load_r cm_ctrl cm_sense cm_ref divider_top d
 
 set row_top 0
 foreach {name type w l x source gate drain} $transistors {
-    set info [mos $name $type $w $l 1 $x [expr {$name in $swapped}]]
+    set info [mos $name $type $w $l 1 $x [expr {$name in $mirrored}]]
     if {![dict exists $gate_sides $name]} {
         set row_top [expr {max($row_top, [dict get $info top])}]
     }
@@ -126,7 +126,7 @@ tracks upper
 
 foreach {net channel} {vdd lower vss lower cm_nbias lower cm_ctrl lower off upper on upper} {
     set x [lindex [lsort -real [dict get [set ${channel}_pins] $net]] 0]
-    port_label $net metal2 [expr {$x - 0.1}] [dict get [set $channel] $net]
+    port_label $net metal2 $x [dict get [set $channel] $net]
 }
 
 finish_cell robia_cmfb

@@ -29,8 +29,8 @@ set transistors {
 }
 set gap 1.4
 
-# devices right of the axis have their sources on the right
-set swapped {XM6 XM4 XM2 XM15 XM17}
+# the outn half is drawn mirrored
+set mirrored {XM6 XM4 XM2 XM15 XM17}
 
 set lower_nets {
     outp outn head_p head_n pgate_p pgate_n ngate_p ngate_n header_gate
@@ -50,7 +50,7 @@ set left [expr {-$row_width / 2.0}]
 set row_top 0
 foreach {name type w l nf source gate drain} $transistors {
     set width [expr {$nf * ($l + 0.29) + 1.67}]
-    set info [mos $name $type [format %.3f [expr {$w / $nf}]] $l $nf [expr {$left + $width / 2.0}] [expr {$name in $swapped}]]
+    set info [mos $name $type [format %.3f [expr {$w / $nf}]] $l $nf [expr {$left + $width / 2.0}] [expr {$name in $mirrored}]]
     set row_top [expr {max($row_top, [dict get $info top])}]
     dict set gap_after $name [expr {$left + $width + $gap / 2.0}]
     set left [expr {$left + $width + $gap}]
@@ -106,7 +106,7 @@ foreach {net channel} {
     pgate_p upper ngate_p upper pgate_n upper ngate_n upper off upper on upper hold upper hold_b upper
 } {
     set x [lindex [lsort -real [dict get [set ${channel}_pins] $net]] 0]
-    port_label $net metal2 [expr {$x - 0.1}] [dict get [set $channel] $net]
+    port_label $net metal2 $x [dict get [set $channel] $net]
 }
 
 finish_cell robia_output
