@@ -57,8 +57,8 @@ foreach {name type w l x source gate drain} $transistors {
 # sense resistors are two units in series, divider halves four, each half on its own side of the axis
 set resistor_bottom [expr {[dict get $upper vss] + 1.2}]
 set resistors {
-    XR1b 24.5 -14.3 outp           sense_p
-    XR1a 24.5 -11.7 cm_sense       sense_p
+    XR1b 24.5 -14.3 outp           sense_mid_p
+    XR1a 24.5 -11.7 cm_sense       sense_mid_p
     XR3a 24.7 -9.1  divider_top    divider_top_1
     XR3b 24.7 -6.5  divider_top_2  divider_top_1
     XR3c 24.7 -3.9  divider_top_2  divider_top_3
@@ -67,8 +67,8 @@ set resistors {
     XR4c 24.7  3.9  divider_bottom_2 divider_bottom_3
     XR4b 24.7  6.5  divider_bottom_2 divider_bottom_1
     XR4a 24.7  9.1  divider_bottom divider_bottom_1
-    XR2a 24.5  11.7 cm_sense       sense_n
-    XR2b 24.5  14.3 outn           sense_n
+    XR2a 24.5  11.7 cm_sense       sense_mid_n
+    XR2b 24.5  14.3 outn           sense_mid_n
 }
 set links [dict create]
 foreach {name l x bottom_net top_net} $resistors {
