@@ -115,6 +115,7 @@ foreach {name side net} {XC1 -1 outp XC2 1 outn} {
     port_label $net metal4 $top_x $plate_y
 }
 
+# feedthroughs between the channels
 foreach {net x} {
     divider_top -23.85 divider_bottom -20.1 cm_load_s -9.3 vss -5.7
     cm_load_r 9.3 cm_ctrl 20.1
