@@ -4,10 +4,18 @@ proc start_cell {name ports} {
     set devices [dict create]
     set lower_pins [dict create]
     set upper_pins [dict create]
+    row 0 lower upper
     drc off
     cellname create $name
     load $name
     units microns
+}
+
+# later transistors stand on y and pin to the two channels named
+proc row {y lower_channel upper_channel} {
+    global row_y row_channels
+    set row_y $y
+    set row_channels [list $lower_channel $upper_channel]
 }
 
 # a kit generator cell, centred on x with its bounding box bottom at y
@@ -112,34 +120,42 @@ proc feed {net x} {
 # a transistor from the generators, placed with its gate contacts on top only
 # strips alternate source and drain from the left, or from the right when mirrored
 proc mos {name type w l nf x {mirror 0}} {
-    global transistor
-    set info [device $name sky130_fd_pr__$type $x 0 w $w l $l nf $nf guard 1 botc 0 viagl 100 mirror $mirror]
-    dict set transistor $name [dict create type $type l $l nf $nf mirror $mirror]
+    global transistor row_y row_channels
+    set info [device $name sky130_fd_pr__$type $x $row_y w $w l $l nf $nf guard 1 botc 0 viagl 100 mirror $mirror]
+    lassign $row_channels lower upper
+    dict set transistor $name [dict create type $type l $l nf $nf mirror $mirror lower $lower upper $upper]
     return $info
+}
+
+# contact to gate spacing sets the strip pitch of short devices
+proc strip_pitch {l} {
+    return [expr {max($l + 0.29, 0.48)}]
 }
 
 # sources and drains down to the lower channel, guard ring to the body, gate up to the upper
 # channel or, with a side given, over that side and down to the lower one
-proc mos_pins {name source gate drain {gate_side ""}} {
+proc mos_pins {name source gate drain {gate_side ""} {body ""}} {
     global devices transistor
     set info [dict get $devices $name]
     dict with info {}
     dict with transistor $name {}
-    set pitch [expr {$l + 0.29}]
+    set pitch [strip_pitch $l]
     set direction [expr {$mirror ? -1 : 1}]
-    set body [expr {[string match p* $type] ? "vdd" : "vss"}]
-    pin lower $body $tie [expr {$bottom + 0.4}]
+    if {$body eq ""} {
+        set body [expr {[string match p* $type] ? "vdd" : "vss"}]
+    }
+    pin $lower $body $tie [expr {$bottom + 0.4}]
 
     # below 0.26 um the generator puts every other gate contact at the bottom
     if {$nf > 1 && $l < 0.26} {
-        comb_pins $info $pitch $nf $direction $source $gate $drain
+        comb_pins $info $pitch $nf $direction $source $gate $drain $lower $upper
         return
     }
 
     set nets [list $source $drain]
     for {set k 0} {$k <= $nf} {incr k} {
         set strip_x [expr {$x + $direction * ($k - $nf / 2.0) * $pitch}]
-        pin lower [lindex $nets [expr {$k % 2}]] $strip_x [expr {$bottom + 0.74}]
+        pin $lower [lindex $nets [expr {$k % 2}]] $strip_x [expr {$bottom + 0.74}]
     }
     # the bar spans the gate contact heights of both nfet and pfet, 5 nm apart, so no notch is left
     set gate_y [expr {$top - 0.775}]
@@ -148,7 +164,7 @@ proc mos_pins {name source gate drain {gate_side ""}} {
         rect metal1 [expr {$x - $reach}] [expr {$top - 0.895}] [expr {$x + $reach}] [expr {$top - 0.655}]
     }
     if {$gate_side eq ""} {
-        pin upper $gate $x $gate_y
+        pin $upper $gate $x $gate_y
         return
     }
     set turn_y [expr {$top + 0.4}]
@@ -156,11 +172,11 @@ proc mos_pins {name source gate drain {gate_side ""}} {
     wire metal1 0.23 $x $gate_y $x $turn_y
     via1 $x $turn_y
     wire metal2 0.4 $x $turn_y $drop_x $turn_y
-    drop lower $gate $drop_x $turn_y
+    drop $lower $gate $drop_x $turn_y
 }
 
 # gate contacts on both ends: gate bars joined on the far side from the tie, strips combed on metal2
-proc comb_pins {info pitch nf direction source gate drain} {
+proc comb_pins {info pitch nf direction source gate drain lower upper} {
     dict with info {}
     set first_x [expr {$x - $direction * $nf / 2.0 * $pitch}]
     set last_x [expr {$x + $direction * $nf / 2.0 * $pitch}]
@@ -183,9 +199,23 @@ proc comb_pins {info pitch nf direction source gate drain} {
     set drain_exit [expr {$last_x + $direction * 0.5}]
     wire metal2 0.4 $source_exit $source_y [expr {$last_x + $direction * 0.16}] $source_y
     wire metal2 0.4 [expr {$first_x + $direction * ($pitch - 0.16)}] $drain_y $drain_exit $drain_y
-    drop lower $source $source_exit $source_y
-    drop lower $drain $drain_exit $drain_y
-    pin upper $gate $x $top_y
+    drop $lower $source $source_exit $source_y
+    drop $lower $drain $drain_exit $drain_y
+    pin $upper $gate $x $top_y
+}
+
+# metal3 up through several channels, joined to the net's track in each
+proc riser {net x channels} {
+    set ys {}
+    foreach channel $channels {
+        global $channel ${channel}_pins
+        set track_y [dict get [set $channel] $net]
+        lappend ys $track_y
+        via2 $x $track_y
+        dict lappend ${channel}_pins $net $x
+    }
+    set ys [lsort -real $ys]
+    wire metal3 0.4 $x [lindex $ys 0] $x [lindex $ys end]
 }
 
 # metal2 tracks over the span of their pins
