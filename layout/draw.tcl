@@ -1,9 +1,11 @@
 proc start_cell {name ports} {
-    global devices lower_pins upper_pins port_order
+    global devices lower_pins upper_pins port_order channels port_places
     set port_order $ports
+    set port_places [dict create]
     set devices [dict create]
     set lower_pins [dict create]
     set upper_pins [dict create]
+    set channels {}
     row 0 lower upper
     drc off
     cellname create $name
@@ -13,9 +15,14 @@ proc start_cell {name ports} {
 
 # later transistors stand on y and pin to the two channels named
 proc row {y lower_channel upper_channel} {
-    global row_y row_channels
+    global row_y row_channels channels
     set row_y $y
     set row_channels [list $lower_channel $upper_channel]
+    foreach channel $row_channels {
+        if {$channel ni $channels} {
+            lappend channels $channel
+        }
+    }
 }
 
 # a kit generator cell, centred on x with its bounding box bottom at y
@@ -228,14 +235,34 @@ proc tracks {channel} {
 }
 
 proc port_label {net layer x y} {
-    global port_order
+    global port_order port_places
+    dict set port_places $net [list $layer $x $y]
     pad $layer $x $y 0.4 0.4
     label $net FreeSans 0.3 0 0 0 c $layer
     port make [expr {[lsearch $port_order $net] + 1}]
 }
 
+# the cell and its tracks, one line each, for the level above
 proc finish_cell {name} {
+    global channels port_places
     select top cell
     file mkdir build/layout
     gds write build/layout/$name.gds
+
+    set out [open build/layout/$name.tracks w]
+    puts $out "bbox [box values]"
+    dict for {net place} $port_places {
+        puts $out "port $net $place"
+    }
+    foreach channel $channels {
+        global $channel ${channel}_pins
+        if {![info exists $channel]} {
+            continue
+        }
+        dict for {net y} [set $channel] {
+            set xs [lsort -real [dict get [set ${channel}_pins] $net]]
+            puts $out [format "track %s %s %.3f %.3f %.3f" $channel $net $y [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]]
+        }
+    }
+    close $out
 }

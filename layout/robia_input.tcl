@@ -12,7 +12,7 @@ set sizes {
     XM16 nfet_01v8_lvt 50    0.35 2 4 ntail          vg_n      fold_p
     XD1  nfet_01v8_lvt 6.25  0.35 1 1 vss            vss       vss
     XD2  nfet_01v8_lvt 6.25  0.35 1 1 vss            vss       vss
-    XM13 nfet_01v8     36    0.5  2 4 vss            in_nbias  ntail
+    XM13 nfet_01v8     36    0.5  2 8 vss            in_nbias  ntail
     XM23 nfet_01v8     36.75 0.75 2 4 vss            in_nbias  foldb_p
     XM24 nfet_01v8     36.75 0.75 2 4 vss            in_nbias  foldb_n
     XM25 nfet_01v8     4.2   0.35 2 1 vss            cm_ctrl   foldb_p
@@ -25,10 +25,10 @@ set sizes {
     XM34 nfet_01v8     4     0.15 1 1 ngate_p        hold_b    float_source_p
     XM35 nfet_01v8     4     0.15 1 1 ngate_n        hold_b    float_drain_n
     XM36 nfet_01v8     4     0.15 1 1 ngate_n        hold_b    float_source_n
-    XM1  nfet_01v8     22.5  0.5  1 4 vss            in_nbias  in_nbias
+    XM1  nfet_01v8     22.5  0.5  1 10 vss            in_nbias  in_nbias
     XM4  nfet_01v8     1     0.15 1 1 vss            off       in_nbias
     XM8  nfet_01v8     0.5   0.15 1 1 ncas_foot      ncas      ncas
-    XM9  nfet_01v8     11.25 0.5  1 2 vss            in_nbias  pcas
+    XM9  nfet_01v8     11.25 0.5  1 5 vss            in_nbias  pcas
     XM11 nfet_01v8     1     0.15 1 1 vss            off       ncas
 
     XM17 pfet_01v8_lvt 60    0.35 2 4 ptail          vg_p      foldb_n
@@ -65,8 +65,8 @@ set resistors {
 
 # rows from the axis outwards, the left half mirrored
 # the left half is the right half with every p and n device exchanged, so split pairs alternate along the row
-set n_right {XM16b XM15b XD2 XM13b XM23b XM24b XM25b XM26b XM27b XM28b XM30b XM32b XM35 XM36 XM9 XR1b XR1a}
-set n_left  {XM16a XM15a XD1 XM13a XM24a XM23a XM26a XM25a XM28a XM27a XM32a XM30a XM33 XM34 XM1 XM4 XM11 XM8}
+set n_right {XM16b XM15b XD2 XM13b XM23b XM24b XM25b XM26b XM27b XM28b XM30b XM32b XM35 XM36 XM9 XM8 XR1b XR1a}
+set n_left  {XM16a XM15a XD1 XM13a XM24a XM23a XM26a XM25a XM28a XM27a XM32a XM30a XM33 XM34 XM1 XM4 XM11}
 set p_right {XM18b XM17b XD4 XM14b XM19b XM20b XM21b XM22b XM29b XM31b XM2 XM5 XM10 XM12}
 set p_left  {XM18a XM17a XD3 XM14a XM20a XM19a XM22a XM21a XM31a XM29a XM3 XM6 XM7}
 set gap 1.4
@@ -167,7 +167,7 @@ set link_y [expr {[dict get [dict get $devices XR1a] top] - 1.9}]
 wire metal2 0.4 [tcl::mathfunc::min {*}$link_xs] $link_y [tcl::mathfunc::max {*}$link_xs] $link_y
 
 # metal3 between channels, in the gaps to the side of the devices named
-foreach {net device channels} {
+foreach {net device reach} {
     fold_p        XM16a nlow_plow
     fold_n        XM16b nlow_plow
     foldb_p       XM13a nlow_plow
@@ -182,14 +182,10 @@ foreach {net device channels} {
     vg_n          XM17b nhigh_phigh
     in_pbias      XM2   plow_phigh
 } {
-    riser $net [dict get $gap_after $device] [split $channels _]
+    riser $net [dict get $gap_after $device] [split $reach _]
 }
 riser in_nbias 0 {nlow nhigh}
 riser in_ptail 0 {plow phigh}
-
-foreach channel {nlow nhigh plow phigh} {
-    tracks $channel
-}
 
 # substrate ring round the cell, strapped to vss below the lowest track
 set row_edges {}
@@ -211,6 +207,11 @@ foreach x [list [expr {$ring_left + 2.0}] 0 [expr {$ring_right - 2.0}]] {
     pad mcon $x $ring_bottom 0.17 0.17
     wire metal1 0.23 $x $ring_bottom $x $vss_y
     via1 $x $vss_y
+    dict lappend nlow_pins vss $x
+}
+
+foreach channel {nlow nhigh plow phigh} {
+    tracks $channel
 }
 
 foreach {net channel} {

@@ -4,24 +4,30 @@ The drawn leaves of robia_core are Magic Tcl scripts. Every device is placed by 
 
 ## Floorplan
 
-Every transistor stands on one row with its bounding box bottom at y = 0, and x = 0 is the axis of symmetry of the core. Gate contacts are drawn on the top of each device only. Sources, drains and guard ring ties run down on metal1 to the lower channel, and gates run up on metal1 to the upper channel. Each channel net has its own horizontal metal2 track over the span of its pins. A net that appears in both channels is joined by a vertical metal3 feedthrough in a gap between devices. Resistors and MIM capacitors sit above the upper channel and reach it on metal1 (resistors) or metal3 (capacitor plates).
+Each transistor row has its bounding box bottom on one y, and x = 0 is the axis of symmetry of the core. robia_cmfb and robia_output have one row on y = 0. robia_input has an NMOS row on y = 0 and a PMOS row above it, and each row has its own pair of channels. Gate contacts are drawn on the top of each device only. Sources, drains and guard ring ties run down on metal1 to the lower channel of their row, and gates run up on metal1 to its upper channel. Each channel net has its own horizontal metal2 track over the span of its pins. A net that appears in more than one channel is joined by a vertical metal3 feedthrough, either in a gap between devices or over a device that has no metal3 of its own. Resistors and MIM capacitors sit above the upper channel and reach it on metal1 (resistors) or metal3 (capacitor plates), except the two ncas_foot resistor units of robia_input, which stand in the NMOS row.
 
-Multi-finger devices have their gate contacts joined by a metal1 bar. Below a gate length of 0.26 um the generator alternates the gate contacts between top and bottom, so those devices get a bar at each end joined on the side away from the guard ring tie, and their strips are combed on metal2 and dropped to the lower channel on metal3.
+Multi-finger devices have their gate contacts joined by a metal1 bar. Below a gate length of 0.26 um the generator alternates the gate contacts between top and bottom, so those devices get a bar at each end joined on the side away from the guard ring tie, and their strips are combed on metal2 and dropped to the lower channel on metal3. The strip pitch is L + 0.29 um, but never less than 0.48 um, which the contact to gate spacing sets at L = 0.15 um.
 
 A transistor drawn mirrored has its strips counted from the right and its guard ring tie on the right, so a mirrored copy of a half circuit is an exact mirror image.
 
+robia_input is drawn from the axis outwards. Its left half is its right half mirrored with every p and n device exchanged, so the two instances of a split device alternate with those of its partner along the row (XM19a, XM20a on the left and XM19b, XM20b on the right, in that order from left to right) and each device has one instance on each side. The input pairs are the exception. They are common-centroid ABBA about the axis (XM15a, XM16a, XM16b, XM15b, and the same for XM17 and XM18), every source on an outer strip, with a dummy of one finger at each end of each pair. The dummies have every terminal on vss (NMOS) or ptail (PMOS), so LVS drops them as shorted devices. The n-wells of the PMOS pair and of its dummies are tied to ptail. The bias devices stand at the two ends of the rows. A substrate ring drawn by the kit's `sky130::subconn_guard_draw` surrounds the cell and is strapped to vss at three points.
+
+robia_core stacks robia_output, robia_input and robia_cmfb from the bottom, all on the axis, so the Miller capacitors and the CMFB sense resistors are symmetric about it. The class-AB bias stacks stay between the two output halves inside robia_output, beside the output devices they replicate. Every leaf script writes build/layout/CELL.tracks with its outline, its channel tracks and its port positions. The core script reads those files and runs each joined track out on metal2 to a metal3 column at the side of the stack. Columns are on a 0.8 um pitch, the supply columns are 1.2 um wide, the differential nets of the p half have their columns on the left and those of the n half on the right, and the bias, hold_b and supply columns are drawn on both sides. The core ports are labelled on the leaf ports they come from, sense_p and sense_n on the output plates of the CMFB feed-forward capacitors.
+
 ## Building and checking
 
-The scripts run in batch from the project's root and write build/layout/CELL.gds.
+The scripts run in batch from the project's root and write build/layout/CELL.gds. robia_core reads the leaf GDS files, so the leaves are built first.
 
 ```
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/robia_cmfb.tcl
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/robia_output.tcl
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/robia_input.tcl
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/robia_core.tcl
 ```
 
 A leaf is checked by `signoff` through a configuration of kind analog that lists it in [library] cells with `layout = "build/layout/{cell}.gds"`. `signoff run CONFIG --only drc,lvs` runs the kit's KLayout deck, Magic's full rules and the netgen match in under a minute. `signoff extract CONFIG CELL` writes build/extracted/CELL.spice, the netlist that the benches simulate in place of the schematic.
 
-The schematic that LVS compares must have exactly the devices drawn: the finger plan below, with no wire-load capacitors, because an ideal capacitor has no layout. Parallel units and series resistor units are merged by the match, but the schematic should still hold them as drawn so that schematic and extraction simulate the same devices.
+The schematic that LVS compares must have exactly the devices drawn: the finger plan below, with no wire-load capacitors, because an ideal capacitor has no layout. For robia_core it is spice/robia_core.spice together with the three leaf netlists. Parallel units and series resistor units are merged by the match, but the schematic should still hold them as drawn so that schematic and extraction simulate the same devices.
 
 ## Finger plans
 
@@ -51,13 +57,52 @@ robia_output:
 | XM9 | pfet_01v8_lvt | 7 | 0.35 | 4 | 28 | floating PMOS replica |
 | XM10 | nfet_01v8_lvt | 3 | 0.35 | 4 | 12 | floating NMOS replica |
 
-The 2/3 replica ratios hold against the floating pair of robia_input when its PMOS is drawn as 7 um fingers (nf 6) and its NMOS as 3 um fingers (nf 6). The outn half is the mirror image of the outp half. The bias stacks, the header inverter and the output equalizing switches sit between the two halves. The device table at the top of layout/robia_output.tcl sets every size, so the cell follows the schematic when its sizes change.
+robia_input:
+
+| Device | Type | W (um) | L (um) | nf | Instances | Note |
+|---|---|---|---|---|---|---|
+| XM15, XM16 | nfet_01v8_lvt | 6.25 | 0.35 | 4 | 2 each, a and b | N pair, ABBA |
+| XD1, XD2 | nfet_01v8_lvt | 6.25 | 0.35 | 1 | 1 each | N pair dummies, all terminals on vss |
+| XM17, XM18 | pfet_01v8_lvt | 7.5 | 0.35 | 4 | 2 each | P pair, ABBA, well on ptail |
+| XD3, XD4 | pfet_01v8_lvt | 7.5 | 0.35 | 1 | 1 each | P pair dummies, all terminals on ptail |
+| XM1 | nfet_01v8 | 2.25 | 0.5 | 10 | 1 | in_nbias diode |
+| XM9 | nfet_01v8 | 2.25 | 0.5 | 5 | 1 | pcas source |
+| XM13 | nfet_01v8 | 2.25 | 0.5 | 8 | 2 | N tail |
+| XM14 | pfet_01v8 | 5.283 | 0.5 | 6 | 2 | P tail |
+| XM3 | pfet_01v8 | 5 | 0.5 | 8 | 1 | in_ptail diode |
+| XM2 | pfet_01v8 | 4.4 | 0.3 | 4 | 1 | in_pbias diode |
+| XM19, XM20 | pfet_01v8 | 6 | 0.3 | 4 | 2 each | top folding sources |
+| XM21, XM22 | pfet_01v8 | 7.5 | 0.15 | 4 | 2 each | PMOS cascodes |
+| XM23, XM24 | nfet_01v8 | 4.594 | 0.75 | 4 | 2 each | bottom folding sources, fixed part |
+| XM25, XM26 | nfet_01v8 | 2.1 | 0.35 | 1 | 2 each | bottom folding sources, CMFB part |
+| XM27, XM28 | nfet_01v8 | 6 | 0.15 | 2 | 2 each | NMOS cascodes |
+| XM29, XM31 | pfet_01v8_lvt | 7 | 0.35 | 3 | 2 each | floating PMOS |
+| XM30, XM32 | nfet_01v8_lvt | 3 | 0.35 | 3 | 2 each | floating NMOS |
+| XR1a, XR1b | res_high_po | 0.35 | 3.75 | | 2 in series, node ncas_mid | ncas_foot resistor |
+
+The in_nbias mirror (XM1, XM9, XM13) is built from equal 2.25 um fingers. The in_pbias and in_ptail families are not yet in whole ratios in the schematic, so their fingers differ. The device table at the top of layout/robia_input.tcl sets every size, the instance count and the fingers per instance.
+
+The 2/3 replica ratios hold against the floating pair of robia_input, whose PMOS is drawn as six 7 um fingers and its NMOS as six 3 um fingers, each in two instances of three. The outn half is the mirror image of the outp half. The bias stacks, the header inverter and the output equalizing switches sit between the two halves. The device table at the top of layout/robia_output.tcl sets every size, so the cell follows the schematic when its sizes change.
 
 ## Results
 
-| Cell | Size (um) | Area (um²) | DRC | LVS |
-|---|---|---|---|---|
-| robia_cmfb | 55.8 x 56.5 | 3153 | no errors | match |
-| robia_output | 105.3 x 53.8 | 5669 | no errors | match |
+| Cell | Size (um) | Area (um²) | DRC | LVS | Wiring capacitance |
+|---|---|---|---|---|---|
+| robia_cmfb | 55.8 x 56.5 | 3153 | no errors | match | |
+| robia_output | 105.3 x 53.8 | 5669 | no errors | match | |
+| robia_input | 179.2 x 60.0 | 10749 | no errors | match | |
+| robia_core | 195.2 x 175.2 | 34188 | no errors | match | 1777 fF |
 
-DRC covers the kit's KLayout deck and Magic's full rules. Density and antenna rules are not run on these cells.
+DRC covers the kit's KLayout deck and Magic's full rules. Density and antenna rules are not run on these cells. The wiring capacitance is the total that `signoff extract` finds in robia_core, coupling included.
+
+| Net | Wiring capacitance (fF) |
+|---|---|
+| pgate_p, pgate_n | 127.2, 127.2 |
+| ngate_p, ngate_n | 81.9, 83.1 |
+| fold_p, fold_n | 56.0, 59.1 |
+| foldb_p, foldb_n | 55.3, 59.3 |
+| outp, outn | 73.7, 74.3 |
+| vg_p, vg_n | 19.4, 20.0 |
+| out_nbias, out_pbias | 90.6, 102.4 |
+
+The folding nodes carry about 10 times the 5 fF wire load that the schematic assumes, because each of them runs the full width of robia_input in two channels. Their p and n values differ by 5 to 7% because adjacent tracks in a channel have different neighbours.
