@@ -126,6 +126,5 @@ foreach {net instance leaf_net} $port_sources {
 }
 
 select top cell
-puts "robia_core [box values]"
 gds write build/layout/robia_core.gds
 quit -noprompt

@@ -223,6 +223,5 @@ foreach {net channel} {
     port_label $net metal2 $x [dict get [set $channel] $net]
 }
 
-puts "robia_input ring $ring_left $ring_bottom $ring_right $ring_top"
 finish_cell robia_input
 quit -noprompt
