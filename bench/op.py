@@ -38,13 +38,13 @@ def logic_nets(devices, control, vdd, vss):
 def stack_devices(subckts):
     """Core devices that conduct in a stack, and the reference devices that feed the core's lines.
 
-    Switches and gates driven by the control lines are left out.
+    Switches, gates driven by the control lines and shorted dummies are left out.
     """
     devices = mos_devices(subckts, "robia", "xdut")
     logic = logic_nets(devices, {"xdut." + net for net in CONTROL}, "xdut.vdd", "xdut.vss")
     lines = {"xdut." + net for net in CORE_LINES}
     chosen = [(path, model) for path, model, nets in devices
-              if nets["g"] not in logic
+              if nets["g"] not in logic and nets["d"] != nets["s"]
               and (path.startswith("xdut.xcore.") or (path.startswith("xdut.xref.") and nets["d"] in lines))]
     if not any(path.startswith("xdut.xcore.") for path, _ in chosen):
         raise MeasureError("no core device found below xdut.xcore")
@@ -55,14 +55,20 @@ def device_vector(path, model, quantity):
     return "@m.%s.m%s[%s]" % (path, model, quantity)
 
 
-def write_deck(directory, devices, header, netlist, shift):
+def levels_needed(netlist_text):
+    """The hand-written levels, less those whose every subcircuit the netlist already holds (a drawn core)."""
+    defined = set(parse_subckts(netlist_text))
+    return [level for level in LEVELS if not set(parse_subckts((ROOT / level).read_text())) <= defined]
+
+
+def write_deck(directory, devices, header, netlist, shift, levels):
+    includes = "\n".join(".include %s" % (ROOT / level) for level in levels)
     prints = "\n".join("print %s %s" % (device_vector(p, m, "vds"), device_vector(p, m, "vdsat"))
                        for p, m in devices)
     deck = f"""robia op: saturation margin held on
 .include {header}
 .include {netlist}
-.include {ROOT / LEVELS[0]}
-.include {ROOT / LEVELS[1]}
+{includes}
 .include {ROOT / 'bench/fixture.spice'}
 .option reltol=1e-4
 
@@ -138,11 +144,12 @@ def main():
     shift = float(os.environ.get("SIGNOFF_VIN_SHIFT", "0"))
 
     text = pathlib.Path(netlist).read_text()
-    for level in LEVELS:
+    levels = levels_needed(text)
+    for level in levels:
         text += "\n" + (ROOT / level).read_text()
     devices = stack_devices(parse_subckts(text))
 
-    deck = write_deck(directory, devices, header, netlist, shift)
+    deck = write_deck(directory, devices, header, netlist, shift, levels)
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=directory)
     (directory / "op.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "error" in run.stderr.lower():

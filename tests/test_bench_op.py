@@ -89,3 +89,16 @@ def test_operating_point_with_hold_high_fails():
 def test_operating_point_without_hold_fails():
     with pytest.raises(op.MeasureError):
         op.parse_hold("v(vdd) = 1.7e+00\n")
+
+
+def test_a_drawn_core_in_the_netlist_replaces_its_level():
+    drawn = ".subckt robia_core vdd vss vg_p vg_n outp outn fold_p fold_n in_nbias in_pbias in_ptail\n" \
+            "+ out_nbias out_pbias cm_nbias off on hold hold_b sense_p sense_n\n.ends\n"
+    assert op.levels_needed(drawn) == ["spice/robia.spice"]
+    assert op.levels_needed("") == list(op.LEVELS)
+
+
+def test_shorted_dummies_are_left_out():
+    subckts = two_level()
+    subckts["robia"] = subckts.pop("robia_with_dummy")
+    assert op.stack_devices(subckts) == [("xdut.xcore.x1.xm1", "sky130_fd_pr__nfet_01v8_lvt")]

@@ -35,3 +35,11 @@ XM3 vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 L=0.75 W=6 nf=1
 xref vdd vss off in_nbias ref_part
 xcore vdd vss in_nbias x off robia_core
 .ends
+* a drawn pair's dummy, every terminal on the tail
+.subckt robia_with_dummy vdd vss in out off
+xcore vdd vss in out off robia_core_dummy
+.ends
+.subckt robia_core_dummy vdd vss in out off
+x1 vdd vss in out off leaf
+XD1 tail tail tail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1
+.ends
