@@ -94,22 +94,42 @@ C {lab_pin.sym} 340 440 0 0 {name=l31 lab=on}
 C {lab_pin.sym} 380 440 0 1 {name=l32 lab=vss}
 T {header driver} 430 420 0 0 0.2 0.2 {}
 T {miller capacitors} -40 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=C1 model=cap_mim_m3_1 W=14.7 L=14.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 630 0 1 {name=l33 lab=pgate_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=C1 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 630 0 1 {name=l33 lab=miller_pgate_p}
 C {lab_pin.sym} 0 690 0 1 {name=l34 lab=outp}
-T {0.44 pF miller} 50 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 660 0 0 {name=C2 model=cap_mim_m3_1 W=14.7 L=14.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 360 630 0 1 {name=l35 lab=ngate_p}
+T {0.54 pF, damped release} 50 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 660 0 0 {name=C2 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 360 630 0 1 {name=l35 lab=miller_ngate_p}
 C {lab_pin.sym} 360 690 0 1 {name=l36 lab=outp}
-T {0.44 pF miller} 410 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 660 0 0 {name=C3 model=cap_mim_m3_1 W=14.7 L=14.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 720 630 0 1 {name=l37 lab=pgate_n}
+T {0.54 pF, damped release} 410 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 660 0 0 {name=C3 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 630 0 1 {name=l37 lab=miller_pgate_n}
 C {lab_pin.sym} 720 690 0 1 {name=l38 lab=outn}
-T {0.44 pF miller} 770 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 660 0 0 {name=C4 model=cap_mim_m3_1 W=14.7 L=14.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1080 630 0 1 {name=l39 lab=ngate_n}
+T {0.54 pF, damped release} 770 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 660 0 0 {name=C4 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1080 630 0 1 {name=l39 lab=miller_ngate_n}
 C {lab_pin.sym} 1080 690 0 1 {name=l40 lab=outn}
-T {0.44 pF miller} 1130 640 0 0 0.2 0.2 {}
+T {0.54 pF, damped release} 1130 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 660 0 0 {name=R1 W=1 L=17 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 630 0 1 {name=l105 lab=pgate_p}
+C {lab_pin.sym} 1440 690 0 1 {name=l106 lab=miller_pgate_p}
+C {lab_pin.sym} 1420 660 0 0 {name=l107 lab=vss}
+T {6 kohm, zero tracks gm} 1490 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 660 0 0 {name=R2 W=1 L=17 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 630 0 1 {name=l108 lab=ngate_p}
+C {lab_pin.sym} 1800 690 0 1 {name=l109 lab=miller_ngate_p}
+C {lab_pin.sym} 1780 660 0 0 {name=l110 lab=vss}
+T {6 kohm, zero tracks gm} 1850 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2160 660 0 0 {name=R3 W=1 L=17 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2160 630 0 1 {name=l111 lab=pgate_n}
+C {lab_pin.sym} 2160 690 0 1 {name=l112 lab=miller_pgate_n}
+C {lab_pin.sym} 2140 660 0 0 {name=l113 lab=vss}
+T {6 kohm, zero tracks gm} 2210 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2520 660 0 0 {name=R4 W=1 L=17 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2520 630 0 1 {name=l114 lab=ngate_n}
+C {lab_pin.sym} 2520 690 0 1 {name=l115 lab=miller_ngate_n}
+C {lab_pin.sym} 2500 660 0 0 {name=l116 lab=vss}
+T {6 kohm, zero tracks gm} 2570 640 0 0 0.2 0.2 {}
 T {class-AB bias stacks} -40 780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M7 L=0.25 W=16.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -211,7 +231,7 @@ C {lab_pin.sym} 1100 1350 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 1060 1320 0 0 {name=l83 lab=hold}
 C {lab_pin.sym} 1100 1320 0 1 {name=l84 lab=vss}
 T {nmos gate to vss while hold} 1150 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1320 0 0 {name=M18 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 1320 0 0 {name=M18 L=0.15 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -219,8 +239,8 @@ C {lab_pin.sym} 1460 1290 0 1 {name=l85 lab=outp}
 C {lab_pin.sym} 1460 1350 0 1 {name=l86 lab=outn}
 C {lab_pin.sym} 1420 1320 0 0 {name=l87 lab=hold}
 C {lab_pin.sym} 1460 1320 0 1 {name=l88 lab=vss}
-T {outputs shorted while hold} 1510 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1320 0 0 {name=M19 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {lvt, on at mid-supply when cold} 1510 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1320 0 0 {name=M19 L=0.35 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -228,7 +248,7 @@ C {lab_pin.sym} 1820 1350 0 1 {name=l89 lab=outp}
 C {lab_pin.sym} 1820 1290 0 1 {name=l90 lab=outn}
 C {lab_pin.sym} 1780 1320 0 0 {name=l91 lab=hold_b}
 C {lab_pin.sym} 1820 1320 0 1 {name=l92 lab=vdd}
-T {outputs shorted while hold} 1870 1300 0 0 0.2 0.2 {}
+T {lvt, covers the upper common mode} 1870 1300 0 0 0.2 0.2 {}
 T {wire loads} -40 1440 0 0 0.3 0.3 {}
 C {capa.sym} 0 1540 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 1510 0 1 {name=l93 lab=pgate_p}
