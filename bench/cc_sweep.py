@@ -17,7 +17,7 @@ SCALES = (0.9, 1.0, 1.1)
 FIGURES = ("settle_diff", "settle_cm", "ring", "pm_main", "pm_cmfb")
 
 # the four Miller capacitors of robia_output, by their gate-to-output terminals
-MILLER = re.compile(r"^(XC\d+ [pn]gate_[pn] out[pn] sky130_fd_pr__cap_mim_m3_1) W=(\S+) L=(\S+)(.*)$")
+MILLER = re.compile(r"^(XC\d+ \S*gate_[pn] out[pn] sky130_fd_pr__cap_mim_m3_1) W=(\S+) L=(\S+)(.*)$")
 
 
 def scaled_netlists(scale):
