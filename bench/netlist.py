@@ -84,3 +84,9 @@ def mos_devices(subckts, top, path):
 
     walk(top, path, {})
     return found
+
+
+def levels_needed(netlist_text, levels, root):
+    """The hand-written levels, less those whose every subcircuit the netlist already holds (a drawn core)."""
+    defined = set(parse_subckts(netlist_text))
+    return [level for level in levels if not set(parse_subckts((root / level).read_text())) <= defined]

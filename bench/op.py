@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from netlist import mos_devices, parse_subckts  # noqa: E402
+from netlist import levels_needed as netlist_levels, mos_devices, parse_subckts  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 LEVELS = ("spice/robia_core.spice", "spice/robia.spice")
@@ -56,9 +56,7 @@ def device_vector(path, model, quantity):
 
 
 def levels_needed(netlist_text):
-    """The hand-written levels, less those whose every subcircuit the netlist already holds (a drawn core)."""
-    defined = set(parse_subckts(netlist_text))
-    return [level for level in LEVELS if not set(parse_subckts((ROOT / level).read_text())) <= defined]
+    return netlist_levels(netlist_text, LEVELS, ROOT)
 
 
 def write_deck(directory, devices, header, netlist, shift, levels):

@@ -12,6 +12,10 @@ except ImportError:
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "trim" / "src"))
     import robia_trim
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from netlist import levels_needed  # noqa: E402
+
+LEVELS = ("spice/robia_core.spice", "spice/robia.spice")
 COLD, HOT = -40.0, 125.0
 GAIN_STEP = 20e-3
 
@@ -33,8 +37,7 @@ def write_deck(path, root, header, netlist):
         "robia trim: one mismatch sample, codes picked by the production-trim procedure",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{root / "spice" / "robia_core.spice"}"',
-        f'.include "{root / "spice" / "robia.spice"}"',
+        *[f'.include "{root / level}"' for level in levels_needed(Path(netlist).read_text(), LEVELS, root)],
         ".option reltol=1e-4",
         "",
         f"xdut {pins} robia",

@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import trim  # noqa: E402
+from netlist import levels_needed  # noqa: E402
 from trim import SimulationError, robia_trim  # noqa: E402
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -17,18 +18,25 @@ FAILED_MEASURE = re.compile(r"^Error: measure\s+(\S+)\s")
 
 # measures that may find no crossing, as the settle bench lists them
 MAY_FAIL = {"last", "lastc", "entry", "tzero", "tturn", "errext", "larrive_in_nbias", "larrive_in_pbias"}
+TRIM_VDD, TRIM_TEMP = 1.8, 27.0
 SETTLE = ("diff_ns", "cm_ns", "ring_ratio", "cm_error_mv", "vod_hold_mv", "line_share")
 STAB = ("pm_main_deg", "pm_cmfb_deg", "fc_main_mhz", "fc_cmfb_mhz")
 
 
-def pick_bias_code(folder, root, header, netlist, vdd):
+def pick_bias_code(folder, root, header, netlist):
+    """The code that production picks: trimmed at 27 C and 1.8 V, whatever the corner's own conditions."""
     deck = folder / "trim.sp"
     trim.write_deck(deck, root, header, netlist)
+    lines = deck.read_text().splitlines()
+    at = next(index for index, line in enumerate(lines) if line.startswith(".include") and header in line)
+    lines[at + 1:at + 1] = [f".param vdd={TRIM_VDD}", f".temp {TRIM_TEMP}"]
+    deck.write_text("\n".join(lines) + "\n")
     with open(folder / "trim.log", "w") as log:
         simulator = trim.Simulator(deck, log)
         try:
             simulator.command("option noinit")
-            part = trim.Part(simulator, vdd)
+            part = trim.Part(simulator, TRIM_VDD)
+            part.set_temp(TRIM_TEMP)
             part.set_offset(0)
             return robia_trim.trim_bias(part.bias_current)
         finally:
@@ -45,10 +53,13 @@ def coded_deck(root, bench, header, netlist, code):
     params = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
     out = [lines[0] + f" (bias code {code} from the trim procedure)",
            f'.include "{header}"', f'.include "{netlist}"']
+    levels = levels_needed(Path(netlist).read_text(), trim.LEVELS, root)
     for line in lines[1:]:
         match = INCLUDE.match(line.strip())
         if not match:
             out.append(line)
+            continue
+        if match.group(1) in trim.LEVELS and match.group(1) not in levels:
             continue
         out.append(f'.include "{root / match.group(1)}"')
         if match.group(1) == "bench/fixture.spice":
@@ -90,9 +101,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
-    bias = pick_bias_code(folder, root, header, netlist, vdd)
+    bias = pick_bias_code(folder, root, header, netlist)
     settle = run_deck(folder, "settle", coded_deck(root, "bench/settle.sp", header, netlist, bias.code), SETTLE)
     stab = run_deck(folder, "stab", coded_deck(root, "bench/stab.sp", header, netlist, bias.code), STAB)
 
