@@ -61,7 +61,9 @@ C {lab_pin.sym} 1060 220 0 0 {name=l23 lab=on}
 C {lab_pin.sym} 1100 220 0 1 {name=l24 lab=vss}
 T {divider open while off} 1150 200 0 0 0.2 0.2 {}
 T {error amplifier} -40 340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M3 L=0.5 W=20.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {the load mirror runs at l 0.5 because its ratio sets the balanced fold current, and at l 0.25 it moved
+by 10% between -40 C and 125 C} 400 340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M3 L=0.5 W=31.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -69,7 +71,7 @@ C {lab_pin.sym} 20 410 0 1 {name=l25 lab=cm_nbias}
 C {lab_pin.sym} 20 470 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} -20 440 0 0 {name=l27 lab=cm_nbias}
 C {lab_pin.sym} 20 440 0 1 {name=l28 lab=vss}
-T {cm_nbias diode, 20 uA} 70 420 0 0 0.2 0.2 {}
+T {cm_nbias diode, 20 uA, wide} 70 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -79,7 +81,7 @@ C {lab_pin.sym} 380 470 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 340 440 0 0 {name=l31 lab=off}
 C {lab_pin.sym} 380 440 0 1 {name=l32 lab=vss}
 T {clamp while off} 430 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 440 0 0 {name=M5 L=0.5 W=22.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 720 440 0 0 {name=M5 L=0.5 W=33.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,7 +89,7 @@ C {lab_pin.sym} 740 410 0 1 {name=l33 lab=cm_tail}
 C {lab_pin.sym} 740 470 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 700 440 0 0 {name=l35 lab=cm_nbias}
 C {lab_pin.sym} 740 440 0 1 {name=l36 lab=vss}
-T {tail, 20 uA, low density for hot margin} 790 420 0 0 0.2 0.2 {}
+T {tail, 20 uA, wide for hot margin} 790 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 440 0 0 {name=M6 L=0.35 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -106,7 +108,7 @@ C {lab_pin.sym} 1460 470 0 1 {name=l42 lab=cm_tail}
 C {lab_pin.sym} 1420 440 0 0 {name=l43 lab=cm_ref}
 C {lab_pin.sym} 1460 440 0 1 {name=l44 lab=vss}
 T {reference side} 1510 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=M8 L=0.25 W=2.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=M8 L=0.5 W=2.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -114,8 +116,8 @@ C {lab_pin.sym} 1820 470 0 1 {name=l45 lab=cm_load_s}
 C {lab_pin.sym} 1820 410 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1780 440 0 0 {name=l47 lab=cm_load_s}
 C {lab_pin.sym} 1820 440 0 1 {name=l48 lab=vdd}
-T {short l, fast node} 1870 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M9 L=0.25 W=2.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {l 0.5, tracks m10} 1870 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M9 L=0.5 W=2.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -123,8 +125,8 @@ C {lab_pin.sym} 20 690 0 1 {name=l49 lab=cm_load_r}
 C {lab_pin.sym} 20 630 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} -20 660 0 0 {name=l51 lab=cm_load_r}
 C {lab_pin.sym} 20 660 0 1 {name=l52 lab=vdd}
-T {short l, fast node} 70 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 660 0 0 {name=M10 L=0.25 W=6.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {l 0.5, tracks m10} 70 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 660 0 0 {name=M10 L=0.5 W=5.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -132,7 +134,7 @@ C {lab_pin.sym} 380 690 0 1 {name=l53 lab=cm_ctrl}
 C {lab_pin.sym} 380 630 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 340 660 0 0 {name=l55 lab=cm_load_r}
 C {lab_pin.sym} 380 660 0 1 {name=l56 lab=vdd}
-T {20 uA into cm_ctrl} 430 640 0 0 0.2 0.2 {}
+T {20 uA into cm_ctrl, l 0.5} 430 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 660 0 0 {name=M11 L=0.35 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

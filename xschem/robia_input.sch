@@ -33,15 +33,15 @@ C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=in_nbias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {in_nbias diode, 40 uA} 70 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=M2 L=0.3 W=17.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=M2 L=0.3 W=21.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 380 30 0 1 {name=l5 lab=in_pbias}
+C {lab_pin.sym} 380 30 0 1 {name=l5 lab=pdiode_foot}
 C {lab_pin.sym} 380 -30 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 340 0 0 0 {name=l7 lab=in_pbias}
 C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vdd}
-T {in_pbias diode, 40 uA} 430 -20 0 0 0.2 0.2 {}
+T {in_pbias reference, m19 density} 430 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=M3 L=0.5 W=40 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1780 0 0 0 {name=l23 lab=on}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=vdd}
 T {clamp while off} 1870 -20 0 0 0.2 0.2 {}
 T {cascode gate bias} -40 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M7 L=0.3 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M7 L=0.3 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 20 250 0 1 {name=l25 lab=ncas}
 C {lab_pin.sym} 20 190 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} -20 220 0 0 {name=l27 lab=in_pbias}
 C {lab_pin.sym} 20 220 0 1 {name=l28 lab=vdd}
-T {ncas branch, 11 uA} 70 200 0 0 0.2 0.2 {}
+T {ncas branch, 13 uA} 70 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 220 0 0 {name=M8 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -234,24 +234,24 @@ C {lab_pin.sym} 1060 1320 0 0 {name=l90 lab=pcas}
 C {lab_pin.sym} 1100 1320 0 1 {name=l91 lab=vdd}
 T {short l, low vsdsat} 1150 1300 0 0 0.2 0.2 {}
 T {bottom folding sources and cascodes} -40 1440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=M23 L=0.75 W=36.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=M23 L=0.75 W=41 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1510 0 1 {name=l92 lab=foldb_p}
 C {lab_pin.sym} 20 1570 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} -20 1540 0 0 {name=l94 lab=in_nbias}
+C {lab_pin.sym} -20 1540 0 0 {name=l94 lab=rep_gate}
 C {lab_pin.sym} 20 1540 0 1 {name=l95 lab=vss}
-T {fixed part, 55 uA, long l for flicker} 70 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1540 0 0 {name=M24 L=0.75 W=36.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {fixed part, 0.72 of top, long l} 70 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1540 0 0 {name=M24 L=0.75 W=41 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 380 1510 0 1 {name=l96 lab=foldb_n}
 C {lab_pin.sym} 380 1570 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 340 1540 0 0 {name=l98 lab=in_nbias}
+C {lab_pin.sym} 340 1540 0 0 {name=l98 lab=rep_gate}
 C {lab_pin.sym} 380 1540 0 1 {name=l99 lab=vss}
-T {fixed part, 55 uA, long l for flicker} 430 1520 0 0 0.2 0.2 {}
+T {fixed part, 0.72 of top, long l} 430 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1540 0 0 {name=M25 L=0.35 W=4.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -289,7 +289,7 @@ C {lab_pin.sym} 1780 1540 0 0 {name=l114 lab=ncas}
 C {lab_pin.sym} 1820 1540 0 1 {name=l115 lab=vss}
 T {short l, low vdsat} 1870 1520 0 0 0.2 0.2 {}
 T {floating class-AB control} -40 1660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=M29 L=0.35 W=42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=M29 L=0.42 W=42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -297,8 +297,8 @@ C {lab_pin.sym} 20 1790 0 1 {name=l116 lab=float_drain_p}
 C {lab_pin.sym} 20 1730 0 1 {name=l117 lab=pgate_p}
 C {lab_pin.sym} -20 1760 0 0 {name=l118 lab=out_pbias}
 C {lab_pin.sym} 20 1760 0 1 {name=l119 lab=vdd}
-T {1.5 x stack density} 70 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 1760 0 0 {name=M30 L=0.35 W=18 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {l 0.42 for hot margin} 70 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 1760 0 0 {name=M30 L=0.42 W=18 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -306,8 +306,8 @@ C {lab_pin.sym} 380 1730 0 1 {name=l120 lab=pgate_p}
 C {lab_pin.sym} 380 1790 0 1 {name=l121 lab=float_source_p}
 C {lab_pin.sym} 340 1760 0 0 {name=l122 lab=out_nbias}
 C {lab_pin.sym} 380 1760 0 1 {name=l123 lab=vss}
-T {1.5 x stack density} 430 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1760 0 0 {name=M31 L=0.35 W=42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {l 0.42 for hot margin} 430 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1760 0 0 {name=M31 L=0.42 W=42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -315,8 +315,8 @@ C {lab_pin.sym} 740 1790 0 1 {name=l124 lab=float_drain_n}
 C {lab_pin.sym} 740 1730 0 1 {name=l125 lab=pgate_n}
 C {lab_pin.sym} 700 1760 0 0 {name=l126 lab=out_pbias}
 C {lab_pin.sym} 740 1760 0 1 {name=l127 lab=vdd}
-T {1.5 x stack density} 790 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 1760 0 0 {name=M32 L=0.35 W=18 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {l 0.42 for hot margin} 790 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 1760 0 0 {name=M32 L=0.42 W=18 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -324,10 +324,10 @@ C {lab_pin.sym} 1100 1730 0 1 {name=l128 lab=pgate_n}
 C {lab_pin.sym} 1100 1790 0 1 {name=l129 lab=float_source_n}
 C {lab_pin.sym} 1060 1760 0 0 {name=l130 lab=out_nbias}
 C {lab_pin.sym} 1100 1760 0 1 {name=l131 lab=vss}
-T {1.5 x stack density} 1150 1740 0 0 0.2 0.2 {}
+T {l 0.42 for hot margin} 1150 1740 0 0 0.2 0.2 {}
 T {the floating pair is opened while hold is high, because the gate clamps would otherwise
 drive current through it, and its lvt pmos leaks at 125 C while off} -40 1910 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M33 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M33 L=0.15 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -335,8 +335,8 @@ C {lab_pin.sym} 20 2170 0 1 {name=l132 lab=float_drain_p}
 C {lab_pin.sym} 20 2230 0 1 {name=l133 lab=ngate_p}
 C {lab_pin.sym} -20 2200 0 0 {name=l134 lab=hold_b}
 C {lab_pin.sym} 20 2200 0 1 {name=l135 lab=vss}
-T {open while hold} 70 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 2200 0 0 {name=M34 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {open while hold, low drop} 70 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 2200 0 0 {name=M34 L=0.15 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -344,8 +344,8 @@ C {lab_pin.sym} 380 2170 0 1 {name=l136 lab=float_source_p}
 C {lab_pin.sym} 380 2230 0 1 {name=l137 lab=ngate_p}
 C {lab_pin.sym} 340 2200 0 0 {name=l138 lab=hold_b}
 C {lab_pin.sym} 380 2200 0 1 {name=l139 lab=vss}
-T {open while hold} 430 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2200 0 0 {name=M35 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {open while hold, low drop} 430 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2200 0 0 {name=M35 L=0.15 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -353,8 +353,8 @@ C {lab_pin.sym} 740 2170 0 1 {name=l140 lab=float_drain_n}
 C {lab_pin.sym} 740 2230 0 1 {name=l141 lab=ngate_n}
 C {lab_pin.sym} 700 2200 0 0 {name=l142 lab=hold_b}
 C {lab_pin.sym} 740 2200 0 1 {name=l143 lab=vss}
-T {open while hold} 790 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 2200 0 0 {name=M36 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {open while hold, low drop} 790 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2200 0 0 {name=M36 L=0.15 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -362,7 +362,7 @@ C {lab_pin.sym} 1100 2170 0 1 {name=l144 lab=float_source_n}
 C {lab_pin.sym} 1100 2230 0 1 {name=l145 lab=ngate_n}
 C {lab_pin.sym} 1060 2200 0 0 {name=l146 lab=hold_b}
 C {lab_pin.sym} 1100 2200 0 1 {name=l147 lab=vss}
-T {open while hold} 1150 2180 0 0 0.2 0.2 {}
+T {open while hold, low drop} 1150 2180 0 0 0.2 0.2 {}
 T {wire loads} -40 2320 0 0 0.3 0.3 {}
 C {capa.sym} 0 2420 0 0 {name=C1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 2390 0 1 {name=l148 lab=fold_p}
@@ -388,3 +388,82 @@ C {capa.sym} 1800 2420 0 0 {name=C6 m=1 value=5f footprint=1206 device="ceramic 
 C {lab_pin.sym} 1800 2390 0 1 {name=l158 lab=in_pbias}
 C {lab_pin.sym} 1800 2450 0 1 {name=l159 lab=vss}
 T {wire load, estimate} 1850 2400 0 0 0.2 0.2 {}
+T {fold-level references} -40 2540 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=M43 L=0.15 W=60 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2610 0 1 {name=l160 lab=pdiode_foot}
+C {lab_pin.sym} 20 2670 0 1 {name=l161 lab=in_pbias}
+C {lab_pin.sym} -20 2640 0 0 {name=l162 lab=in_ptail}
+C {lab_pin.sym} 20 2640 0 1 {name=l163 lab=vdd}
+T {holds m2 drain at fold level} 70 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2640 0 0 {name=M37 L=0.3 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 380 2610 0 1 {name=l164 lab=vdd}
+C {lab_pin.sym} 380 2670 0 1 {name=l165 lab=rep_top}
+C {lab_pin.sym} 340 2640 0 0 {name=l166 lab=in_pbias}
+C {lab_pin.sym} 380 2640 0 1 {name=l167 lab=vdd}
+T {replica of m19, 1/2} 430 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2640 0 0 {name=M38 L=0.15 W=67.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 740 2610 0 1 {name=l168 lab=rep_top}
+C {lab_pin.sym} 740 2670 0 1 {name=l169 lab=rep_gate}
+C {lab_pin.sym} 700 2640 0 0 {name=l170 lab=in_ptail}
+C {lab_pin.sym} 740 2640 0 1 {name=l171 lab=vdd}
+T {same drop as m2 cascode} 790 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2640 0 0 {name=M39 L=0.75 W=28.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1100 2610 0 1 {name=l172 lab=rep_gate}
+C {lab_pin.sym} 1100 2670 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 1060 2640 0 0 {name=l174 lab=rep_gate}
+C {lab_pin.sym} 1100 2640 0 1 {name=l175 lab=vss}
+T {fixed-part diode, m23 l} 1150 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2640 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1460 2610 0 1 {name=l176 lab=rep_gate}
+C {lab_pin.sym} 1460 2670 0 1 {name=l177 lab=vss}
+C {lab_pin.sym} 1420 2640 0 0 {name=l178 lab=off}
+C {lab_pin.sym} 1460 2640 0 1 {name=l179 lab=vss}
+T {clamp while off} 1510 2620 0 0 0.2 0.2 {}
+T {m43 and m38 take their gate from in_ptail, which arrives with in_pbias, because pcas comes too late and
+in_pbias would collapse before it. the drains of m2 and m37 then sit up to 70 mV below the fold nodes} -40 2760 0 0 0.25 0.25 {}
+T {replica preset while hold} -40 2860 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2960 0 0 {name=M41 L=0.25 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2930 0 1 {name=l180 lab=vdd}
+C {lab_pin.sym} 20 2990 0 1 {name=l181 lab=hold_local}
+C {lab_pin.sym} -20 2960 0 0 {name=l182 lab=hold_b}
+C {lab_pin.sym} 20 2960 0 1 {name=l183 lab=vdd}
+T {local hold, low leak} 70 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 2960 0 0 {name=M42 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 380 2930 0 1 {name=l184 lab=hold_local}
+C {lab_pin.sym} 380 2990 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 340 2960 0 0 {name=l186 lab=hold_b}
+C {lab_pin.sym} 380 2960 0 1 {name=l187 lab=vss}
+T {local hold} 430 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2960 0 0 {name=M44 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 740 2930 0 1 {name=l188 lab=rep_gate}
+C {lab_pin.sym} 740 2990 0 1 {name=l189 lab=in_nbias}
+C {lab_pin.sym} 700 2960 0 0 {name=l190 lab=hold_local}
+C {lab_pin.sym} 740 2960 0 1 {name=l191 lab=vss}
+T {rep_gate to in_nbias} 790 2940 0 0 0.2 0.2 {}
+T {rep_gate carries 0.6 pF of gate on half the top current and would arrive after hold, so it is tied to
+in_nbias, which sits within a few percent of it, until hold falls. a kick capacitor here stalled the
+transient operating point at -40 C} -40 3080 0 0 0.25 0.25 {}
