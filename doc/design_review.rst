@@ -97,3 +97,58 @@ Two more cases were worked by hand from the plan and the specification. Both wer
      - serious
      - Not seen on the first cut, where the cascode gate tracks temperature. At ff, 1.7 V, 125 C the least margin was 111.2 mV, settling 28.3 ns and pm_main 62.6 deg. The uniform 100 mV rule stays, and the rows hold at both supply ends.
      - rows settle_diff_ff_hot, settle_cm_ff_hot, gain_ff_hot, pm_main_ff_hot, pm_cmfb_ff_hot and thd_ff_hot at ff, 125 C, 1.7 V and 1.9 V, and headroom at 125 C.
+
+Review of the first cut
+-----------------------
+
+The first cut was run at the four corners, over mismatch samples and at the crossings of the specification's ranges. Every locked row was met on the schematic. The faults below were each shown by a run, and each is now held by a row of the project's own configuration or by a kept run. Where such a row is not met yet, it stands in signoff/pending with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - At ss_cold hold fell 18.5 ns after pd with out_pbias at 0.64 V (final 0.16 V) and out_nbias at 1.14 V (final 1.40 V), because the bias-ready detector saw only lines inside robia_ref. The out_pbias sinks kept 71 mV of margin and carried 10% less than ibias_mon's device.
+     - serious
+     - Both class-AB lines are kicked at release and pulled by boosts that fade as their detectors trip. Each detector has its gate on the real line and its source on a replica of the line's stack, and hold falls only when ready and both detectors agree. The out_pbias sinks sit on a mirror of their own whose reference is cascoded at the line's level (104 mV of margin and 0.98 of the ibias_mon current at ss_cold).
+     - rows line_share_at_release and line_share_mismatch. op bench over the reference devices that feed the core's lines (row headroom).
+   * - R14
+     - pd's 50% level was taken from @vsupply[dc], which is 0 for a PWL source, so every settling and start-up figure started 0.5 to 0.7 ns late.
+     - moderate
+     - The threshold is the mean of pd's own levels before and after the edge. The settle measures are one file, bench/settle.control, shared with a known-answer deck.
+     - tests/test_settle_measures.py on tests/cases/settle_known_*.sp (1% times to 0.1 ns, a later extremum twice the first, a 50 mV offset, both orders, a hold that never falls).
+   * - R15
+     - ring_ratio reached 1.46 at tt with bias code 26, 2.15 at ff_cold, 1.7 to 2.3 at ff and 125 C and 7 to 9.5 at ss with low resistors and capacitors, and the measure saw only the first extremum after band entry.
+     - serious
+     - The measure takes the largest error after the first extremum or zero crossing that follows band entry. Miller capacitors of 0.54 pF with a 6 kohm res_high_po in series damp the release at every corner.
+     - rows ring, ring_mismatch, ring_trimmed and ring_trimmed_mismatch. stab at the picked code (rows pm_main_trimmed, pm_cmfb_trimmed). make cc_sweep, doc/cc_sweep.rst.
+   * - R16
+     - The folding mirrors did not track (lengths 0.75 and 0.5 um, drain voltages 0.2 to 0.3 V against 1.16 V), so the held-on output common mode sat 55 mV low at ff, 1.9 V, 125 C, with 22 mV sigma over mismatch.
+     - serious
+     - The in_pbias diode runs with its drain at the fold level through a cascode, and the bottom fixed sources mirror a replica of the top source at their own length. The CMFB load mirror is longer and its tail wider.
+     - rows cm_error and cm_error_mismatch.
+   * - R17
+     - The standard-threshold output equalizing switches were both off at mid-supply at ss_cold and 1.7 V, so vod was 71 mV at release.
+     - moderate
+     - LVT switches (NMOS 16/0.15, PMOS 32/0.35), 0.5 kohm at the worst point.
+     - row vod_at_release.
+   * - R18
+     - The floating PMOS left saturation with ss transistors and low resistors and capacitors at 125 C (-45 mV), margins were 78 mV and 82 mV at two other crossings, and the N tail kept 55 mV at ss_cold with the input common mode 0.2 V low.
+     - serious
+     - The floating pair runs at L = 0.42 um behind wider hold switches. The input common-mode range is stated as vdd/2 plus or minus 0.125 V, and the op bench covers the reference devices that feed the core.
+     - row headroom at every corner, ss_lowrc_hot included, at -40 C and 125 C and at both ends and the middle of the input common-mode range. make crossings, doc/crossings.rst.
+   * - R19
+     - With ss transistors and low resistors and capacitors the trim picks bias codes 0 to 8, outside the 7 to 26 bracket of the project's rows, and pm_main fell to 47.8 deg at code 26 there. The settle bench's gain included the offset.
+     - moderate
+     - The trimmed bench trims each part through the trim package on ibias_mon currents at 27 C and 1.8 V, as production does, then runs the settle and stab decks at the picked code at the corner. The gain is taken between pulses of opposite input sign.
+     - rows settle_diff_trimmed, settle_cm_trimmed, ring_trimmed, pm_main_trimmed, pm_cmfb_trimmed and their mismatch rows, at every corner including ss_lowrc_hot.
+   * - DC
+     - At -40 C the whole macro's operating point converged only by ngspice's transient fallback, which ended with out_nbias 1.6 mV off the powered-up state at ss_cold.
+     - moderate
+     - reltol of 1e-4 in the benches that linearize the held-on state, which then converge directly at every corner.
+     - row dc_operating_point (dcop bench: the operating point against the state 1 us after a power-up, within 1 mV).
