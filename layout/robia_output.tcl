@@ -14,8 +14,8 @@ set transistors {
     XM10 nfet_01v8_lvt 12    0.35 4  stack_n    out_nbias   out_nbias
     XM13 nfet_01v8     1     0.15 1  vss        off         out_nbias
     XM21 nfet_01v8     4     0.15 1  vss        on          header_gate
-    XM18 nfet_01v8     4     0.15 1  outp       hold        outn
-    XM19 pfet_01v8     8     0.15 1  outp       hold_b      outn
+    XM18 nfet_01v8_lvt 16    0.15 4  outp       hold        outn
+    XM19 pfet_01v8_lvt 32    0.35 4  outp       hold_b      outn
     XM20 pfet_01v8     8     0.15 1  vdd        on          header_gate
     XM12 pfet_01v8     1     0.15 1  vdd        on          out_pbias
     XM9  pfet_01v8_lvt 28    0.35 4  stack_p    out_pbias   out_pbias
@@ -38,18 +38,18 @@ set lower_nets {
 }
 set upper_nets {
     hold hold_b on off header_gate stack_n out_nbias stack_p out_pbias
-    pgate_p pgate_n ngate_p ngate_n outp outn
+    pgate_p pgate_n ngate_p ngate_n outp outn vss
 }
 
 # generator width is nf pitches plus the guard ring
 set row_width [expr {-$gap}]
 foreach {name type w l nf source gate drain} $transistors {
-    set row_width [expr {$row_width + $nf * ($l + 0.29) + 1.67 + $gap}]
+    set row_width [expr {$row_width + $nf * [strip_pitch $l] + 1.67 + $gap}]
 }
 set left [expr {-$row_width / 2.0}]
 set row_top 0
 foreach {name type w l nf source gate drain} $transistors {
-    set width [expr {$nf * ($l + 0.29) + 1.67}]
+    set width [expr {$nf * [strip_pitch $l] + 1.67}]
     set info [mos $name $type [format %.3f [expr {$w / $nf}]] $l $nf [expr {$left + $width / 2.0}] [expr {$name in $mirrored}]]
     set row_top [expr {max($row_top, [dict get $info top])}]
     dict set gap_after $name [expr {$left + $width + $gap / 2.0}]
@@ -70,32 +70,43 @@ foreach {name type w l nf source gate drain} $transistors {
 # feedthroughs in the gaps to the right of the devices named
 foreach {net device} {
     ngate_p XM16 pgate_p XM14 outp XM3 stack_n XM11 out_nbias XM10 header_gate XM21
-    out_pbias XM9 stack_p XM8 outn XM6 pgate_n XM2 ngate_n XM15
+    out_pbias XM9 stack_p XM8 outn XM6 pgate_n XM2 ngate_n XM15 vss XM13 vss XM20
 } {
     feed $net [dict get $gap_after $device]
 }
 
-# miller capacitors over the upper channel, top plate on the output gate
-# name, centre, top plate net, top plate exit, bottom plate exit
-set cap_bottom [expr {[dict get $upper outn] + 2.4}]
-set capacitors {
-    XC1 -26.64 pgate_p -24.0 -30.0
-    XC2  -8.88 ngate_p  -6.0 -12.0
-    XC4   8.88 ngate_n   6.0  12.0
-    XC3  26.64 pgate_n  24.0  30.0
+# miller capacitors and their series resistors over the upper channel, mirror images about the axis
+# name, centre, node, gate net, output net, and the resistor beside the capacitor on its outer side
+set miller_bottom [expr {[dict get $upper vss] + 1.8}]
+set millers {
+    XC1 XR1 -33.2  pgate_p outp
+    XC2 XR2 -9.78  ngate_p outp
+    XC4 XR4  9.78  ngate_n outn
+    XC3 XR3  33.2  pgate_n outn
 }
-foreach {name x top_net top_x bottom_x} $capacitors {
-    device $name sky130_fd_pr__cap_mim_m3_1 $x $cap_bottom w 14.7 l 14.7 mirror [expr {$x < 0}]
-    set bottom_net [expr {$x < 0 ? "outp" : "outn"}]
-    set exit_y [expr {$cap_bottom - 1.5}]
-    wire metal4 0.6 $top_x [expr {$cap_bottom + 1.0}] $top_x $exit_y
-    via3 $top_x $exit_y
-    wire metal3 0.4 $top_x $exit_y $top_x [dict get $upper $top_net]
-    via2 $top_x [dict get $upper $top_net]
-    dict lappend upper_pins $top_net $top_x
-    wire metal3 0.4 $bottom_x [expr {$cap_bottom + 0.5}] $bottom_x [dict get $upper $bottom_net]
-    via2 $bottom_x [dict get $upper $bottom_net]
-    dict lappend upper_pins $bottom_net $bottom_x
+foreach {cap resistor x gate_net out_net} $millers {
+    set side [expr {$x < 0 ? -1 : 1}]
+    device $cap sky130_fd_pr__cap_mim_m3_1 $x $miller_bottom w 16.5 l 16.5 mirror [expr {$side < 0}]
+    set bottom_x [expr {$x + $side * 3.0}]
+    wire metal3 0.4 $bottom_x [expr {$miller_bottom + 0.5}] $bottom_x [dict get $upper $out_net]
+    via2 $bottom_x [dict get $upper $out_net]
+    dict lappend upper_pins $out_net $bottom_x
+
+    # the kit has no generator for a 1 um high-po resistor, so the 0.69 um one is drawn wider
+    set resistor_x [expr {$x + $side * 11.71}]
+    set info [device $resistor sky130_fd_pr__res_high_po_0p69 $resistor_x $miller_bottom \
+        w 1 l 17 wmin 1 wmax 1 guard 1 viagl 100 mirror [expr {$side > 0}]]
+    pin upper vss [dict get $info tie] [expr {$miller_bottom + 0.4}]
+    pin upper $gate_net $resistor_x [expr {$miller_bottom + 1.9}]
+
+    # node end over the capacitor and down onto its top plate
+    set node_y [expr {[dict get $info top] - 1.9}]
+    set plate_x [expr {$x + $side * 6.0}]
+    via1 $resistor_x $node_y
+    via2 $resistor_x $node_y
+    via3 $resistor_x $node_y
+    wire metal4 0.6 $resistor_x $node_y $plate_x $node_y
+    wire metal4 0.6 $plate_x [expr {$node_y + 0.3}] $plate_x [expr {$miller_bottom + 14.0}]
 }
 
 tracks lower

@@ -56,6 +56,8 @@ robia_output:
 | XM5, XM6 | nfet_01v8_lvt | 3 | 0.35 | 6 | 18 | output NMOS, six units of XM11 |
 | XM9 | pfet_01v8_lvt | 7 | 0.35 | 4 | 28 | floating PMOS replica |
 | XM10 | nfet_01v8_lvt | 3 | 0.35 | 4 | 12 | floating NMOS replica |
+| XM18 | nfet_01v8_lvt | 4 | 0.15 | 4 | 16 | output equalizing switch, NMOS |
+| XM19 | pfet_01v8_lvt | 8 | 0.35 | 4 | 32 | output equalizing switch, PMOS |
 
 robia_input:
 
@@ -82,27 +84,31 @@ robia_input:
 
 The in_nbias mirror (XM1, XM9, XM13) is built from equal 2.25 um fingers. The in_pbias and in_ptail families are not yet in whole ratios in the schematic, so their fingers differ. The device table at the top of layout/robia_input.tcl sets every size, the instance count and the fingers per instance.
 
-The 2/3 replica ratios hold against the floating pair of robia_input, whose PMOS is drawn as six 7 um fingers and its NMOS as six 3 um fingers, each in two instances of three. The outn half is the mirror image of the outp half. The bias stacks, the header inverter and the output equalizing switches sit between the two halves. The device table at the top of layout/robia_output.tcl sets every size, so the cell follows the schematic when its sizes change.
+The 2/3 replica ratios hold against the floating pair of robia_input, whose PMOS is drawn as six 7 um fingers and its NMOS as six 3 um fingers, each in two instances of three. The outn half is the mirror image of the outp half. The bias stacks, the header inverter and the output equalizing switches sit between the two halves. The output PMOS has six 3.6 um fingers like its replica XM8, and the headers twelve 8.35 um fingers like the two of XM7.
+
+The four Miller capacitors (16.5 x 16.5 um) stand above the upper channel, mirror images about the axis, each with its series resistor (XR1 to XR4, 1 x 17 um) on its outer side. A resistor joins its output gate track at its lower end, and its upper end reaches the top plate of its capacitor on metal4. The kit's generators draw high-po resistors only in the five standard widths, so the 1 um units are drawn by the 0.69 um generator with its width limits set to 1 um. Magic extracts them as res_high_po of W = 1 um. The device table at the top of layout/robia_output.tcl sets every size, so the cell follows the schematic when its sizes change.
 
 ## Results
 
 | Cell | Size (um) | Area (um²) | DRC | LVS | Wiring capacitance |
 |---|---|---|---|---|---|
 | robia_cmfb | 55.8 x 56.5 | 3153 | no errors | match | |
-| robia_output | 105.3 x 53.8 | 5669 | no errors | match | |
-| robia_input | 179.2 x 60.0 | 10749 | no errors | match | |
-| robia_core | 195.2 x 175.2 | 34188 | no errors | match | 1777 fF |
+| robia_output | 109.2 x 61.7 | 6736 | no errors | match | |
+| robia_input | 176.7 x 60.8 | 10749 | no errors | match | |
+| robia_core | 195.2 x 183.1 | 35734 | no errors | match | 1843 fF |
 
 DRC covers the kit's KLayout deck and Magic's full rules. Density and antenna rules are not run on these cells. The wiring capacitance is the total that `signoff extract` finds in robia_core, coupling included.
 
 | Net | Wiring capacitance (fF) |
 |---|---|
-| pgate_p, pgate_n | 127.2, 127.2 |
-| ngate_p, ngate_n | 81.9, 83.1 |
+| pgate_p, pgate_n | 106.4, 106.7 |
+| ngate_p, ngate_n | 61.8, 62.9 |
+| miller_pgate_p, miller_pgate_n | 28.1, 28.1 |
+| miller_ngate_p, miller_ngate_n | 28.3, 28.3 |
 | fold_p, fold_n | 56.0, 59.1 |
 | foldb_p, foldb_n | 55.3, 59.3 |
-| outp, outn | 73.7, 74.3 |
+| outp, outn | 96.6, 94.6 |
 | vg_p, vg_n | 19.4, 20.0 |
-| out_nbias, out_pbias | 90.6, 102.4 |
+| out_nbias, out_pbias | 94.4, 105.7 |
 
 The folding nodes carry about 10 times the 5 fF wire load that the schematic assumes, because each of them runs the full width of robia_input in two channels. Their p and n values differ by 5 to 7% because adjacent tracks in a channel have different neighbours.
