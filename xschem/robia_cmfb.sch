@@ -88,7 +88,7 @@ C {lab_pin.sym} 740 470 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 700 440 0 0 {name=l35 lab=cm_nbias}
 C {lab_pin.sym} 740 440 0 1 {name=l36 lab=vss}
 T {tail, 20 uA, low density for hot margin} 790 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 440 0 0 {name=M6 L=0.35 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 440 0 0 {name=M6 L=0.35 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -96,8 +96,8 @@ C {lab_pin.sym} 1100 410 0 1 {name=l37 lab=cm_load_s}
 C {lab_pin.sym} 1100 470 0 1 {name=l38 lab=cm_tail}
 C {lab_pin.sym} 1060 440 0 0 {name=l39 lab=cm_sense}
 C {lab_pin.sym} 1100 440 0 1 {name=l40 lab=vss}
-T {sense side, low gm/id on purpose} 1150 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 440 0 0 {name=M7 L=0.35 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {sense side, low gm/id, 2 x 2 um} 1150 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 440 0 0 {name=M7 L=0.35 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 1460 410 0 1 {name=l41 lab=cm_load_r}
 C {lab_pin.sym} 1460 470 0 1 {name=l42 lab=cm_tail}
 C {lab_pin.sym} 1420 440 0 0 {name=l43 lab=cm_ref}
 C {lab_pin.sym} 1460 440 0 1 {name=l44 lab=vss}
-T {reference side} 1510 420 0 0 0.2 0.2 {}
+T {reference side, 2 x 2 um} 1510 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=M8 L=0.25 W=2.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -169,12 +169,3 @@ C {lab_pin.sym} 1820 630 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} 1780 660 0 0 {name=l71 lab=on}
 C {lab_pin.sym} 1820 660 0 1 {name=l72 lab=vdd}
 T {clamp while off} 1870 640 0 0 0.2 0.2 {}
-T {wire loads} -40 780 0 0 0.3 0.3 {}
-C {capa.sym} 0 880 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 850 0 1 {name=l73 lab=cm_sense}
-C {lab_pin.sym} 0 910 0 1 {name=l74 lab=vss}
-T {wire load, estimate} 50 860 0 0 0.2 0.2 {}
-C {capa.sym} 360 880 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 360 850 0 1 {name=l75 lab=cm_ctrl}
-C {lab_pin.sym} 360 910 0 1 {name=l76 lab=vss}
-T {wire load, estimate} 410 860 0 0 0.2 0.2 {}

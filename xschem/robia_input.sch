@@ -363,28 +363,3 @@ C {lab_pin.sym} 1100 2230 0 1 {name=l145 lab=ngate_n}
 C {lab_pin.sym} 1060 2200 0 0 {name=l146 lab=hold_b}
 C {lab_pin.sym} 1100 2200 0 1 {name=l147 lab=vss}
 T {open while hold} 1150 2180 0 0 0.2 0.2 {}
-T {wire loads} -40 2320 0 0 0.3 0.3 {}
-C {capa.sym} 0 2420 0 0 {name=C1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 2390 0 1 {name=l148 lab=fold_p}
-C {lab_pin.sym} 0 2450 0 1 {name=l149 lab=vss}
-T {wire load, estimate} 50 2400 0 0 0.2 0.2 {}
-C {capa.sym} 360 2420 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 360 2390 0 1 {name=l150 lab=fold_n}
-C {lab_pin.sym} 360 2450 0 1 {name=l151 lab=vss}
-T {wire load, estimate} 410 2400 0 0 0.2 0.2 {}
-C {capa.sym} 720 2420 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 2390 0 1 {name=l152 lab=foldb_p}
-C {lab_pin.sym} 720 2450 0 1 {name=l153 lab=vss}
-T {wire load, estimate} 770 2400 0 0 0.2 0.2 {}
-C {capa.sym} 1080 2420 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1080 2390 0 1 {name=l154 lab=foldb_n}
-C {lab_pin.sym} 1080 2450 0 1 {name=l155 lab=vss}
-T {wire load, estimate} 1130 2400 0 0 0.2 0.2 {}
-C {capa.sym} 1440 2420 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 2390 0 1 {name=l156 lab=in_nbias}
-C {lab_pin.sym} 1440 2450 0 1 {name=l157 lab=vss}
-T {wire load, estimate} 1490 2400 0 0 0.2 0.2 {}
-C {capa.sym} 1800 2420 0 0 {name=C6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 2390 0 1 {name=l158 lab=in_pbias}
-C {lab_pin.sym} 1800 2450 0 1 {name=l159 lab=vss}
-T {wire load, estimate} 1850 2400 0 0 0.2 0.2 {}

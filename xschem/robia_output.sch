@@ -19,7 +19,7 @@ C {ipin.sym} -400 440 0 0 {name=p12 lab=on}
 C {ipin.sym} -400 480 0 0 {name=p13 lab=hold}
 C {ipin.sym} -400 520 0 0 {name=p14 lab=hold_b}
 T {output pairs with headers} -40 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.25 W=100 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.25 W=100.2 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -27,8 +27,8 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=head_p}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=header_gate}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {std vt, 20 mV at release peak} 70 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=M2 L=0.25 W=100 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
+T {std vt, 20 mV drop, 6 units of M7} 70 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=M2 L=0.25 W=100.2 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -36,8 +36,8 @@ C {lab_pin.sym} 380 30 0 1 {name=l5 lab=head_n}
 C {lab_pin.sym} 380 -30 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 340 0 0 0 {name=l7 lab=header_gate}
 C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vdd}
-T {std vt, 20 mV at release peak} 430 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 0 0 0 {name=M3 L=0.5 W=21.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {std vt, 20 mV drop, 6 units of M7} 430 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 0 0 0 {name=M3 L=0.5 W=21.6 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -45,8 +45,8 @@ C {lab_pin.sym} 740 30 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} 740 -30 0 1 {name=l10 lab=head_p}
 C {lab_pin.sym} 700 0 0 0 {name=l11 lab=pgate_p}
 C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vdd}
-T {110 uA, l 0.5 keeps vsg up when hot} 790 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=M4 L=0.5 W=21.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {110 uA, 6 units of M8, l 0.5 for hot vsg} 790 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=M4 L=0.5 W=21.6 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -54,8 +54,8 @@ C {lab_pin.sym} 1100 30 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 1100 -30 0 1 {name=l14 lab=head_n}
 C {lab_pin.sym} 1060 0 0 0 {name=l15 lab=pgate_n}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=vdd}
-T {110 uA, l 0.5 keeps vsg up when hot} 1150 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=M5 L=0.35 W=18 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {110 uA, 6 units of M8, l 0.5 for hot vsg} 1150 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=M5 L=0.35 W=18 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -63,8 +63,8 @@ C {lab_pin.sym} 1460 -30 0 1 {name=l17 lab=outp}
 C {lab_pin.sym} 1460 30 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 1420 0 0 0 {name=l19 lab=ngate_p}
 C {lab_pin.sym} 1460 0 0 1 {name=l20 lab=vss}
-T {110 uA quiescent} 1510 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M6 L=0.35 W=18 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {110 uA, 6 units of M11} 1510 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M6 L=0.35 W=18 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} 1820 30 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 1780 0 0 0 {name=l23 lab=ngate_n}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=vss}
-T {110 uA quiescent} 1870 -20 0 0 0.2 0.2 {}
+T {110 uA, 6 units of M11} 1870 -20 0 0 0.2 0.2 {}
 T {the headers are driven by a local inverter from on, because their 0.45 pF of gate
 would otherwise load the off line beyond what the reference drives} -40 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M20 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -131,7 +131,7 @@ C {lab_pin.sym} 2520 690 0 1 {name=l115 lab=miller_ngate_n}
 C {lab_pin.sym} 2500 660 0 0 {name=l116 lab=vss}
 T {6 kohm, zero tracks gm} 2570 640 0 0 0.2 0.2 {}
 T {class-AB bias stacks} -40 780 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M7 L=0.25 W=16.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M7 L=0.25 W=16.7 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 380 850 0 1 {name=l46 lab=stack_head}
 C {lab_pin.sym} 340 880 0 0 {name=l47 lab=stack_p}
 C {lab_pin.sym} 380 880 0 1 {name=l48 lab=vdd}
 T {output pmos replica, 1/6} 430 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 880 0 0 {name=M9 L=0.35 W=28 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 880 0 0 {name=M9 L=0.35 W=28 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -157,8 +157,8 @@ C {lab_pin.sym} 740 910 0 1 {name=l49 lab=out_pbias}
 C {lab_pin.sym} 740 850 0 1 {name=l50 lab=stack_p}
 C {lab_pin.sym} 700 880 0 0 {name=l51 lab=out_pbias}
 C {lab_pin.sym} 740 880 0 1 {name=l52 lab=vdd}
-T {floating pmos replica, 2/3} 790 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 880 0 0 {name=M10 L=0.35 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {floating pmos replica, 2/3, 7 um fingers} 790 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 880 0 0 {name=M10 L=0.35 W=12 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 1100 850 0 1 {name=l53 lab=out_nbias}
 C {lab_pin.sym} 1100 910 0 1 {name=l54 lab=stack_n}
 C {lab_pin.sym} 1060 880 0 0 {name=l55 lab=out_nbias}
 C {lab_pin.sym} 1100 880 0 1 {name=l56 lab=vss}
-T {floating nmos replica, 2/3} 1150 860 0 0 0.2 0.2 {}
+T {floating nmos replica, 2/3, 3 um fingers} 1150 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 880 0 0 {name=M11 L=0.35 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -231,7 +231,7 @@ C {lab_pin.sym} 1100 1350 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 1060 1320 0 0 {name=l83 lab=hold}
 C {lab_pin.sym} 1100 1320 0 1 {name=l84 lab=vss}
 T {nmos gate to vss while hold} 1150 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 1320 0 0 {name=M18 L=0.15 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 1320 0 0 {name=M18 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -240,7 +240,7 @@ C {lab_pin.sym} 1460 1350 0 1 {name=l86 lab=outn}
 C {lab_pin.sym} 1420 1320 0 0 {name=l87 lab=hold}
 C {lab_pin.sym} 1460 1320 0 1 {name=l88 lab=vss}
 T {lvt, on at mid-supply when cold} 1510 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1320 0 0 {name=M19 L=0.35 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1320 0 0 {name=M19 L=0.35 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -249,28 +249,3 @@ C {lab_pin.sym} 1820 1290 0 1 {name=l90 lab=outn}
 C {lab_pin.sym} 1780 1320 0 0 {name=l91 lab=hold_b}
 C {lab_pin.sym} 1820 1320 0 1 {name=l92 lab=vdd}
 T {lvt, covers the upper common mode} 1870 1300 0 0 0.2 0.2 {}
-T {wire loads} -40 1440 0 0 0.3 0.3 {}
-C {capa.sym} 0 1540 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1510 0 1 {name=l93 lab=pgate_p}
-C {lab_pin.sym} 0 1570 0 1 {name=l94 lab=vss}
-T {wire load, estimate} 50 1520 0 0 0.2 0.2 {}
-C {capa.sym} 360 1540 0 0 {name=C6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 360 1510 0 1 {name=l95 lab=ngate_p}
-C {lab_pin.sym} 360 1570 0 1 {name=l96 lab=vss}
-T {wire load, estimate} 410 1520 0 0 0.2 0.2 {}
-C {capa.sym} 720 1540 0 0 {name=C7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 1510 0 1 {name=l97 lab=pgate_n}
-C {lab_pin.sym} 720 1570 0 1 {name=l98 lab=vss}
-T {wire load, estimate} 770 1520 0 0 0.2 0.2 {}
-C {capa.sym} 1080 1540 0 0 {name=C8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1080 1510 0 1 {name=l99 lab=ngate_n}
-C {lab_pin.sym} 1080 1570 0 1 {name=l100 lab=vss}
-T {wire load, estimate} 1130 1520 0 0 0.2 0.2 {}
-C {capa.sym} 1440 1540 0 0 {name=C9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 1510 0 1 {name=l101 lab=outp}
-C {lab_pin.sym} 1440 1570 0 1 {name=l102 lab=vss}
-T {wire load, estimate} 1490 1520 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1540 0 0 {name=C10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 1510 0 1 {name=l103 lab=outn}
-C {lab_pin.sym} 1800 1570 0 1 {name=l104 lab=vss}
-T {wire load, estimate} 1850 1520 0 0 0.2 0.2 {}
