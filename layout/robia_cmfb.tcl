@@ -2,39 +2,39 @@ source layout/draw.tcl
 
 start_cell robia_cmfb {vdd vss outp outn cm_ctrl cm_nbias off on}
 
-# name, type, w, l, x, source, gate, drain
+# name, type, w, l, fingers, x, source, gate, drain
 # x = 0 is the axis of the core, and every transistor stands on y = 0
 set transistors {
-    XM3   nfet_01v8     20.8 0.5  -26.0 vss     cm_nbias  cm_nbias
-    XM1   pfet_01v8     4    0.15 -21.9 vdd     off       divider_top
-    XM2   nfet_01v8     2    0.15 -18.3 vss     on        divider_bottom
-    XM4   nfet_01v8     1    0.15 -14.7 vss     off       cm_nbias
-    XM13  pfet_01v8     1    0.15 -11.1 vdd     on        cm_load_s
-    XM8   pfet_01v8     2.9  0.25 -7.5  vdd     cm_load_s cm_load_s
-    XM6a  nfet_01v8_lvt 2    0.35 -3.9  cm_tail cm_sense  cm_load_s
-    XM7a  nfet_01v8_lvt 2    0.35 -1.3  cm_tail cm_ref    cm_load_r
-    XM7b  nfet_01v8_lvt 2    0.35  1.3  cm_tail cm_ref    cm_load_r
-    XM6b  nfet_01v8_lvt 2    0.35  3.9  cm_tail cm_sense  cm_load_s
-    XM9   pfet_01v8     2.9  0.25  7.5  vdd     cm_load_r cm_load_r
-    XM14  pfet_01v8     1    0.15  11.1 vdd     on        cm_load_r
-    XM10  pfet_01v8     6.8  0.25  14.7 vdd     cm_load_r cm_ctrl
-    XM11  nfet_01v8     2.8  0.35  18.3 vss     cm_ctrl   cm_ctrl
-    XM12  nfet_01v8     1    0.15  21.9 vss     off       cm_ctrl
-    XM5   nfet_01v8     22.4 0.5   26.0 vss     cm_nbias  cm_tail
+    XM3  nfet_01v8     31.2 0.5  13 -30.4 vss     cm_nbias  cm_nbias
+    XM1  pfet_01v8     4    0.15 1  -21.9 vdd     off       divider_top
+    XM2  nfet_01v8     2    0.15 1  -18.3 vss     on        divider_bottom
+    XM4  nfet_01v8     1    0.15 1  -14.7 vss     off       cm_nbias
+    XM13 pfet_01v8     1    0.15 1  -11.1 vdd     on        cm_load_s
+    XM8  pfet_01v8     2.9  0.5  1   -7.5 vdd     cm_load_s cm_load_s
+    XM6a nfet_01v8_lvt 2    0.35 1   -3.9 cm_tail cm_sense  cm_load_s
+    XM7a nfet_01v8_lvt 2    0.35 1   -1.3 cm_tail cm_ref    cm_load_r
+    XM7b nfet_01v8_lvt 2    0.35 1    1.3 cm_tail cm_ref    cm_load_r
+    XM6b nfet_01v8_lvt 2    0.35 1    3.9 cm_tail cm_sense  cm_load_s
+    XM9  pfet_01v8     2.9  0.5  1    7.5 vdd     cm_load_r cm_load_r
+    XM14 pfet_01v8     1    0.15 1   11.1 vdd     on        cm_load_r
+    XM10 pfet_01v8     5.2  0.5  1   14.7 vdd     cm_load_r cm_ctrl
+    XM11 nfet_01v8     2.8  0.35 1   18.3 vss     cm_ctrl   cm_ctrl
+    XM12 nfet_01v8     1    0.15 1   21.9 vss     off       cm_ctrl
+    XM5  nfet_01v8     33.6 0.5  14  30.8 vss     cm_nbias  cm_tail
 }
 
 # the pair is ABBA with every source on the inner strip
 set mirrored {XM6a XM7a}
 
-# the long mirror devices stand at the ends, and their gates drop straight to the lower channel
+# the cm_nbias mirror stands at the ends, and its gates drop straight to the lower channel
 set gate_sides {XM3 left XM5 right}
 
 set lower_nets {cm_tail cm_load_s cm_load_r cm_nbias cm_ctrl divider_top divider_bottom vdd vss}
 set upper_nets {off on cm_load_s cm_load_r cm_ctrl cm_sense cm_ref divider_top divider_bottom vss}
 
 set row_top 0
-foreach {name type w l x source gate drain} $transistors {
-    set info [mos $name $type $w $l 1 $x [expr {$name in $mirrored}]]
+foreach {name type w l nf x source gate drain} $transistors {
+    set info [mos $name $type [format %.3f [expr {$w / $nf}]] $l $nf $x [expr {$name in $mirrored}]]
     if {![dict exists $gate_sides $name]} {
         set row_top [expr {max($row_top, [dict get $info top])}]
     }
@@ -48,7 +48,7 @@ foreach net $upper_nets {
     dict set upper $net [expr {$row_top + 1.2 + 0.8 * [lsearch $upper_nets $net]}]
 }
 
-foreach {name type w l x source gate drain} $transistors {
+foreach {name type w l nf x source gate drain} $transistors {
     set side [expr {[dict exists $gate_sides $name] ? [dict get $gate_sides $name] : ""}]
     mos_pins $name $source $gate $drain $side
 }

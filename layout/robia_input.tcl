@@ -13,42 +13,50 @@ set sizes {
     XD1  nfet_01v8_lvt 6.25  0.35 1 1 vss            vss       vss
     XD2  nfet_01v8_lvt 6.25  0.35 1 1 vss            vss       vss
     XM13 nfet_01v8     36    0.5  2 8 vss            in_nbias  ntail
-    XM23 nfet_01v8     36.75 0.75 2 4 vss            in_nbias  foldb_p
-    XM24 nfet_01v8     36.75 0.75 2 4 vss            in_nbias  foldb_n
+    XM23 nfet_01v8     41    0.75 2 5 vss            rep_gate  foldb_p
+    XM24 nfet_01v8     41    0.75 2 5 vss            rep_gate  foldb_n
     XM25 nfet_01v8     4.2   0.35 2 1 vss            cm_ctrl   foldb_p
     XM26 nfet_01v8     4.2   0.35 2 1 vss            cm_ctrl   foldb_n
     XM27 nfet_01v8     24    0.15 2 2 foldb_p        ncas      ngate_p
     XM28 nfet_01v8     24    0.15 2 2 foldb_n        ncas      ngate_n
-    XM30 nfet_01v8_lvt 18    0.35 2 3 float_source_p out_nbias pgate_p
-    XM32 nfet_01v8_lvt 18    0.35 2 3 float_source_n out_nbias pgate_n
-    XM33 nfet_01v8     4     0.15 1 1 ngate_p        hold_b    float_drain_p
-    XM34 nfet_01v8     4     0.15 1 1 ngate_p        hold_b    float_source_p
-    XM35 nfet_01v8     4     0.15 1 1 ngate_n        hold_b    float_drain_n
-    XM36 nfet_01v8     4     0.15 1 1 ngate_n        hold_b    float_source_n
+    XM30 nfet_01v8_lvt 18    0.42 2 3 float_source_p out_nbias pgate_p
+    XM32 nfet_01v8_lvt 18    0.42 2 3 float_source_n out_nbias pgate_n
+    XM33 nfet_01v8     16    0.15 1 4 ngate_p        hold_b    float_drain_p
+    XM34 nfet_01v8     16    0.15 1 4 ngate_p        hold_b    float_source_p
+    XM35 nfet_01v8     16    0.15 1 4 ngate_n        hold_b    float_drain_n
+    XM36 nfet_01v8     16    0.15 1 4 ngate_n        hold_b    float_source_n
     XM1  nfet_01v8     22.5  0.5  1 10 vss            in_nbias  in_nbias
     XM4  nfet_01v8     1     0.15 1 1 vss            off       in_nbias
     XM8  nfet_01v8     0.5   0.15 1 1 ncas_foot      ncas      ncas
     XM9  nfet_01v8     11.25 0.5  1 5 vss            in_nbias  pcas
     XM11 nfet_01v8     1     0.15 1 1 vss            off       ncas
+    XM39 nfet_01v8     28.7  0.75 1 7 vss            rep_gate  rep_gate
+    XM40 nfet_01v8     1     0.15 1 1 vss            off       rep_gate
+    XM42 nfet_01v8     1     0.15 1 1 vss            hold_b    hold_local
+    XM44 nfet_01v8     4     0.15 1 1 in_nbias       hold_local rep_gate
 
     XM17 pfet_01v8_lvt 60    0.35 2 4 ptail          vg_p      foldb_n
     XM18 pfet_01v8_lvt 60    0.35 2 4 ptail          vg_n      foldb_p
     XD3  pfet_01v8_lvt 7.5   0.35 1 1 ptail          ptail     ptail
     XD4  pfet_01v8_lvt 7.5   0.35 1 1 ptail          ptail     ptail
-    XM14 pfet_01v8     63.4  0.5  2 6 vdd            in_ptail  ptail
-    XM19 pfet_01v8     48    0.3  2 4 vdd            in_pbias  fold_p
-    XM20 pfet_01v8     48    0.3  2 4 vdd            in_pbias  fold_n
+    XM14 pfet_01v8     64    0.5  2 8 vdd            in_ptail  ptail
+    XM19 pfet_01v8     48    0.3  2 20 vdd            in_pbias  fold_p
+    XM20 pfet_01v8     48    0.3  2 20 vdd            in_pbias  fold_n
     XM21 pfet_01v8     60    0.15 2 4 fold_p         pcas      pgate_p
     XM22 pfet_01v8     60    0.15 2 4 fold_n         pcas      pgate_n
-    XM29 pfet_01v8_lvt 42    0.35 2 3 pgate_p        out_pbias float_drain_p
-    XM31 pfet_01v8_lvt 42    0.35 2 3 pgate_n        out_pbias float_drain_n
-    XM2  pfet_01v8     17.6  0.3  1 4 vdd            in_pbias  in_pbias
-    XM3  pfet_01v8     40    0.5  1 8 vdd            in_ptail  in_ptail
+    XM29 pfet_01v8_lvt 42    0.42 2 3 pgate_p        out_pbias float_drain_p
+    XM31 pfet_01v8_lvt 42    0.42 2 3 pgate_n        out_pbias float_drain_n
+    XM2  pfet_01v8     21.6  0.3  1 18 vdd            in_pbias  pdiode_foot
+    XM3  pfet_01v8     40    0.5  1 10 vdd            in_ptail  in_ptail
     XM5  pfet_01v8     1     0.15 1 1 vdd            on        in_pbias
     XM6  pfet_01v8     1     0.15 1 1 vdd            on        in_ptail
-    XM7  pfet_01v8     5     0.3  1 1 vdd            in_pbias  ncas
+    XM7  pfet_01v8     6     0.3  1 5 vdd            in_pbias  ncas
     XM10 pfet_01v8     5     0.3  1 1 vdd            pcas      pcas
     XM12 pfet_01v8     1     0.15 1 1 vdd            on        pcas
+    XM43 pfet_01v8     60    0.15 1 8 pdiode_foot    in_ptail  in_pbias
+    XM37 pfet_01v8     24    0.3  1 20 vdd            in_pbias  rep_top
+    XM38 pfet_01v8     67.5  0.15 1 9 rep_top        in_ptail  rep_gate
+    XM41 pfet_01v8     2     0.25 1 1 vdd            hold_b    hold_local
 }
 
 # the p pair and its dummies sit in wells on their common source
@@ -65,23 +73,23 @@ set resistors {
 
 # rows from the axis outwards, the left half mirrored
 # the left half is the right half with every p and n device exchanged, so split pairs alternate along the row
-set n_right {XM16b XM15b XD2 XM13b XM23b XM24b XM25b XM26b XM27b XM28b XM30b XM32b XM35 XM36 XM9 XM8 XR1b XR1a}
-set n_left  {XM16a XM15a XD1 XM13a XM24a XM23a XM26a XM25a XM28a XM27a XM32a XM30a XM33 XM34 XM1 XM4 XM11}
-set p_right {XM18b XM17b XD4 XM14b XM19b XM20b XM21b XM22b XM29b XM31b XM2 XM5 XM10 XM12}
-set p_left  {XM18a XM17a XD3 XM14a XM20a XM19a XM22a XM21a XM31a XM29a XM3 XM6 XM7}
+set n_right {XM16b XM15b XD2 XM13b XM23b XM24b XM25b XM26b XM27b XM28b XM30b XM32b XM35 XM36 XM39 XM40 XM9 XM8 XR1b XR1a}
+set n_left  {XM16a XM15a XD1 XM13a XM24a XM23a XM26a XM25a XM28a XM27a XM32a XM30a XM33 XM34 XM42 XM44 XM1 XM4 XM11}
+set p_right {XM18b XM17b XD4 XM14b XM19b XM20b XM21b XM22b XM29b XM31b XM2 XM43 XM5 XM10 XM12 XM38}
+set p_left  {XM18a XM17a XD3 XM14a XM20a XM19a XM22a XM21a XM31a XM29a XM3 XM6 XM7 XM37 XM41}
 set gap 1.4
 
 # channel tracks, nearest the row first
 set nlow_nets {
     ntail fold_p fold_n foldb_p foldb_n ngate_p ngate_n pgate_p pgate_n float_source_p float_source_n
-    float_drain_p float_drain_n in_nbias pcas ncas ncas_foot vss
+    float_drain_p float_drain_n in_nbias pcas ncas ncas_foot rep_gate hold_local vss
 }
-set nhigh_nets {vg_p vg_n in_nbias cm_ctrl ncas out_nbias hold_b off}
+set nhigh_nets {vg_p vg_n in_nbias cm_ctrl ncas out_nbias rep_gate hold_local hold_b off}
 set plow_nets {
     ptail foldb_p foldb_n fold_p fold_n pgate_p pgate_n float_drain_p float_drain_n
-    in_pbias in_ptail ncas pcas vdd
+    in_pbias in_ptail ncas pcas pdiode_foot rep_top rep_gate hold_local vdd
 }
-set phigh_nets {vg_p vg_n in_ptail in_pbias pcas out_pbias on}
+set phigh_nets {vg_p vg_n in_ptail in_pbias pcas out_pbias hold_b on}
 
 set unit [dict create]
 foreach {name type w l count nf source gate drain} $sizes {
@@ -181,6 +189,9 @@ foreach {net device reach} {
     vg_p          XM17a nhigh_phigh
     vg_n          XM17b nhigh_phigh
     in_pbias      XM2   plow_phigh
+    rep_gate      XM40  nlow_nhigh_plow
+    hold_local    XM44  nlow_nhigh_plow
+    hold_b        XM38  nhigh_phigh
 } {
     riser $net [dict get $gap_after $device] [split $reach _]
 }

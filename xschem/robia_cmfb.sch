@@ -63,7 +63,7 @@ T {divider open while off} 1150 200 0 0 0.2 0.2 {}
 T {error amplifier} -40 340 0 0 0.3 0.3 {}
 T {the load mirror runs at l 0.5 because its ratio sets the balanced fold current, and at l 0.25 it moved
 by 10% between -40 C and 125 C} 400 340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M3 L=0.5 W=31.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M3 L=0.5 W=31.2 nf=13 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 20 410 0 1 {name=l25 lab=cm_nbias}
 C {lab_pin.sym} 20 470 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} -20 440 0 0 {name=l27 lab=cm_nbias}
 C {lab_pin.sym} 20 440 0 1 {name=l28 lab=vss}
-T {cm_nbias diode, 20 uA, wide} 70 420 0 0 0.2 0.2 {}
+T {cm_nbias diode, 20 uA, wide, 2.4 um fingers} 70 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,7 +81,7 @@ C {lab_pin.sym} 380 470 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 340 440 0 0 {name=l31 lab=off}
 C {lab_pin.sym} 380 440 0 1 {name=l32 lab=vss}
 T {clamp while off} 430 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 440 0 0 {name=M5 L=0.5 W=33.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 720 440 0 0 {name=M5 L=0.5 W=33.6 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 740 410 0 1 {name=l33 lab=cm_tail}
 C {lab_pin.sym} 740 470 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 700 440 0 0 {name=l35 lab=cm_nbias}
 C {lab_pin.sym} 740 440 0 1 {name=l36 lab=vss}
-T {tail, 20 uA, wide for hot margin} 790 420 0 0 0.2 0.2 {}
+T {tail, 20 uA, wide for hot margin, 2.4 um fingers} 790 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 440 0 0 {name=M6 L=0.35 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

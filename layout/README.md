@@ -37,6 +37,8 @@ robia_cmfb:
 
 | Device | Type | W (um) | L (um) | nf | Instances | Note |
 |---|---|---|---|---|---|---|
+| XM3 | nfet_01v8 | 2.4 | 0.5 | 13 | 1 | cm_nbias diode |
+| XM5 | nfet_01v8 | 2.4 | 0.5 | 14 | 1 | error amplifier tail |
 | XM6a, XM6b | nfet_01v8_lvt | 2 | 0.35 | 1 | 2 in parallel | error amplifier, cm_sense side |
 | XM7a, XM7b | nfet_01v8_lvt | 2 | 0.35 | 1 | 2 in parallel | error amplifier, cm_ref side |
 | XR1a, XR1b | res_high_po | 0.35 | 24.5 | | 2 in series, node sense_mid_p | sense resistor to outp |
@@ -44,7 +46,7 @@ robia_cmfb:
 | XR3a to XR3d | res_high_po | 0.35 | 24.7 | | 4 in series, divider_top to cm_ref | upper divider half |
 | XR4a to XR4d | res_high_po | 0.35 | 24.7 | | 4 in series, divider_bottom to cm_ref | lower divider half |
 
-The error amplifier pair is drawn ABBA (XM6a, XM7a, XM7b, XM6b) about the axis with every source on an inner strip. The sense resistors, the divider halves and the feed-forward capacitors are mirror images about the axis. XM3 and XM5 stand at the two ends of the row, because their 20.8 and 22.4 um single fingers are twice as tall as any other device.
+The error amplifier pair is drawn ABBA (XM6a, XM7a, XM7b, XM6b) about the axis with every source on an inner strip. The sense resistors, the divider halves and the feed-forward capacitors are mirror images about the axis. XM3 and XM5 stand at the two ends of the row, and their gates drop to the lower channel.
 
 robia_output:
 
@@ -70,19 +72,25 @@ robia_input:
 | XM1 | nfet_01v8 | 2.25 | 0.5 | 10 | 1 | in_nbias diode |
 | XM9 | nfet_01v8 | 2.25 | 0.5 | 5 | 1 | pcas source |
 | XM13 | nfet_01v8 | 2.25 | 0.5 | 8 | 2 | N tail |
-| XM14 | pfet_01v8 | 5.283 | 0.5 | 6 | 2 | P tail |
-| XM3 | pfet_01v8 | 5 | 0.5 | 8 | 1 | in_ptail diode |
-| XM2 | pfet_01v8 | 4.4 | 0.3 | 4 | 1 | in_pbias diode |
-| XM19, XM20 | pfet_01v8 | 6 | 0.3 | 4 | 2 each | top folding sources |
+| XM39 | nfet_01v8 | 4.1 | 0.75 | 7 | 1 | rep_gate diode |
+| XM14 | pfet_01v8 | 4 | 0.5 | 8 | 2 | P tail |
+| XM3 | pfet_01v8 | 4 | 0.5 | 10 | 1 | in_ptail diode |
+| XM2 | pfet_01v8 | 1.2 | 0.3 | 18 | 1 | in_pbias reference |
+| XM7 | pfet_01v8 | 1.2 | 0.3 | 5 | 1 | ncas source |
+| XM37 | pfet_01v8 | 1.2 | 0.3 | 20 | 1 | top folding source replica |
+| XM43 | pfet_01v8 | 7.5 | 0.15 | 8 | 1 | in_pbias cascode |
+| XM38 | pfet_01v8 | 7.5 | 0.15 | 9 | 1 | replica cascode |
+| XM19, XM20 | pfet_01v8 | 1.2 | 0.3 | 20 | 2 each | top folding sources |
 | XM21, XM22 | pfet_01v8 | 7.5 | 0.15 | 4 | 2 each | PMOS cascodes |
-| XM23, XM24 | nfet_01v8 | 4.594 | 0.75 | 4 | 2 each | bottom folding sources, fixed part |
+| XM23, XM24 | nfet_01v8 | 4.1 | 0.75 | 5 | 2 each | bottom folding sources, fixed part |
 | XM25, XM26 | nfet_01v8 | 2.1 | 0.35 | 1 | 2 each | bottom folding sources, CMFB part |
 | XM27, XM28 | nfet_01v8 | 6 | 0.15 | 2 | 2 each | NMOS cascodes |
-| XM29, XM31 | pfet_01v8_lvt | 7 | 0.35 | 3 | 2 each | floating PMOS |
-| XM30, XM32 | nfet_01v8_lvt | 3 | 0.35 | 3 | 2 each | floating NMOS |
+| XM29, XM31 | pfet_01v8_lvt | 7 | 0.42 | 3 | 2 each | floating PMOS |
+| XM30, XM32 | nfet_01v8_lvt | 3 | 0.42 | 3 | 2 each | floating NMOS |
+| XM33 to XM36 | nfet_01v8 | 4 | 0.15 | 4 | 1 each | floating pair switches |
 | XR1a, XR1b | res_high_po | 0.35 | 3.75 | | 2 in series, node ncas_mid | ncas_foot resistor |
 
-The in_nbias mirror (XM1, XM9, XM13) is built from equal 2.25 um fingers. The in_pbias and in_ptail families are not yet in whole ratios in the schematic, so their fingers differ. The device table at the top of layout/robia_input.tcl sets every size, the instance count and the fingers per instance.
+Every mirror family is built from equal fingers: 2.25 um for in_nbias (XM1, XM9, XM13), 1.2 um for in_pbias (XM2, XM7, XM19, XM20, XM37), 4 um for in_ptail (XM3, XM14) and 4.1 um for rep_gate (XM39, XM23, XM24). The in_ptail and rep_gate families have no whole ratio at their design sizes, so XM14 is drawn at 64 um (63.4 in the design, 0.95% more) and XM39 at 28.7 um (28.5, 0.70% more), and the schematic carries the drawn sizes. The device table at the top of layout/robia_input.tcl sets every size, the instance count and the fingers per instance.
 
 The 2/3 replica ratios hold against the floating pair of robia_input, whose PMOS is drawn as six 7 um fingers and its NMOS as six 3 um fingers, each in two instances of three. The outn half is the mirror image of the outp half. The bias stacks, the header inverter and the output equalizing switches sit between the two halves. The output PMOS has six 3.6 um fingers like its replica XM8, and the headers twelve 8.35 um fingers like the two of XM7.
 
@@ -92,23 +100,24 @@ The four Miller capacitors (16.5 x 16.5 um) stand above the upper channel, mirro
 
 | Cell | Size (um) | Area (um²) | DRC | LVS | Wiring capacitance |
 |---|---|---|---|---|---|
-| robia_cmfb | 55.8 x 56.5 | 3153 | no errors | match | |
+| robia_cmfb | 73.5 x 54.9 | 4036 | no errors | match | |
 | robia_output | 109.2 x 61.7 | 6736 | no errors | match | |
-| robia_input | 176.7 x 60.8 | 10749 | no errors | match | |
-| robia_core | 195.2 x 183.1 | 35734 | no errors | match | 1843 fF |
+| robia_input | 226.3 x 68.0 | 15398 | no errors | match | |
+| robia_core | 244.8 x 188.7 | 46186 | no errors | match | 2364 fF |
 
 DRC covers the kit's KLayout deck and Magic's full rules. Density and antenna rules are not run on these cells. The wiring capacitance is the total that `signoff extract` finds in robia_core, coupling included.
 
 | Net | Wiring capacitance (fF) |
 |---|---|
-| pgate_p, pgate_n | 106.4, 106.7 |
-| ngate_p, ngate_n | 61.8, 62.9 |
+| pgate_p, pgate_n | 121.2, 120.3 |
+| ngate_p, ngate_n | 73.6, 75.3 |
 | miller_pgate_p, miller_pgate_n | 28.1, 28.1 |
 | miller_ngate_p, miller_ngate_n | 28.3, 28.3 |
-| fold_p, fold_n | 56.0, 59.1 |
-| foldb_p, foldb_n | 55.3, 59.3 |
+| fold_p, fold_n | 76.2, 83.6 |
+| foldb_p, foldb_n | 58.9, 63.2 |
 | outp, outn | 96.6, 94.6 |
-| vg_p, vg_n | 19.4, 20.0 |
-| out_nbias, out_pbias | 94.4, 105.7 |
+| vg_p, vg_n | 20.0, 20.6 |
+| out_nbias, out_pbias | 103.3, 122.9 |
+| rep_gate | 102.1 |
 
-The folding nodes carry about 10 times the 5 fF wire load that the schematic assumes, because each of them runs the full width of robia_input in two channels. Their p and n values differ by 5 to 7% because adjacent tracks in a channel have different neighbours.
+The schematics carry no wire loads, so these are left to the extracted netlist. The folding nodes carry the most of the input stage, because each of them runs the full width of robia_input in two channels, and fold_p and fold_n also reach the 40 narrow fingers of each top folding source. Their p and n values differ by 7 to 10% because adjacent tracks in a channel have different neighbours.
