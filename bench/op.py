@@ -22,14 +22,20 @@ class MeasureError(RuntimeError):
 
 
 def logic_nets(devices, control, vdd, vss):
-    """The control lines and every inverter output that they drive, directly or down a chain."""
+    """The control lines and every inverter output that they drive, directly or down a chain.
+
+    An extracted device may have drain and source either way round, so the rail may be on either side.
+    """
+    def outputs(kind, rail):
+        found = set()
+        for _, model, nets in devices:
+            if kind in model and nets["g"] in logic and rail in (nets["s"], nets["d"]):
+                found.add(nets["d"] if nets["s"] == rail else nets["s"])
+        return found
+
     logic = set(control)
     while True:
-        pulled_up = {nets["d"] for _, model, nets in devices
-                     if "pfet" in model and nets["g"] in logic and nets["s"] == vdd}
-        pulled_down = {nets["d"] for _, model, nets in devices
-                       if "nfet" in model and nets["g"] in logic and nets["s"] == vss}
-        grown = logic | (pulled_up & pulled_down)
+        grown = logic | (outputs("pfet", vdd) & outputs("nfet", vss))
         if grown == logic:
             return logic
         logic = grown

@@ -102,3 +102,9 @@ def test_shorted_dummies_are_left_out():
     subckts = two_level()
     subckts["robia"] = subckts.pop("robia_with_dummy")
     assert op.stack_devices(subckts) == [("xdut.xcore.x1.xm1", "sky130_fd_pr__nfet_01v8_lvt")]
+
+
+def test_inverters_with_drain_and_source_swapped_are_still_logic():
+    subckts = two_level()
+    subckts["robia"] = subckts.pop("robia_with_swapped")
+    assert op.stack_devices(subckts) == [("xdut.xcore.xm7", "sky130_fd_pr__nfet_01v8")]

@@ -43,3 +43,13 @@ xcore vdd vss in out off robia_core_dummy
 x1 vdd vss in out off leaf
 XD1 tail tail tail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1
 .ends
+* the header chain as an extraction may give it, drains and sources either way round
+.subckt robia_core_swapped vdd vss on out
+XM1 vdd on hb vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1
+XM2 vss on hb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XM3 out hb vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=100 nf=1
+XM7 out vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+.ends
+.subckt robia_with_swapped vdd vss on out
+xcore vdd vss on out robia_core_swapped
+.ends
