@@ -51,6 +51,8 @@ def write_config():
     limits = tomllib.loads((ROOT / project["include"]).read_text())
     lines = [f'include = "{project["include"]}"', 'name = "robia"', "", "[library]"]
     lines += [f"{key} = {value(item)}" for key, item in project["library"].items()]
+    for cell in project.get("cell", []):
+        lines += ["", "[[cell]]"] + [f"{key} = {value(item)}" for key, item in cell.items()]
     for name, process, vdd, temp, passives, _ in CROSSINGS:
         lines += ["", "[[corner]]", f'name = "x_{name}"', f'process = "{process}"', f"vdd = {vdd}",
                   f"temp = {temp}"]
@@ -104,7 +106,7 @@ def main():
     out = ["Crossings of the specification's ranges", "=======================================", "",
            "The benches of every block were run once at the crossings of the specification's ranges, "
            "outside CI, by ``make crossings`` (bench/crossings.py, which writes this file). "
-           f"Run of {datetime.date.today().isoformat()} on the schematic, no mismatch samples. "
+           f"Run of {datetime.date.today().isoformat()} with the extracted core and the other blocks as schematics, no mismatch samples. "
            "Each crossing is at 1.7 V.", "",
            ".. list-table::", "   :header-rows: 1", "",
            "   * - Corner", "     - Process", "     - Temperature", "     - Resistors and capacitors",
