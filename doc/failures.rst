@@ -81,6 +81,33 @@ hold released at about 50% of the lines
 Bias trim could not reach 10 uA at ss (27 C)
    Cause: the untrimmed reference carried about 0.64 of nominal there. Fix: the untrimmed current is set near 1.1 times nominal (11.35 uA at tt, 9.83 uA at ss, 13.87 uA at ff), so the trim picks about codes 12, 17 and 7.
 
+Cascode gate of the out_pbias sink mirror from a PMOS follower on out_pbias
+   Cause: a low line starved the cascode, and the stack latched with out_pbias near 0 V and the sinks at 4 to 7 times their current at tt, ss_hot and ff. Fix: the cascode gate comes from a half-scale replica of the out_pbias stack fed from vtn.
+
+Class-AB line detectors with the replica's drain as the comparison node
+   Cause: the node swung only to 0.94 V (psense) and 0.68 V (osense) at ss_cold. Fix: the detector current is copied through a diode onto a full-swing node.
+
+Class-AB line detector with a series diode and its drain at vss
+   Cause: the current ratio at the final value was 1.13 to 1.47 and soft, so out_pbias read ready 0.23 V above its final value at tt. Fix: the detector's source sits on a node of a replica stack.
+
+Differential-pair comparators against a replica line
+   Cause: the pair's tail followed the kicked line down to 0.05 V, so the comparator was dead for 8 ns at ss_cold, and a late stop let out_pbias undershoot by 0.32 V at ff, 125 C. Dropped.
+
+Boosts of the class-AB lines gated from vtn
+   Cause: they loaded vtn and slewed out_pbias at only 0.1 V/ns at ss_cold. Fix: boosts gated by their own detectors, which fade as the detectors trip.
+
+Charge-cancel capacitor of 50 fF from hold_b to out_pbias
+   Cause: the dip at release that it cancels depends on the corner, so it fixed ff at 125 C (share 0.73 to 0.94) and overshot at tt (0.99 to 0.88). Dropped.
+
+out_nbias detector of 1.5 um on a half-scale replica
+   Cause: the narrow-width effect halved its current, and hold never fell at ss_cold. Fix: a full-scale replica and a 3 um detector.
+
+Leakage of the LVT detector mirror while off
+   Cause: 0.71 uA at ff, 1.9 V, 125 C. Fix: a series enable device cut by off (Mndet_en).
+
+in_nbias share at tt down to 0.90 with the detectors' load on vtp
+   Fix: a larger vtp kick capacitor (17.85 um) and a smaller psense reference.
+
 robia_core
 ----------
 
@@ -116,6 +143,36 @@ Output PMOS at L = 0.5 um for more cascode margin at the hot corners
 
 Weaker floating-pair switches (1 um) to soften the release
    Cause: differential ringing of 1.7 band widths. Reverted to 4 um.
+
+NMOS replica cascode gated by in_nbias
+   Cause: its gate-source voltage equals in_nbias, so the replica foot sat at 20 mV and the output common mode went 880 mV high. Fix: a plain diode at L = 0.75 um, where drain-induced barrier lowering is small.
+
+Cascodes of the replica and of the in_pbias diode gated by pcas and ncas
+   Cause: pcas arrives late, so in_pbias collapsed to 0.34 V at ss_cold and the common mode dipped 490 mV (cm_ns 42.7 ns at tt, 67.7 ns at ss_cold). Fix: both cascodes gated from in_ptail.
+
+Large CMFB amplifier (12/0.5 pair, 5.8/0.5 loads)
+   Cause: it brought the mismatch sigma of the output common mode down to 7.5 mV, but cm_ctrl arrived about 10 ns after hold (cm_ns 41.9 ns at tt). Reverted; only the load mirror stays at L = 0.5 um.
+
+CMFB load mirror at L = 0.5 um with the old ratio of 2.34
+   Cause: pm_cmfb fell to 55.5 deg at ff_cold and 50.7 deg at ss with low resistors and capacitors at 125 C. Fix: a ratio of 1.8 with a wider fixed part.
+
+MIM kick capacitor on rep_gate
+   Cause: the operating point then converged only through the transient fallback at -40 C, which stalled for more than 12 minutes at two points. Fix: rep_gate is tied to in_nbias while hold is high.
+
+Replica of the top folding source with neither kick nor tie
+   Cause: the 0.6 pF on rep_gate arrived late, with cm_ns of 33.9 ns at tt and 59.7 ns at ss_cold and a common-mode peak of 400 mV. Fix: the tie to in_nbias while hold is high.
+
+Floating pair headroom at ss with low resistors and capacitors, 125 C
+   Attempts: 24 um hold switches alone moved XM31 from -38 to +26 mV; L = 0.5 um gave the floating PMOS 128 mV but left the top cascodes at 43 mV at ff, 1.7 V, 125 C with high resistors and capacitors; a narrower pair at L = 0.35 um gave 48 to 62 mV and cut the quiescent current at tt to 96 uA. Kept: L = 0.42 um with 16 um switches (77.5 to 80 mV there on the schematic), so the headroom row is still open at that point.
+
+Cascode of the in_pbias diode at 40 um
+   Cause: the diode kept 67 mV of margin at ss with low resistors and capacitors at 125 C. Fix: 60 um, with the common mode re-centred by the bottom fixed sources.
+
+LVT output equalizing switches of 8/0.15 and 16/0.35
+   Cause: 1.0 kohm at ss, -40 C, 1.7 V with the outputs at 0.975 V, about 8 mV at release, too close to the 10 mV row. Fix: both widths doubled.
+
+Compensation for the release at low resistors and capacitors
+   Attempts at ss_lowrc_hot and at ss with low resistors and capacitors at -40 C: 0.43 pF with 2.9, 4 and 6 kohm in series gave ring ratios of 2.4, 0.78 to 5.8 and 1.9 to 3.4; 0.32 pF with 4.6 kohm was fastest but rang at 10.9 at code 26; 0.48 pF with 6 kohm rang at 1.28; 0.54 pF with 4.9 kohm reached 0.26, too little margin; 0.61 pF with 4.3 kohm was damped but took 86.5 ns at ss_cold with code 7. Kept: 0.54 pF with 6 kohm. It rings at 7.4 only at ss, -40 C, low resistors and capacitors and bias code 26, where out_pbias settles at 0.075 V and starves the floating PMOS; the trim picks codes 0 to 8 there. The damping costs speed (43 ns at tt and 65 ns at ss_cold on the schematic, against 25.6 and 44 ns before).
 
 robia_osdac and the trim procedure
 ----------------------------------
@@ -161,3 +218,36 @@ op and stab hung at ff, -40 C with some core sizes
 
 Headroom of 89.7 mV at ss, 1.7 V, 125 C with the second-pass reference
    Cause: the reference now runs near 1.1 times nominal, which raised the saturation voltage of the N tail and of the CMFB tail. Fix: the in_nbias family made 1.5 times wider (diode 22.5 um, N tail 36 um) and the CMFB diode and tail twice as wide, giving 102.7 mV at the worst point.
+
+Layout
+------
+
+Generator cells full of DRC errors
+   Cause: Magic's units were set to microns before the sky130 generators ran, and they then draw wrong geometry. Fix: the generators run in default units, and the scripts switch to microns only for their own paint.
+
+Metal1 spacing errors at the gate bars of multi-finger NMOS
+   Cause: NMOS and PMOS gate contacts sit 5 nm apart in height, and a bar centred for one type left slivers beside the gate stub. Fix: the bar spans the contact heights of both types.
+
+MIM spacing errors in robia_output
+   Cause: the via3 that takes each Miller capacitor's top plate down to metal3 sat 0.7 um below the bottom plate, inside the 1.2 um and 1.34 um rules. Fix: 1.5 um below.
+
+robia_cmfb first drawn at 5357 um2
+   Cause: two long single-finger devices in mid-row pushed the gate channel up, and the long resistors set the height. Fix: those devices at the row ends and the resistors split into series units, 3153 um2.
+
+Header gates not all contacted from the top
+   Cause: below L = 0.26 um the generator alternates multi-finger gate contacts between top and bottom. Fix: a gate bar at each end, with source and drain combed on metal2.
+
+robia_output off-centre by 0.09 um
+   Cause: every guard-ring tie was on the left, so the outn half was no true mirror. Fix: mirrored generator cells for the outn half.
+
+Fingers drawn 4 to 12% narrow
+   Cause: Tcl divided whole numbers as integers (50/2/4 gave 6). Fix: the division is done in doubles. LVS caught it as a size mismatch.
+
+Metal1 spacing errors at L = 0.15 um with more than one finger
+   Cause: the strip pitch was taken as L + 0.29 um, but the generator uses 0.48 um there. Fix: a minimum pitch of 0.48 um.
+
+vg_p shorted to fold_p
+   Cause: a gate riser from the PMOS row and a fold riser from the NMOS row sat at the same x and overlapped in height. Fix: the vg risers moved next to the outer units of the P pair. LVS caught it.
+
+Empty track file of a leaf
+   Cause: a loop variable overwrote the global list of channels. Fix: renamed.
