@@ -1,6 +1,10 @@
 robia core_open: open-loop response of robia_core, biased by robia_ref, with 1 pF and its feedback resistors on each output
 .include spice/robia_core.spice
 .include spice/robia.spice
+
+* the reference and the offset DAC are this bench's fixture, netlisted from their schematics by make
+.include build/xschem/robia_ref.spice
+.include build/xschem/robia_osdac.spice
 .include bench/fixture.spice
 .option reltol=1e-4
 
