@@ -251,3 +251,15 @@ vg_p shorted to fold_p
 
 Empty track file of a leaf
    Cause: a loop variable overwrote the global list of channels. Fix: renamed.
+
+Miller capacitors too close to the vss feedthroughs
+   Cause: with the MIM capacitors of robia_output 1.2 um above the new upper vss track, the feedthrough via pads came within 1.2 um of the bottom plate (capm.2b_a) and 1.34 um of the capacitor (capm.11). Fix: capacitors and resistors stand 1.8 um above the track.
+
+No generator for 1 um high-po resistors
+   Cause: the kit draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. Fix: the 0.69 um generator is called with its width limits set to 1 um, and Magic extracts a res_high_po of W = 1.
+
+Output common-mode error after the finger plan
+   Cause: the drawn fingers changed the narrow-width balance of the mirrors that set the common mode. The cm_ctrl family (2.1 um fingers of M25 and M26 against the 2.8 um diode M11) accounts for about 16 mV, the 1.2 um fingers of the in_pbias family for about 10 mV and the in_ptail family for about 3 mV, so the held-on common mode moved from -6.9 mV to -36.8 mV at tt and -47.7 mV at ss_cold. Equal 0.7 um fingers in the cm_ctrl family made it slightly worse (-37.9 mV). Open: the CMFB balance is to be retuned on the finger-planned schematic.
+
+Open-loop bench with unit mirrors off a poly resistor in place of robia_ref
+   Cause: the mirrors starved the core at ss_cold, where the output common mode fell to 23 mV. Fix: the bench keeps robia_ref and robia_osdac as its bias fixture, netlisted from their schematics.
