@@ -31,7 +31,7 @@ Every pulse starts from the same clamped state. pd cuts every current path, the 
 | robia_output | xschem leaf | LVT class-AB output pair with standard-threshold headers, Miller capacitors, class-AB bias stacks, output equalizing switch |
 | robia_cmfb | xschem leaf | resistive common-mode sense with feed-forward capacitors, switched vdd/2 divider, error amplifier |
 | robia_osdac | xschem leaf | sign-magnitude offset-trim current DAC, 0.3 uA steps, out of the top folding nodes |
-| robia_core | SPICE, spice/robia_core.spice | robia_input, robia_output and robia_cmfb |
+| robia_core | SPICE, spice/robia_core.spice, and drawn in Magic (layout/) | robia_input, robia_output and robia_cmfb, simulated from its extracted layout |
 | robia | SPICE, spice/robia.spice | the blocks and the gain resistors (res_high_po, Rf of four Rin units) |
 
 ## Pins
@@ -45,6 +45,14 @@ Every pulse starts from the same clamped state. pd cuts every current path, the 
 | bias_trim4..0 | input | bias trim, trimmed current (16 + code)/32 of the reference, code 16 nominal |
 | os_trim6..0 | input | offset trim, os_trim6 the sign, os_trim5..0 the magnitude in 0.3 uA steps |
 | ibias_mon | output | sinks a 1:1 copy of the trimmed bias current while on, for production trim. Tied to vss in the application |
+
+The input common-mode range is vdd/2 - 0.125 V to vdd/2 + 0.125 V. Over it the virtual-ground nodes stay within 0.1 V of vdd/2, and the settle, stab, thd and headroom rows hold at both of its ends.
+
+## Layout
+
+robia_core is drawn by Magic Tcl scripts in layout/, one for each leaf and layout/robia_core.tcl, which places the three leaves on a common vertical axis and wires them. Every device comes from the kit's generators in Magic's sky130 Tcl, and the wiring is plain paint. The N and P input pairs are common-centroid (ABBA, with dummies at the row ends), the folding sources, cascodes and floating pairs are interdigitated per side, and the Miller capacitors, their series resistors and the CMFB sense resistors are mirror images about the axis. A guard ring surrounds each device and the input stage, and the core carries its own substrate and well taps. The schematics give each device the fingers that are drawn. `make layout` writes build/layout/robia_core.gds, and signoff/robia_core.toml checks it (zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against the schematics, capacitance-only extraction). The core measures 244.8 um by 188.7 um (46186 um2).
+
+![robia_core layout](doc/robia_core_layout.png)
 
 ## Results
 
@@ -78,11 +86,14 @@ What is not met or not built yet is listed in signoff/pending, which `make test`
 
 ## Building and testing
 
-The project needs the SKY130 PDK under $PDK_ROOT, ngspice, xschem, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off command. Only a run of `signoff` that ends in SIGNOFF PASS signs ROBIA off. Until every open item is closed it ends in SIGNOFF OPEN.
+The project needs the SKY130 PDK under $PDK_ROOT, ngspice, xschem, Magic, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off command. Only a run of `signoff` that ends in SIGNOFF PASS signs ROBIA off. Until every open item is closed it ends in SIGNOFF OPEN.
 
 ```
-make        # netlists the leaf cells and runs the settle bench at the typical corner
-make test   # Python tests, then signoff run on every configuration in signoff/, then the open items
+make              # netlists the leaf cells, draws the core and runs the settle bench at the typical corner
+make test         # Python tests, then signoff run on every configuration in signoff/, then the open items
+make crossings    # once, outside CI: every bench at the crossings of the ranges, into doc/crossings.rst
+make cc_sweep     # once, outside CI: Miller capacitors 10% either side, into doc/cc_sweep.rst
+make picture      # the layout picture in doc/, with the klayout module of $PYTHON_EXE
 ```
 
 `make test` took 8.5 to 9 minutes on eight cores in the runs of .ci/run on a clean clone. .ci/run installs the Python packages and runs `make test`.
@@ -93,8 +104,9 @@ make test   # Python tests, then signoff run on every configuration in signoff/,
 |---|---|
 | xschem/ | the five leaf cells, netlisted by make into build/xschem/ |
 | spice/ | robia_core.spice and robia.spice, the levels above the leaves |
-| bench/ | ngspice decks, the op and trim command benches and their netlist reader |
+| layout/ | Magic Tcl scripts of the drawn core and the picture script |
+| bench/ | ngspice decks, the shared settle measures, the op, trim and trimmed command benches, and the crossings and Miller capacitor sweep scripts |
 | trim/ | robia_trim, the production-trim procedure |
-| signoff/ | robia.toml, the locked limits it includes, and the pending list |
-| doc/ | design review table and design failure notes |
-| tests/ | tests of the Python code, with their cases in tests/cases/ |
+| signoff/ | robia.toml, the locked limits it includes, robia_core.toml for the drawn core, and the pending list |
+| doc/ | design review table, design failure notes, crossings and Miller capacitor sweep records, layout picture |
+| tests/ | tests of the Python code and of the settle measures, with their cases in tests/cases/ and the planted faults in tests/faults/ |
