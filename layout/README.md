@@ -16,18 +16,15 @@ robia_core stacks robia_output, robia_input and robia_cmfb from the bottom, all 
 
 ## Building and checking
 
-The scripts run in batch from the project's root and write build/layout/CELL.gds. robia_core reads the leaf GDS files, so the leaves are built first.
+`make layout` runs the scripts in batch from the project's root, the leaves first because robia_core reads their GDS files, and each writes build/layout/CELL.gds. One script can also be run by hand:
 
 ```
-magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/robia_cmfb.tcl
-magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/robia_output.tcl
-magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/robia_input.tcl
-magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/robia_core.tcl
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/robia_input.tcl </dev/null
 ```
 
-A leaf is checked by `signoff` through a configuration of kind analog that lists it in [library] cells with `layout = "build/layout/{cell}.gds"`. `signoff run CONFIG --only drc,lvs` runs the kit's KLayout deck, Magic's full rules and the netgen match in under a minute. `signoff extract CONFIG CELL` writes build/extracted/CELL.spice, the netlist that the benches simulate in place of the schematic.
+signoff/robia_core.toml checks the drawn core: `signoff run signoff/robia_core.toml --only drc,lvs` runs the kit's KLayout deck, Magic's full rules and the netgen match in under a minute, and the whole run adds the capacitance-only extraction, the core's own rows and the planted layout fault. `signoff extract signoff/robia_core.toml robia_core` writes build/extracted/robia_core.spice, the netlist that the benches of signoff/robia.toml simulate in place of the schematic. `make picture` draws doc/robia_core_layout.png.
 
-The schematic that LVS compares must have exactly the devices drawn: the finger plan below, with no wire-load capacitors, because an ideal capacitor has no layout. For robia_core it is spice/robia_core.spice together with the three leaf netlists. Parallel units and series resistor units are merged by the match, but the schematic should still hold them as drawn so that schematic and extraction simulate the same devices.
+The schematic that LVS compares must have exactly the devices drawn: the finger plan below, with no wire-load capacitors, because an ideal capacitor has no layout. For robia_core it is build/netlist/robia_core.spice, which make writes from spice/robia_core.spice and the three leaf netlists. Parallel units and series resistor units are merged by the match, but the schematic should still hold them as drawn so that schematic and extraction simulate the same devices.
 
 ## Finger plans
 
