@@ -76,7 +76,7 @@ The architecture was reviewed against the specification before any circuit was d
 Second review of the plan
 -------------------------
 
-Two more cases were worked by hand from the plan and the specification. Both were run on the first cut. Neither fault appeared there, and both points are now held by rows of the project's own configuration.
+Two more cases were worked by hand from the plan and the specification. Both were run on the first cut, where neither fault appeared as stated. Both points are now held by rows of the project's own configuration, and the second one holds at a crossing of the ranges.
 
 .. list-table::
    :header-rows: 1
@@ -90,12 +90,12 @@ Two more cases were worked by hand from the plan and the specification. Both wer
    * - S1
      - At ss, -40 C, 1.7 V with the input common mode at 0.975 V the P pair's common source would sit near 1.64 V, leaving its tail 60 mV at most, and the loss of half the input gm would take settling to 111 ns. No bench set the input common mode away from mid-supply.
      - serious
-     - Not seen on the first cut, because the P pair's n-well on its common source removes the body effect. The P tail kept 136 mV of margin there and settling took 45.5 ns (``signoff sim`` of settle and op at ss_cold with vin_shift = 0.125). The input common-mode range is stated as vdd/2 plus or minus 0.125 V, and the rows hold at both ends.
+     - Not seen on the first cut, because the P pair's n-well on its common source removes the body effect. The P tail kept 136 mV of margin there and settling took 45.5 ns (``signoff sim`` of settle and op at ss_cold with vin_shift = 0.125), and 104 mV and 47.5 ns after the folding-stage retune. The input common-mode range is stated as vdd/2 plus or minus 0.125 V, and the rows hold at both ends.
      - rows settle_diff_cm_range, settle_cm_cm_range, pm_main_cm_range, pm_cmfb_cm_range, thd_cm_range, and headroom at vin_shift of -0.125, 0 and 0.125 V.
    * - S2
      - At ff and 125 C the LVT output PMOS threshold falls to 0.1 to 0.2 V, so its gate sits about 0.3 V below vdd, and the top folding source and its cascode would not fit above it with 100 mV of margin each. Only idd_off was judged at ff and 125 C.
      - serious
-     - Not seen on the first cut, where the cascode gate tracks temperature. At ff, 1.7 V, 125 C the least margin was 111.2 mV, settling 28.3 ns and pm_main 62.6 deg. The uniform 100 mV rule stays, and the rows hold at both supply ends.
+     - Not seen on the first cut with low resistors and capacitors, where the cascode gate tracks temperature: at ff, 1.7 V, 125 C the least margin was 111.2 mV, settling 28.3 ns and pm_main 62.6 deg. With high resistors and capacitors at the same point the top cascodes keep only 55.6 to 62.7 mV after the folding-stage retune (schematic sweep), so the case holds at that crossing and stays open. The uniform 100 mV rule stays, and the rows hold at both supply ends.
      - rows settle_diff_ff_hot, settle_cm_ff_hot, gain_ff_hot, pm_main_ff_hot, pm_cmfb_ff_hot and thd_ff_hot at ff, 125 C, 1.7 V and 1.9 V, and headroom at 125 C.
 
 Review of the first cut
