@@ -56,33 +56,62 @@ robia_core is drawn by Magic Tcl scripts in layout/, one for each leaf and layou
 
 ## Results
 
-The figures below come from one `signoff run signoff/robia.toml` on the schematic: every leaf cell as transistors with junction areas and estimated wire loads, the levels above as SPICE, at the four corners of the specification (tt; ss at 1.7 V and 125 C or -40 C with high resistors and capacitors; ff at 1.9 V and -40 C with low ones). Typical is tt, 1.8 V, 27 C with the nominal trim codes. Worst is the worst value over the corners the row names. No figure yet comes from an extracted layout or from the model. The run ended in SIGNOFF OPEN, with every miss on the pending list.
+The figures below come from one run of .ci/run on a clean clone (`make test`, which runs `signoff run` on signoff/robia_core.toml and signoff/robia.toml). robia_core is simulated from its extracted layout (capacitance only), and robia_ref, robia_osdac and the gain resistors as schematics with junction areas and estimated wire loads. The corners are the specification's four (tt; ss at 1.7 V and 125 C or -40 C with high resistors and capacitors; ff at 1.9 V and -40 C with low ones) and the project's ss_lowrc_hot (ss, 1.7 V, 125 C, low resistors and capacitors). Typical is tt, 1.8 V, 27 C with the nominal trim codes, and worst is the worst value over the corners, points and mismatch samples that the row names. No figure comes from the model yet. robia_core.toml ended in SIGNOFF PASS, and robia.toml in SIGNOFF FAIL only because the pending list lacked settle_cm_mismatch, which it now holds, so every miss below is on the pending list.
 
 | Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| settle_diff | at most 100 ns | 25.0 ns | 44.4 ns | ss_cold | met on the schematic |
-| settle_cm | at most 100 ns | 14.9 ns | 29.1 ns | ss_hot | met on the schematic |
-| gain_typical | 11.9 to 12.1 dB | 12.02 dB | | tt | met |
-| gain | 11.8 to 12.2 dB | | 12.02 dB | ss_cold | met |
-| bandwidth | at least 10 MHz | 68.3 MHz | 45.0 MHz | ss_cold | met on the schematic |
-| thd, 1.7 V, -40 C | at most -40 dBc | | -79.2 dBc | ff_cold | met |
-| pm_main | at least 55 deg | | 65.7 deg | ff_cold | met |
-| pm_cmfb | at least 55 deg | | 64.8 deg | ff_cold | met |
-| ref_startup | at most 100 ns | 26.1 ns | 35.5 ns | ss_cold | met |
-| ref_ramp | 0.98 to 1.02 | | 1.00 | every corner | met |
-| offset_trimmed, 20 mismatch samples | within 1.5 mV | | -0.26 mV | tt, sample 7 | met |
-| offset_untrimmed (reported) | | | 3.48 mV sigma | tt | |
-| offset_drift (reported) | | | 8.45 uV/C sigma | tt | |
-| bias_trimmed | within 5% | -0.46% | 1.31% | ss_hot process at 27 C | met |
-| idd_on | at most 1200 uA | 977 uA | | tt | met |
-| idd_off, 125 C | at most 2 uA | | 0.021 uA | ff_cold process | met |
-| noise (stretch) | at most 15 nV/rtHz | | 34.8 nV/rtHz | ss_hot | missed, printed only |
-| model_settle | within 10% | | | | not built |
-| settle at bias codes 7 and 26 (project row) | at most 100 ns | | 60.1 ns diff, 40.6 ns cm | ss_cold, code 7 | met |
-| settle at offset codes -63 and +63 (project row) | at most 100 ns | | 46.7 ns diff, 35.4 ns cm | ss_cold | met |
-| headroom (project row) | at least 100 mV | | 102.7 mV | ss, 125 C, virtual ground 0.1 V low | met |
+| settle_diff | at most 100 ns | 48.9 ns | 76 ns | ss_cold | met |
+| settle_cm | at most 100 ns | 28.7 ns | 43.7 ns | ss_cold | met |
+| gain_typical | 11.9 to 12.1 dB | 12 dB | 12 dB | tt | met |
+| gain | 11.8 to 12.2 dB | 12 dB | 12 dB | ss_cold | met |
+| bandwidth | at least 10 MHz | 28.8 MHz | 19.6 MHz | ss_cold | met |
+| thd | at most -40 dBc |  | -71.6 dBc | ss_hot temp=-40 vdd=1.7 | met |
+| pm_main | at least 55 deg | 96.6 deg | 92 deg | ff_cold | met |
+| pm_cmfb | at least 55 deg | 92.3 deg | 88.1 deg | ff_cold | met |
+| ref_startup | at most 100 ns | 25.8 ns | 39.7 ns | ss_cold | met |
+| ref_ramp | 0.98 to 1.02 ratio | 1 ratio | 1 ratio | ss_lowrc_hot | met |
+| offset_trimmed | -1.5 to 1.5 mV |  | -0.194 mV | tt temp=27 vdd=1.8 sample 2 | met |
+| offset_untrimmed |  |  | 2.97 mV | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
+| offset_drift |  |  | 8.32 uV/C | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
+| bias_trimmed | -5 to 5 % |  | 1.4 % | ss_hot temp=27 vdd=1.8 | met |
+| idd_on | at most 1200 uA | 1052 uA | 1052 uA | tt | met |
+| idd_off | at most 2 uA |  | 0.0347 uA | ff_cold temp=125 | met |
+| noise | at most 15 nV/rtHz | 29.1 nV/rtHz | 32.9 nV/rtHz | ss_hot | printed only, over the stretch limit |
+| ring | at most 0.5 band | 0.000156 band | 0.000156 band | tt | met |
+| cm_error | -50 to 50 mV | -35.1 mV | -50.9 mV | ss_cold | missed, pending |
+| vod_at_release | -10 to 10 mV | 3.27 mV | 6.46 mV | ss_lowrc_hot | met |
+| line_share_at_release | at least 0.9 share | 0.873 share | 0.765 share | ss_lowrc_hot | missed, pending |
+| settle_diff_mismatch | at most 100 ns |  | 88.1 ns | ss_cold sample 9 | met |
+| settle_cm_mismatch | at most 100 ns |  | 101 ns | ss_cold sample 3 | missed, pending |
+| ring_mismatch | at most 0.5 band |  | 0.000823 band | ss_cold sample 3 | met |
+| cm_error_mismatch | -50 to 50 mV |  | -99.1 mV | ss_cold sample 3 | missed, pending |
+| line_share_mismatch | at least 0.9 share |  | 0.792 share | ss_cold sample 5 | missed, pending |
+| settle_diff_trimmed | at most 100 ns | 53.1 ns | 74.5 ns | ss_cold | met |
+| settle_cm_trimmed | at most 100 ns | 30.7 ns | 43 ns | ss_cold | met |
+| ring_trimmed | at most 0.5 band | 0.000175 band | 0.000279 band | ss_lowrc_hot | met |
+| pm_main_trimmed | at least 55 deg | 94.9 deg | 88.8 deg | ff_cold | met |
+| pm_cmfb_trimmed | at least 55 deg | 90.8 deg | 85.4 deg | ss_lowrc_hot | met |
+| settle_diff_trimmed_mismatch | at most 100 ns |  | 83.1 ns | ss_cold sample 2 | met |
+| ring_trimmed_mismatch | at most 0.5 band |  | 0.000524 band | ss_cold sample 3 | met |
+| settle_diff_offset_trim | at most 100 ns |  | 78.1 ns | ss_cold os_code=-63 | met |
+| settle_cm_offset_trim | at most 100 ns |  | 50.6 ns | ss_cold os_code=-63 | met |
+| settle_diff_cm_range | at most 100 ns |  | 76.6 ns | ss_cold vin_shift=-0.125 | met |
+| settle_cm_cm_range | at most 100 ns |  | 77.4 ns | ss_cold vin_shift=-0.125 | met |
+| pm_main_cm_range | at least 55 deg |  | 91.6 deg | ff_cold vin_shift=-0.125 | met |
+| pm_cmfb_cm_range | at least 55 deg |  | 87.8 deg | ff_cold vin_shift=-0.125 | met |
+| thd_cm_range | at most -40 dBc |  | -70.6 dBc | ss_hot temp=-40 vdd=1.7 vin_shift=-0.125 | met |
+| settle_diff_ff_hot | at most 100 ns |  | 39.1 ns | ff_cold temp=125 vdd=1.7 | met |
+| settle_cm_ff_hot | at most 100 ns |  | 30.2 ns | ff_cold temp=125 vdd=1.7 | met |
+| gain_ff_hot | 11.8 to 12.2 dB |  | 12 dB | ff_cold temp=125 vdd=1.7 | met |
+| pm_main_ff_hot | at least 55 deg |  | 94.2 deg | ff_cold temp=125 vdd=1.7 | met |
+| pm_cmfb_ff_hot | at least 55 deg |  | 90.4 deg | ff_cold temp=125 vdd=1.7 | met |
+| thd_ff_hot | at most -40 dBc |  | -64.1 dBc | ff_cold temp=125 vdd=1.7 | met |
+| dc_operating_point | at most 1 mV | 0.00559 mV | 0.058 mV | ff_cold | met |
+| headroom | at least 100 mV |  | -4.4 mV | ss_lowrc_hot temp=125 vin_shift=-0.125 | missed, pending |
 
-What is not met or not built yet is listed in signoff/pending, which `make test` prints at its end: the Verilog-A model, the drawn and extracted robia_core, the planted faults, the datasheet, the crossings of the ranges, the Cc sweep, the DC convergence at -40 C and the noise stretch row.
+robia_core alone (signoff/robia_core.toml, extracted layout, biased by robia_ref): open-loop gain 62.6 to 66.4 dB and unity-gain frequency 180 to 284 MHz at tt, ss_cold and ff_cold, zero DRC errors, an LVS match, and the planted layout fault caught by LVS.
+
+What is not met or not built yet is listed in signoff/pending, which `make test` prints at its end.
 
 ## Building and testing
 
@@ -96,7 +125,7 @@ make cc_sweep     # once, outside CI: Miller capacitors 10% either side, into do
 make picture      # the layout picture in doc/, with the klayout module of $PYTHON_EXE
 ```
 
-`make test` took 8.5 to 9 minutes on eight cores in the runs of .ci/run on a clean clone. .ci/run installs the Python packages and runs `make test`.
+`make test` took 86 minutes on eight cores in the last run of .ci/run on a clean clone, most of it in the settle and trimmed benches on the extracted core. .ci/run installs the Python packages and runs `make test`.
 
 ## Layout of the repository
 
