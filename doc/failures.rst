@@ -36,6 +36,9 @@ Operating point at -40 C only by the transient fallback
 Open-loop bench latched its outputs at 1.76 V
    Cause: a choke from each output to its own input closed the common-mode loop through the input pairs at unity gain, where it is positive. Fix: the core runs in its own feedback network, and its gain is the ratio of its output and input nodes.
 
+Settle runs of 6.5 to 9 minutes on the extracted core
+   Cause: the flat extraction of robia_core (about 530 devices and their wiring capacitance) at a 0.2 ns step limit through three 1 us pulse periods. Attempts: a 0.5 ns step limit halved the run time but moved cm_ns from 28.6 to 34.2 ns at ss_cold on the schematic, so it was dropped; ``option klu`` set from the control block changed neither time nor figures. Kept: the held-on run at a 2 ns limit over 1.72 us, with the third pulse's final values taken from the first, which left every figure unchanged (25.571 ns at tt). A settle run takes about 3.3 minutes on an unloaded core, and ``make test`` 86 minutes.
+
 robia_ref
 ---------
 
