@@ -102,7 +102,7 @@ The four Miller capacitors (16.5 x 16.5 um) stand above the upper channel, mirro
 | robia_input | 226.3 x 68.0 | 15398 | no errors | match | |
 | robia_core | 244.8 x 188.7 | 46186 | no errors | match | 2364 fF |
 
-The leaf rows come from ``signoff run --only drc,lvs`` on a scratch configuration that lists each leaf alone, and the robia_core row from ``signoff run signoff/robia_core.toml`` and ``signoff extract signoff/robia_core.toml robia_core`` on the committed scripts and schematics. DRC covers the kit's KLayout deck and Magic's full rules. Density and antenna rules are not run on these cells. The wiring capacitance is the total that `signoff extract` finds in robia_core, coupling included.
+The leaf rows come from `signoff run --only drc,lvs` on a scratch configuration that lists each leaf alone, and the robia_core row from `signoff run signoff/robia_core.toml` and `signoff extract signoff/robia_core.toml robia_core` on the committed scripts and schematics. DRC covers the kit's KLayout deck and Magic's full rules. Density and antenna rules are not run on these cells. The wiring capacitance is the total that `signoff extract` finds in robia_core, coupling included.
 
 | Net | Wiring capacitance (fF) |
 |---|---|
