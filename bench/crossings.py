@@ -4,6 +4,7 @@
 import csv
 import datetime
 import json
+import os
 import subprocess
 import sys
 import tomllib
@@ -87,9 +88,11 @@ def verdict(row, number):
 
 def main():
     rows = write_config()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
     corners = ",".join("x_" + name for name, *_ in CROSSINGS)
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *BENCHES, "--corner", corners,
-               "--samples", "0", "-j", "6", "--out", str(OUT.relative_to(ROOT))]
+               "--samples", "0", "-j", os.environ.get("JOBS", "6"), "--out", str(OUT.relative_to(ROOT))]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / "crossings.log").write_text(run.stdout + run.stderr)
     values = OUT / "spec" / "values.csv"
@@ -106,7 +109,7 @@ def main():
     out = ["Crossings of the specification's ranges", "=======================================", "",
            "The benches of every block were run once at the crossings of the specification's ranges, "
            "outside CI, by ``make crossings`` (bench/crossings.py, which writes this file). "
-           f"Run of {datetime.date.today().isoformat()} with the extracted core and the other blocks as schematics, no mismatch samples. "
+           f"Run of {datetime.date.today().isoformat()} on commit {commit}, with the extracted core and the other blocks as schematics, no mismatch samples. "
            "Each crossing is at 1.7 V.", "",
            ".. list-table::", "   :header-rows: 1", "",
            "   * - Corner", "     - Process", "     - Temperature", "     - Resistors and capacitors",
