@@ -5,6 +5,7 @@ import csv
 import datetime
 import json
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -78,16 +79,17 @@ def limit_text(row):
     return ", ".join(parts) or "printed"
 
 
-def verdict(row, number):
+def verdict(row, number, where):
     if row.get("stretch"):
         return "stretch, printed only"
+    if "corners" in row and where.split()[0] not in row["corners"]:
+        return "printed only, the row holds at " + ", ".join(row["corners"])
     low, high = row.get("min"), row.get("max")
     met = (low is None or number >= low) and (high is None or number <= high)
     return "met" if met else "MISSED"
 
 
-def main():
-    rows = write_config()
+def run_benches():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     corners = ",".join("x_" + name for name, *_ in CROSSINGS)
@@ -95,21 +97,34 @@ def main():
                "--samples", "0", "-j", os.environ.get("JOBS", "6"), "--out", str(OUT.relative_to(ROOT))]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / "crossings.log").write_text(run.stdout + run.stderr)
+    (OUT / "run.txt").write_text(f"{commit} {run.returncode} {datetime.date.today().isoformat()}\n")
+
+
+def main():
+    rows = write_config()
+
+    # --report writes the record again from the last run, without simulating
+    if "--report" not in sys.argv[1:]:
+        run_benches()
     values = OUT / "spec" / "values.csv"
-    if not values.exists():
-        sys.exit(f"crossings: signoff sim wrote no {values}, see {OUT / 'crossings.log'}")
+    if not values.exists() or not (OUT / "run.txt").exists():
+        sys.exit(f"crossings: no finished run in {OUT}, see {OUT / 'crossings.log'}")
+    commit, returncode, day = (OUT / "run.txt").read_text().split()
+    log = (OUT / "crossings.log").read_text()
 
     table = {}
     with values.open() as handle:
         for record in csv.DictReader(handle):
             table.setdefault(record["row"], []).append(record)
-    failures = [line for line in (run.stdout + run.stderr).splitlines()
-                if "fail" in line.lower() or "error" in line.lower()]
+
+    # every figure line names its variables, so only these words mark a run that broke
+    failures = [line for line in log.splitlines()
+                if re.search(r"\bfailed\b|\bcrash|timed out|^error", line, re.IGNORECASE)]
 
     out = ["Crossings of the specification's ranges", "=======================================", "",
            "The benches of every block were run once at the crossings of the specification's ranges, "
            "outside CI, by ``make crossings`` (bench/crossings.py, which writes this file). "
-           f"Run of {datetime.date.today().isoformat()} on commit {commit}, with the extracted core and the other blocks as schematics, no mismatch samples. "
+           f"Run of {day} on commit {commit}, with the extracted core and the other blocks as schematics, no mismatch samples. "
            "Each crossing is at 1.7 V.", "",
            ".. list-table::", "   :header-rows: 1", "",
            "   * - Corner", "     - Process", "     - Temperature", "     - Resistors and capacitors",
@@ -123,15 +138,15 @@ def main():
         row = rows.get(name, {})
         for record in table[name]:
             number = float(record["value"])
-            result = verdict(row, number)
+            result = verdict(row, number, record["where"])
             missed += result == "MISSED"
             out += [f"   * - {name}", f"     - {record['where']}", f"     - {number:.4g} {record['unit']}",
                     f"     - {limit_text(row)}", f"     - {result}"]
     out += ["", f"{missed} values missed their limits."]
     if failures:
         out += ["", "Runs that failed or reported errors:", ""] + [f"- ``{line.strip()}``" for line in failures]
-    if run.returncode != 0:
-        out += ["", f"signoff sim exited with {run.returncode}."]
+    if returncode != "0":
+        out += ["", f"signoff sim exited with {returncode}, as it does when a row is missed."]
     REPORT.write_text("\n".join(out) + "\n")
     print(f"crossings: {missed} values missed, report in {REPORT.relative_to(ROOT)}")
 

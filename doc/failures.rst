@@ -111,6 +111,24 @@ Leakage of the LVT detector mirror while off
 in_nbias share at tt down to 0.90 with the detectors' load on vtp
    Fix: a larger vtp kick capacitor (17.85 um) and a smaller psense reference.
 
+in_nbias and in_ptail late at hold release
+   Cause: neither line had a kick or a detector, and in_nbias carries about 0.6 pF of the replica source while hold is high, so the least line share was 0.765 at ss_lowrc_hot, 0.795 at ff_cold and 0.873 at tt (settle bench, extracted core). Attempts: MIM kicks of 14 um from kick and kick_b onto both lines slowed the shared kick inverters, so the other kicked lines came late. Kicks of 10 and 14 um on inverters of their own brought both lines to 0.98, but cm_ns rose from 28 to 49 ns at tt and from 44 to 65 ns at ss_cold, because the input stage biased early under hold recovers its common mode more slowly. A kick or a gated boost on in_nbias alone gave cm_ns of 59 to 64 ns at ss_cold. Fix: replica detectors of both lines (half-size copies of their diodes, tripping at a half and a quarter of the final current) in hold's release. The in_ lines now reach 0.96 or more at every corner, and out_pbias is the least line (0.749 at ss_lowrc_hot).
+
+in_ptail detector driving the hold gate directly
+   Cause: ptsense charged about 50 fF on one unit of net current, so hold fell 29.6 ns after pd at ss_cold and settle_diff rose to 78.1 ns. Fix: a small inverter and a buffer on ptsense, and a trip ratio of a quarter.
+
+Detector nodes that float while off
+   Cause: ndet_src, ndet, pdet, nrep_mid, prep_head, prep_mid, h1_a and h1_b are not reset while pd is high, so they keep charge from one pulse to the next, and hold fell at 11.3 ns in the second and third pulses against 15 ns in the first at tt. Open: each needs a reset to its off level.
+
+out_nbias sources at 0.29 V of Vdsat under the class-AB stack
+   Cause: the sources shared the vtp density, and at ss with low resistors and capacitors at 125 C only about 0.29 V is left between vdd and the out_nbias stack, so they sat at -4.4 mV of margin (op bench, extracted core). Attempts: 16/0.5 units on a diode of their own without a kick released hold 15 ns later at ss_cold and gave cm_ns of 71.6 ns (66 ns with a 6 um kick), because the diode line carries about 0.3 pF and swings 1.15 V on 20 uA. Units of 8.4/0.35 with a 4 um kick were fast, but the stack current came out 16% low at ss and -40 C. Fix: 12/0.5 units on their own low-density diode with a 7 um kick, 8% low at ss and -40 C and within 0.1% at 125 C. The sources now keep 111 mV, and the worst device there is the floating PMOS (4.0 to 12.5 mV).
+
+Class-AB stacks and floating pair with their n-wells on their sources
+   Cause: in scratch netlists the out_pbias sinks reached 111.7 mV, but the XM9 diode fell to -5.4 mV at ff, 1.7 V, 125 C, because a diode keeps only about its threshold there, and XM29 fell to -34.6 mV at ss with low resistors and capacitors at 125 C. Dropped.
+
+Top folding cascodes at 90 um
+   Cause: XM19 rose to 102 to 114 mV at the ss corners, but XM21 fell to 31.9 mV at ff, 1.7 V, 125 C with high resistors and capacitors, because the fold node follows pcas plus the cascode's gate voltage and no single size serves both ends. Not kept. pcas would have to track the output PMOS gate instead.
+
 robia_core
 ----------
 
