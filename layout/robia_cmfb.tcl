@@ -5,7 +5,7 @@ start_cell robia_cmfb {vdd vss outp outn cm_ctrl cm_nbias off on}
 # name, type, w, l, fingers, x, source, gate, drain
 # x = 0 is the axis of the core, and every transistor stands on y = 0
 set transistors {
-    XM3  nfet_01v8     31.2 0.5  13 -30.4 vss     cm_nbias  cm_nbias
+    XM3  nfet_01v8     28.8 0.5  12 -30.0 vss     cm_nbias  cm_nbias
     XM1  pfet_01v8     4    0.15 1  -21.9 vdd     off       divider_top
     XM2  nfet_01v8     2    0.15 1  -18.3 vss     on        divider_bottom
     XM4  nfet_01v8     1    0.15 1  -14.7 vss     off       cm_nbias
@@ -15,12 +15,12 @@ set transistors {
     XM7a nfet_01v8_lvt 2    0.35 1   -1.3 cm_tail cm_ref    cm_load_r
     XM7b nfet_01v8_lvt 2    0.35 1    1.3 cm_tail cm_ref    cm_load_r
     XM6b nfet_01v8_lvt 2    0.35 1    3.9 cm_tail cm_sense  cm_load_s
-    XM9  pfet_01v8     2.9  0.5  1    7.5 vdd     cm_load_r cm_load_r
-    XM14 pfet_01v8     1    0.15 1   11.1 vdd     on        cm_load_r
-    XM10 pfet_01v8     5.2  0.5  1   14.7 vdd     cm_load_r cm_ctrl
-    XM11 nfet_01v8     2.8  0.35 1   18.3 vss     cm_ctrl   cm_ctrl
-    XM12 nfet_01v8     1    0.15 1   21.9 vss     off       cm_ctrl
-    XM5  nfet_01v8     33.6 0.5  14  30.8 vss     cm_nbias  cm_tail
+    XM9  pfet_01v8     5.8  0.5  2    7.9 vdd     cm_load_r cm_load_r
+    XM14 pfet_01v8     1    0.15 1   11.9 vdd     on        cm_load_r
+    XM10 pfet_01v8     8.7  0.5  3   16.3 vdd     cm_load_r cm_ctrl
+    XM11 nfet_01v8     6.3  0.5  3  21.55 vss     cm_ctrl   cm_ctrl
+    XM12 nfet_01v8     1    0.15 1   26.0 vss     off       cm_ctrl
+    XM5  nfet_01v8     33.6 0.5  14  34.9 vss     cm_nbias  cm_tail
 }
 
 # the pair is ABBA with every source on the inner strip
@@ -118,7 +118,7 @@ foreach {name side net} {XC1 -1 outp XC2 1 outn} {
 # feedthroughs between the channels
 foreach {net x} {
     divider_top -23.85 divider_bottom -20.1 cm_load_s -9.3 vss -5.7
-    cm_load_r 9.3 cm_ctrl 20.1
+    cm_load_r 10.1 cm_ctrl 24.2
 } {
     feed $net $x
 }

@@ -13,10 +13,10 @@ set sizes {
     XD1  nfet_01v8_lvt 6.25  0.35 1 1 vss            vss       vss
     XD2  nfet_01v8_lvt 6.25  0.35 1 1 vss            vss       vss
     XM13 nfet_01v8     36    0.5  2 8 vss            in_nbias  ntail
-    XM23 nfet_01v8     41    0.75 2 5 vss            rep_gate  foldb_p
-    XM24 nfet_01v8     41    0.75 2 5 vss            rep_gate  foldb_n
-    XM25 nfet_01v8     4.2   0.35 2 1 vss            cm_ctrl   foldb_p
-    XM26 nfet_01v8     4.2   0.35 2 1 vss            cm_ctrl   foldb_n
+    XM23 nfet_01v8     32.8  0.75 2 4 vss            rep_gate  foldb_p
+    XM24 nfet_01v8     32.8  0.75 2 4 vss            rep_gate  foldb_n
+    XM25 nfet_01v8     16.8  0.5  2 4 vss            cm_ctrl   foldb_p
+    XM26 nfet_01v8     16.8  0.5  2 4 vss            cm_ctrl   foldb_n
     XM27 nfet_01v8     24    0.15 2 2 foldb_p        ncas      ngate_p
     XM28 nfet_01v8     24    0.15 2 2 foldb_n        ncas      ngate_n
     XM30 nfet_01v8_lvt 18    0.42 2 3 float_source_p out_nbias pgate_p

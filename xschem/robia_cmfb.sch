@@ -61,9 +61,9 @@ C {lab_pin.sym} 1060 220 0 0 {name=l23 lab=on}
 C {lab_pin.sym} 1100 220 0 1 {name=l24 lab=vss}
 T {divider open while off} 1150 200 0 0 0.2 0.2 {}
 T {error amplifier} -40 340 0 0 0.3 0.3 {}
-T {the load mirror runs at l 0.5 because its ratio sets the balanced fold current, and at l 0.25 it moved
-by 10% between -40 C and 125 C} 400 340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M3 L=0.5 W=31.2 nf=13 mult=1 model=nfet_01v8 spiceprefix=X
+T {the load mirror and the cm_ctrl mirror are built from equal fingers at l 0.5 because their ratios set
+the balanced fold current. Single fingers of unequal width moved the product by 25% between -40 C and 125 C} 400 340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M3 L=0.5 W=28.8 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 20 410 0 1 {name=l25 lab=cm_nbias}
 C {lab_pin.sym} 20 470 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} -20 440 0 0 {name=l27 lab=cm_nbias}
 C {lab_pin.sym} 20 440 0 1 {name=l28 lab=vss}
-T {cm_nbias diode, 20 uA, wide, 2.4 um fingers} 70 420 0 0 0.2 0.2 {}
+T {cm_nbias diode, tail 7/6, 2.4 um fingers} 70 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -117,7 +117,7 @@ C {lab_pin.sym} 1820 410 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1780 440 0 0 {name=l47 lab=cm_load_s}
 C {lab_pin.sym} 1820 440 0 1 {name=l48 lab=vdd}
 T {l 0.5, tracks m10} 1870 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M9 L=0.5 W=2.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M9 L=0.5 W=5.8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -125,8 +125,8 @@ C {lab_pin.sym} 20 690 0 1 {name=l49 lab=cm_load_r}
 C {lab_pin.sym} 20 630 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} -20 660 0 0 {name=l51 lab=cm_load_r}
 C {lab_pin.sym} 20 660 0 1 {name=l52 lab=vdd}
-T {l 0.5, tracks m10} 70 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 660 0 0 {name=M10 L=0.5 W=5.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {l 0.5, two m10 fingers} 70 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 660 0 0 {name=M10 L=0.5 W=8.7 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -134,8 +134,8 @@ C {lab_pin.sym} 380 690 0 1 {name=l53 lab=cm_ctrl}
 C {lab_pin.sym} 380 630 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 340 660 0 0 {name=l55 lab=cm_load_r}
 C {lab_pin.sym} 380 660 0 1 {name=l56 lab=vdd}
-T {20 uA into cm_ctrl, l 0.5} 430 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 660 0 0 {name=M11 L=0.35 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {3/2 of m9, equal fingers} 430 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 660 0 0 {name=M11 L=0.5 W=6.3 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 740 630 0 1 {name=l57 lab=cm_ctrl}
 C {lab_pin.sym} 740 690 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 700 660 0 0 {name=l59 lab=cm_ctrl}
 C {lab_pin.sym} 740 660 0 1 {name=l60 lab=vss}
-T {master of the cmfb fold part} 790 640 0 0 0.2 0.2 {}
+T {cmfb fold part master, m25 fingers} 790 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 660 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

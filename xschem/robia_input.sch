@@ -234,7 +234,7 @@ C {lab_pin.sym} 1060 1320 0 0 {name=l90 lab=pcas}
 C {lab_pin.sym} 1100 1320 0 1 {name=l91 lab=vdd}
 T {short l, low vsdsat} 1150 1300 0 0 0.2 0.2 {}
 T {bottom folding sources and cascodes} -40 1440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=M23 L=0.75 W=41 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=M23 L=0.75 W=32.8 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -242,8 +242,8 @@ C {lab_pin.sym} 20 1510 0 1 {name=l92 lab=foldb_p}
 C {lab_pin.sym} 20 1570 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} -20 1540 0 0 {name=l94 lab=rep_gate}
 C {lab_pin.sym} 20 1540 0 1 {name=l95 lab=vss}
-T {fixed part, 0.72 of top, long l, 10/7 of m39} 70 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1540 0 0 {name=M24 L=0.75 W=41 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+T {fixed part, long l, 8/7 of m39} 70 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1540 0 0 {name=M24 L=0.75 W=32.8 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -251,8 +251,8 @@ C {lab_pin.sym} 380 1510 0 1 {name=l96 lab=foldb_n}
 C {lab_pin.sym} 380 1570 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 340 1540 0 0 {name=l98 lab=rep_gate}
 C {lab_pin.sym} 380 1540 0 1 {name=l99 lab=vss}
-T {fixed part, 0.72 of top, long l, 10/7 of m39} 430 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1540 0 0 {name=M25 L=0.35 W=4.2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {fixed part, long l, 8/7 of m39} 430 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1540 0 0 {name=M25 L=0.5 W=16.8 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -260,8 +260,8 @@ C {lab_pin.sym} 740 1510 0 1 {name=l100 lab=foldb_p}
 C {lab_pin.sym} 740 1570 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 700 1540 0 0 {name=l102 lab=cm_ctrl}
 C {lab_pin.sym} 740 1540 0 1 {name=l103 lab=vss}
-T {cmfb part, 30 uA} 790 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1540 0 0 {name=M26 L=0.35 W=4.2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {cmfb part, 8/3 of cm_ctrl diode} 790 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1540 0 0 {name=M26 L=0.5 W=16.8 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -269,7 +269,7 @@ C {lab_pin.sym} 1100 1510 0 1 {name=l104 lab=foldb_n}
 C {lab_pin.sym} 1100 1570 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 1060 1540 0 0 {name=l106 lab=cm_ctrl}
 C {lab_pin.sym} 1100 1540 0 1 {name=l107 lab=vss}
-T {cmfb part, 30 uA} 1150 1520 0 0 0.2 0.2 {}
+T {cmfb part, 8/3 of cm_ctrl diode} 1150 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1540 0 0 {name=M27 L=0.15 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
