@@ -115,8 +115,8 @@ The first cut was run at the four corners, over mismatch samples and at the cros
    * - R13
      - At ss_cold hold fell 18.5 ns after pd with out_pbias at 0.64 V (final 0.16 V) and out_nbias at 1.14 V (final 1.40 V), because the bias-ready detector saw only lines inside robia_ref. The out_pbias sinks kept 71 mV of margin and carried 10% less than ibias_mon's device.
      - serious
-     - Both class-AB lines are kicked at release and pulled by boosts that fade as their detectors trip. Each detector has its gate on the real line and its source on a replica of the line's stack, and hold falls only when ready and both detectors agree. The out_pbias sinks sit on a mirror of their own whose reference is cascoded at the line's level (104 mV of margin and 0.98 of the ibias_mon current at ss_cold).
-     - rows line_share_at_release and line_share_mismatch. op bench over the reference devices that feed the core's lines (row headroom).
+     - Both class-AB lines are kicked at release and pulled by boosts that fade as their detectors trip. Each detector has its gate on the real line and its source on a replica of the line's stack, and hold falls only when ready and both detectors agree. in_nbias and in_ptail, which had neither kick nor detector, have replica detectors too (half-size copies of their diodes, tripping at a half and a quarter of the final current). The out_pbias sinks sit on a mirror of their own whose reference is cascoded at the line's level (104 mV of margin and 0.98 of the ibias_mon current at ss_cold).
+     - rows line_share_at_release, line_share_mismatch and line_share_ff_hot. op bench over the reference devices that feed the core's lines (row headroom).
    * - R14
      - pd's 50% level was taken from @vsupply[dc], which is 0 for a PWL source, so every settling and start-up figure started 0.5 to 0.7 ns late.
      - moderate
@@ -130,8 +130,8 @@ The first cut was run at the four corners, over mismatch samples and at the cros
    * - R16
      - The folding mirrors did not track (lengths 0.75 and 0.5 um, drain voltages 0.2 to 0.3 V against 1.16 V), so the held-on output common mode sat 55 mV low at ff, 1.9 V, 125 C, with 22 mV sigma over mismatch.
      - serious
-     - The in_pbias diode runs with its drain at the fold level through a cascode, and the bottom fixed sources mirror a replica of the top source at their own length. The CMFB load mirror is longer and its tail wider.
-     - rows cm_error and cm_error_mismatch.
+     - The in_pbias diode runs with its drain at the fold level through a cascode, and the bottom fixed sources mirror a replica of the top source at their own length. Every mirror of the CMFB path is built from equal fingers at L = 0.5 um, and the CMFB part carries about 45% of the bottom folding current, which gives 2.3 times the CMFB transconductance.
+     - rows cm_error, cm_error_mismatch, cm_error_ff_hot and settle_cm_mismatch.
    * - R17
      - The standard-threshold output equalizing switches were both off at mid-supply at ss_cold and 1.7 V, so vod was 71 mV at release.
      - moderate

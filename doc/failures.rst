@@ -280,7 +280,9 @@ No generator for 1 um high-po resistors
    Cause: the kit draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. Fix: the 0.69 um generator is called with its width limits set to 1 um, and Magic extracts a res_high_po of W = 1.
 
 Output common-mode error after the finger plan
-   Cause: the drawn fingers changed the narrow-width balance of the mirrors that set the common mode. The cm_ctrl family (2.1 um fingers of M25 and M26 against the 2.8 um diode M11) accounts for about 16 mV, the 1.2 um fingers of the in_pbias family for about 10 mV and the in_ptail family for about 3 mV, so the held-on common mode moved from -6.9 mV to -36.8 mV at tt and -47.7 mV at ss_cold. Equal 0.7 um fingers in the cm_ctrl family made it slightly worse (-37.9 mV). Open: the CMFB balance is to be retuned on the finger-planned schematic.
+   Cause: the drawn fingers changed the narrow-width balance of the mirrors that set the common mode. The cm_ctrl family (2.1 um fingers of M25 and M26 against the 2.8 um diode M11) accounts for about 16 mV, the 1.2 um fingers of the in_pbias family for about 10 mV and the in_ptail family for about 3 mV, so the held-on common mode moved from -6.9 mV to -36.8 mV at tt and -47.7 mV at ss_cold. Equal 0.7 um fingers in the cm_ctrl family made it slightly worse (-37.9 mV). The error came almost wholly from two mirror ratios of the CMFB path, which drifted with temperature: XM10 against XM9 (single fingers of 5.2 and 2.9 um) from 1.53 at -40 C to 1.72 at 125 C, and XM25 against XM11 at L = 0.35 um from 1.70 to 1.89, so the error amplifier pair ran at 8.1 against 14.3 uA at tt.
+   Attempts: a fixed part at 8/7 of XM39 with a CMFB part twice as wide, still at L = 0.35 um, gave -42 to -52 mV, because the ratio product still moved from 2.81 to 3.25. The cm_ctrl mirror at L = 0.5 um alone left XM10/XM9 moving from 1.48 to 1.70 and spread the error from -1 to +29 mV. XM10 as two 2.9 um fingers (a ratio of 2) was flat but the CMFB then supplied 1.4 times the current needed, +20 to +52 mV.
+   Fix: every mirror of the CMFB path from equal fingers, XM9 and XM10 as two and three 2.9 um fingers, XM11 as three 2.1 um fingers at L = 0.5 um like XM25 and XM26, the CMFB part of the bottom folding sources raised from 32 to about 45% (XM25 and XM26 at 16.8/0.5, XM23 and XM24 at 32.8 um) and the cm_nbias diode at 12 fingers. The CMFB transconductance rose about 2.3 times, and pm_cmfb fell from 88 to 73 deg at ff_cold. cm_error is +0.9 mV at tt and -7.3 mV at ss_cold, and -35.9 to +11.8 mV over the ss_cold mismatch samples (settle bench, extracted core).
 
 Open-loop bench with unit mirrors off a poly resistor in place of robia_ref
    Cause: the mirrors starved the core at ss_cold, where the output common mode fell to 23 mV. Fix: the bench keeps robia_ref and robia_osdac as its bias fixture, netlisted from their schematics.

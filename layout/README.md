@@ -34,10 +34,13 @@ robia_cmfb:
 
 | Device | Type | W (um) | L (um) | nf | Instances | Note |
 |---|---|---|---|---|---|---|
-| XM3 | nfet_01v8 | 2.4 | 0.5 | 13 | 1 | cm_nbias diode |
+| XM3 | nfet_01v8 | 2.4 | 0.5 | 12 | 1 | cm_nbias diode |
 | XM5 | nfet_01v8 | 2.4 | 0.5 | 14 | 1 | error amplifier tail |
 | XM6a, XM6b | nfet_01v8_lvt | 2 | 0.35 | 1 | 2 in parallel | error amplifier, cm_sense side |
 | XM7a, XM7b | nfet_01v8_lvt | 2 | 0.35 | 1 | 2 in parallel | error amplifier, cm_ref side |
+| XM9 | pfet_01v8 | 2.9 | 0.5 | 2 | 1 | load diode, cm_ref side |
+| XM10 | pfet_01v8 | 2.9 | 0.5 | 3 | 1 | load mirror, 3/2 of XM9 |
+| XM11 | nfet_01v8 | 2.1 | 0.5 | 3 | 1 | cm_ctrl diode, fingers of XM25 and XM26 |
 | XR1a, XR1b | res_high_po | 0.35 | 24.5 | | 2 in series, node sense_mid_p | sense resistor to outp |
 | XR2a, XR2b | res_high_po | 0.35 | 24.5 | | 2 in series, node sense_mid_n | sense resistor to outn |
 | XR3a to XR3d | res_high_po | 0.35 | 24.7 | | 4 in series, divider_top to cm_ref | upper divider half |
@@ -79,15 +82,15 @@ robia_input:
 | XM38 | pfet_01v8 | 7.5 | 0.15 | 9 | 1 | replica cascode |
 | XM19, XM20 | pfet_01v8 | 1.2 | 0.3 | 20 | 2 each | top folding sources |
 | XM21, XM22 | pfet_01v8 | 7.5 | 0.15 | 4 | 2 each | PMOS cascodes |
-| XM23, XM24 | nfet_01v8 | 4.1 | 0.75 | 5 | 2 each | bottom folding sources, fixed part |
-| XM25, XM26 | nfet_01v8 | 2.1 | 0.35 | 1 | 2 each | bottom folding sources, CMFB part |
+| XM23, XM24 | nfet_01v8 | 4.1 | 0.75 | 4 | 2 each | bottom folding sources, fixed part |
+| XM25, XM26 | nfet_01v8 | 2.1 | 0.5 | 4 | 2 each | bottom folding sources, CMFB part |
 | XM27, XM28 | nfet_01v8 | 6 | 0.15 | 2 | 2 each | NMOS cascodes |
 | XM29, XM31 | pfet_01v8_lvt | 7 | 0.42 | 3 | 2 each | floating PMOS |
 | XM30, XM32 | nfet_01v8_lvt | 3 | 0.42 | 3 | 2 each | floating NMOS |
 | XM33 to XM36 | nfet_01v8 | 4 | 0.15 | 4 | 1 each | floating pair switches |
 | XR1a, XR1b | res_high_po | 0.35 | 3.75 | | 2 in series, node ncas_mid | ncas_foot resistor |
 
-Every mirror family is built from equal fingers: 2.25 um for in_nbias (XM1, XM9, XM13), 1.2 um for in_pbias (XM2, XM7, XM19, XM20, XM37), 4 um for in_ptail (XM3, XM14) and 4.1 um for rep_gate (XM39, XM23, XM24). The in_ptail and rep_gate families have no whole ratio at their design sizes, so XM14 is drawn at 64 um (63.4 in the design, 0.95% more) and XM39 at 28.7 um (28.5, 0.70% more), and the schematic carries the drawn sizes. The device table at the top of layout/robia_input.tcl sets every size, the instance count and the fingers per instance.
+Every mirror family is built from equal fingers: 2.25 um for in_nbias (XM1, XM9, XM13), 1.2 um for in_pbias (XM2, XM7, XM19, XM20, XM37), 4 um for in_ptail (XM3, XM14), 4.1 um for rep_gate (XM39, XM23, XM24) and 2.1 um for cm_ctrl (XM11 of robia_cmfb, XM25, XM26). In robia_cmfb the load mirror is built from 2.9 um fingers (XM9, XM10). The in_ptail and rep_gate families have no whole ratio at their design sizes, so XM14 is drawn at 64 um (63.4 in the design, 0.95% more) and XM39 at 28.7 um (28.5, 0.70% more), and the schematic carries the drawn sizes. The device table at the top of layout/robia_input.tcl sets every size, the instance count and the fingers per instance.
 
 The 2/3 replica ratios hold against the floating pair of robia_input, whose PMOS is drawn as six 7 um fingers and its NMOS as six 3 um fingers, each in two instances of three. The outn half is the mirror image of the outp half. The bias stacks, the header inverter and the output equalizing switches sit between the two halves. The output PMOS has six 3.6 um fingers like its replica XM8, and the headers twelve 8.35 um fingers like the two of XM7.
 
@@ -97,24 +100,25 @@ The four Miller capacitors (16.5 x 16.5 um) stand above the upper channel, mirro
 
 | Cell | Size (um) | Area (um²) | DRC | LVS | Wiring capacitance |
 |---|---|---|---|---|---|
-| robia_cmfb | 73.5 x 54.9 | 4036 | no errors | match | |
+| robia_cmfb | 76.8 x 53.7 | 4126 | no errors | match | |
 | robia_output | 109.2 x 61.7 | 6736 | no errors | match | |
 | robia_input | 226.3 x 68.0 | 15398 | no errors | match | |
-| robia_core | 244.8 x 188.7 | 46186 | no errors | match | 2364 fF |
+| robia_core | 244.8 x 187.5 | 45892 | no errors | match | 2379 fF |
 
 The leaf rows come from `signoff run --only drc,lvs` on a scratch configuration that lists each leaf alone, and the robia_core row from `signoff run signoff/robia_core.toml` and `signoff extract signoff/robia_core.toml robia_core` on the committed scripts and schematics. DRC covers the kit's KLayout deck and Magic's full rules. Density and antenna rules are not run on these cells. The wiring capacitance is the total that `signoff extract` finds in robia_core, coupling included.
 
 | Net | Wiring capacitance (fF) |
 |---|---|
-| pgate_p, pgate_n | 121.2, 120.3 |
-| ngate_p, ngate_n | 73.6, 75.3 |
+| pgate_p, pgate_n | 122.3, 121.5 |
+| ngate_p, ngate_n | 74.7, 76.5 |
 | miller_pgate_p, miller_pgate_n | 28.1, 28.1 |
 | miller_ngate_p, miller_ngate_n | 28.3, 28.3 |
-| fold_p, fold_n | 76.2, 83.6 |
-| foldb_p, foldb_n | 58.9, 63.2 |
+| fold_p, fold_n | 76.1, 83.7 |
+| foldb_p, foldb_n | 59.8, 64.4 |
 | outp, outn | 96.6, 94.6 |
 | vg_p, vg_n | 20.0, 20.6 |
-| out_nbias, out_pbias | 103.3, 122.9 |
-| rep_gate | 102.1 |
+| out_nbias, out_pbias | 103.6, 122.9 |
+| rep_gate | 99.8 |
+| cm_ctrl | 67.4 |
 
 The schematics carry no wire loads, so these are left to the extracted netlist. The folding nodes carry the most of the input stage, because each of them runs the full width of robia_input in two channels, and fold_p and fold_n also reach the 40 narrow fingers of each top folding source. Their p and n values differ by 7 to 10% because adjacent tracks in a channel have different neighbours.
