@@ -147,6 +147,11 @@ The first cut was run at the four corners, over mismatch samples and at the cros
      - moderate
      - The trimmed bench trims each part through the trim package on ibias_mon currents at 27 C and 1.8 V, as production does, then runs the settle and stab decks at the picked code at the corner. The gain is taken between pulses of opposite input sign.
      - rows settle_diff_trimmed, settle_cm_trimmed, ring_trimmed, pm_main_trimmed, pm_cmfb_trimmed and their mismatch rows, at every corner including ss_lowrc_hot.
+   * - OFF
+     - Runs of the drawn core showed hold falling 1.8 ns earlier in the second and third pulses than in the first at tt, because detector and hold-gate nodes of robia_ref kept charge from the previous pulse, against the plan's rule that every pulse starts from the same off state.
+     - moderate
+     - Every node of robia_ref that floated while off has a reset to its off level, ndet a follower preset a threshold below vdd. Hold now falls within 0.08 ns in all three pulses at tt, ss_cold, ss_hot and ff_cold. Core nodes still carry some pulse history (fold_p), which moves hold by about 0.2 ns at ss_lowrc_hot through the in_ptail detector.
+     - settle bench, hold's fall times th0 to th2 (the first pulse starts from the operating point with pd high).
    * - DC
      - At -40 C the whole macro's operating point converged only by ngspice's transient fallback, which ended with out_nbias 1.6 mV off the powered-up state at ss_cold.
      - moderate

@@ -118,7 +118,16 @@ in_ptail detector driving the hold gate directly
    Cause: ptsense charged about 50 fF on one unit of net current, so hold fell 29.6 ns after pd at ss_cold and settle_diff rose to 78.1 ns. Fix: a small inverter and a buffer on ptsense, and a trip ratio of a quarter.
 
 Detector nodes that float while off
-   Cause: ndet_src, ndet, pdet, nrep_mid, prep_head, prep_mid, h1_a and h1_b are not reset while pd is high, so they keep charge from one pulse to the next, and hold fell at 11.3 ns in the second and third pulses against 15 ns in the first at tt. Open: each needs a reset to its off level.
+   Cause: ndet_src, ndet, pdet, nrep_mid, prep_head, prep_mid and the nodes of the hold gate were not reset while pd is high, so they kept charge from one pulse to the next, and hold fell 17.9 ns after pd in the first pulse at tt and 16.1 ns in the second and third. Fix: a reset on every such node while off, to vss or to vdd as its off level requires (settle bench, extracted core: 16.37, 16.39 and 16.38 ns at tt, 27.55 to 27.63 ns at ss_cold).
+
+Resets of the first pass only
+   Cause: nodes held only by source followers (dfix, the trim bit drains, start, ndet) sat 60 to 120 mV higher after a long sleep than after a pulse at -40 C, so hold still fell at 27.30, 27.15 and 27.02 ns at ss_cold. Fix: hard resets of dfix, the bit drains and start to vdd.
+
+ndet reset to a rail
+   Cause: reset to vss, the detector copies charged osense at the edge, which weakened the out_nbias boost and delayed hold by 1.8 ns. Reset to vdd, 0.35 uA leaked through the LVT diode at ff, 1.9 V, 125 C. Fix: an NMOS follower from vdd, gated by off, presets ndet about a threshold below vdd.
+
+out_pbias detector tripping at half its replica current
+   Cause: a second psense reference unit held hold until out_pbias was within 0.05 V at ss_lowrc_hot (share 0.967), but at ss_cold the detector runs at 0.25 V of drain-source voltage against 0.70 V on the replica diode, and drain-induced barrier lowering cut its current by about a third, so psense settled at 0.55 V next to the inverter threshold. Reverted to the quarter trip. out_pbias remains the least line at ss_lowrc_hot (0.785), where the reference itself is still rising when hold falls and the 0.7 pF line lags its replica by 0.15 V.
 
 out_nbias sources at 0.29 V of Vdsat under the class-AB stack
    Cause: the sources shared the vtp density, and at ss with low resistors and capacitors at 125 C only about 0.29 V is left between vdd and the out_nbias stack, so they sat at -4.4 mV of margin (op bench, extracted core). Attempts: 16/0.5 units on a diode of their own without a kick released hold 15 ns later at ss_cold and gave cm_ns of 71.6 ns (66 ns with a 6 um kick), because the diode line carries about 0.3 pF and swings 1.15 V on 20 uA. Units of 8.4/0.35 with a 4 um kick were fast, but the stack current came out 16% low at ss and -40 C. Fix: 12/0.5 units on their own low-density diode with a 7 um kick, 8% low at ss and -40 C and within 0.1% at 125 C. The sources now keep 111 mV, and the worst device there is the floating PMOS (4.0 to 12.5 mV).
