@@ -24,6 +24,20 @@ BIAS_STOP_NS, BIAS_WINDOW_NS = 80, 30
 SIGNAL_STOP_NS, SIGNAL_WINDOW_NS = 300, 50
 
 FAILURE = re.compile(r"error|failed|no such|too small|aborted|singular|cannot|can't", re.IGNORECASE)
+STEPPING_FAILED = re.compile(r"stepping failed", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"stepping completed", re.IGNORECASE)
+
+
+def reported_failures(output):
+    """Lines that report a failure, leaving out a stepping method that a later method recovered."""
+    failures = []
+    for index, line in enumerate(output):
+        if not FAILURE.search(line):
+            continue
+        if STEPPING_FAILED.search(line) and any(STEPPING_DONE.search(later) for later in output[index + 1:]):
+            continue
+        failures.append(line)
+    return failures
 
 
 class SimulationError(RuntimeError):
@@ -97,7 +111,7 @@ class Simulator:
                 break
             output.append(line.rstrip())
 
-        failures = [line for line in output if FAILURE.search(line)]
+        failures = reported_failures(output)
         if failures:
             raise SimulationError(f"ngspice reported: {failures[0].strip()}")
         return output

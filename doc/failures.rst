@@ -222,6 +222,9 @@ The bias fit rejected a part that could be trimmed (mismatch seed 9, 17% away fr
 The offset fit accepted a dead amplifier (mismatch seed 3, 5 uV across the probe codes)
    Cause: the only check was against the scatter of the fit. Fix: the offset must move by at least 1 mV across the probe codes.
 
+Trim bench stopped by a recovered operating point
+   Cause: after the reference resets were added, the trim bench's operating point at ff_cold (27 C, 1.8 V) needed ngspice's true gmin stepping once its dynamic gmin stepping had failed, and the bench took the warning of the failed method for a failure, so row bias_trimmed had no value there. Fix: a stepping method's failure counts only when no later method completes (tests/test_trim_log.py).
+
 PMOS cascodes of the summing stage in triode when hot (-21 mV at tt, 125 C, -99.5 mV at ff, 1.9 V, 125 C)
    Cause: a fixed high-overdrive diode set the cascode gate, so the fold node fell as temperature rose and too little voltage was left above the output PMOS gate. Fix: a short standard PMOS diode (5/0.3) for the gate bias, wider folding sources (48/0.3) and cascodes (60/0.15), and the output PMOS at L = 0.5 um.
 

@@ -56,60 +56,64 @@ robia_core is drawn by Magic Tcl scripts in layout/, one for each leaf and layou
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone (`make test`, which runs `signoff run` on signoff/robia_core.toml and signoff/robia.toml). robia_core is simulated from its extracted layout (capacitance only), and robia_ref, robia_osdac and the gain resistors as schematics with junction areas and estimated wire loads. The corners are the specification's four (tt; ss at 1.7 V and 125 C or -40 C with high resistors and capacitors; ff at 1.9 V and -40 C with low ones) and the project's ss_lowrc_hot (ss, 1.7 V, 125 C, low resistors and capacitors). Typical is tt, 1.8 V, 27 C with the nominal trim codes, and worst is the worst value over the corners, points and mismatch samples that the row names. No figure comes from the model yet. robia_core.toml ended in SIGNOFF PASS, and robia.toml in SIGNOFF FAIL only because the pending list lacked settle_cm_mismatch, which it now holds, so every miss below is on the pending list.
+The figures below come from one run of .ci/run on a clean clone (`make test`, which runs `signoff run` on signoff/robia_core.toml and signoff/robia.toml) on commit 4ec5544. robia_core is simulated from its extracted layout (capacitance only), and robia_ref, robia_osdac and the gain resistors as schematics with junction areas and estimated wire loads. The corners are the specification's four (tt; ss at 1.7 V and 125 C or -40 C with high resistors and capacitors; ff at 1.9 V and -40 C with low ones) and the project's ss_lowrc_hot (ss, 1.7 V, 125 C, low resistors and capacitors). Typical is tt, 1.8 V, 27 C with the nominal trim codes, and worst is the worst value over the corners, points and mismatch samples that the row names. No figure comes from the model yet. robia_core.toml ended in SIGNOFF PASS. robia.toml ended in SIGNOFF FAIL, because the trim bench took a recovered operating point at ff_cold for a failure, so bias_trimmed had no value there, and every other miss was on the pending list. The bench was mended after that run (doc/failures.rst), and `signoff sim signoff/robia.toml trim --corner ff_cold,tt` then gave bias_trimmed 0.204% at ff_cold and the same -0.424% at tt. The whole of CI was not run again on the mended commit.
 
 | Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| settle_diff | at most 100 ns | 48.9 ns | 76 ns | ss_cold | met |
-| settle_cm | at most 100 ns | 28.7 ns | 43.7 ns | ss_cold | met |
+| settle_diff | at most 100 ns | 49.8 ns | 77.2 ns | ss_cold | met |
+| settle_cm | at most 100 ns | 30.1 ns | 46.1 ns | ss_cold | met |
 | gain_typical | 11.9 to 12.1 dB | 12 dB | 12 dB | tt | met |
 | gain | 11.8 to 12.2 dB | 12 dB | 12 dB | ss_cold | met |
-| bandwidth | at least 10 MHz | 28.8 MHz | 19.6 MHz | ss_cold | met |
-| thd | at most -40 dBc |  | -71.6 dBc | ss_hot temp=-40 vdd=1.7 | met |
-| pm_main | at least 55 deg | 96.6 deg | 92 deg | ff_cold | met |
-| pm_cmfb | at least 55 deg | 92.3 deg | 88.1 deg | ff_cold | met |
-| ref_startup | at most 100 ns | 25.8 ns | 39.7 ns | ss_cold | met |
-| ref_ramp | 0.98 to 1.02 ratio | 1 ratio | 1 ratio | ss_lowrc_hot | met |
-| offset_trimmed | -1.5 to 1.5 mV |  | -0.194 mV | tt temp=27 vdd=1.8 sample 2 | met |
-| offset_untrimmed |  |  | 2.97 mV | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
-| offset_drift |  |  | 8.32 uV/C | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
-| bias_trimmed | -5 to 5 % |  | 1.4 % | ss_hot temp=27 vdd=1.8 | met |
-| idd_on | at most 1200 uA | 1052 uA | 1052 uA | tt | met |
-| idd_off | at most 2 uA |  | 0.0347 uA | ff_cold temp=125 | met |
-| noise | at most 15 nV/rtHz | 29.1 nV/rtHz | 32.9 nV/rtHz | ss_hot | printed only, over the stretch limit |
-| ring | at most 0.5 band | 0.000156 band | 0.000156 band | tt | met |
-| cm_error | -50 to 50 mV | -35.1 mV | -50.9 mV | ss_cold | missed, pending |
-| vod_at_release | -10 to 10 mV | 3.27 mV | 6.46 mV | ss_lowrc_hot | met |
-| line_share_at_release | at least 0.9 share | 0.873 share | 0.765 share | ss_lowrc_hot | missed, pending |
-| settle_diff_mismatch | at most 100 ns |  | 88.1 ns | ss_cold sample 9 | met |
-| settle_cm_mismatch | at most 100 ns |  | 101 ns | ss_cold sample 3 | missed, pending |
-| ring_mismatch | at most 0.5 band |  | 0.000823 band | ss_cold sample 3 | met |
-| cm_error_mismatch | -50 to 50 mV |  | -99.1 mV | ss_cold sample 3 | missed, pending |
-| line_share_mismatch | at least 0.9 share |  | 0.792 share | ss_cold sample 5 | missed, pending |
-| settle_diff_trimmed | at most 100 ns | 53.1 ns | 74.5 ns | ss_cold | met |
-| settle_cm_trimmed | at most 100 ns | 30.7 ns | 43 ns | ss_cold | met |
-| ring_trimmed | at most 0.5 band | 0.000175 band | 0.000279 band | ss_lowrc_hot | met |
-| pm_main_trimmed | at least 55 deg | 94.9 deg | 88.8 deg | ff_cold | met |
-| pm_cmfb_trimmed | at least 55 deg | 90.8 deg | 85.4 deg | ss_lowrc_hot | met |
-| settle_diff_trimmed_mismatch | at most 100 ns |  | 83.1 ns | ss_cold sample 2 | met |
-| ring_trimmed_mismatch | at most 0.5 band |  | 0.000524 band | ss_cold sample 3 | met |
-| settle_diff_offset_trim | at most 100 ns |  | 78.1 ns | ss_cold os_code=-63 | met |
-| settle_cm_offset_trim | at most 100 ns |  | 50.6 ns | ss_cold os_code=-63 | met |
-| settle_diff_cm_range | at most 100 ns |  | 76.6 ns | ss_cold vin_shift=-0.125 | met |
-| settle_cm_cm_range | at most 100 ns |  | 77.4 ns | ss_cold vin_shift=-0.125 | met |
-| pm_main_cm_range | at least 55 deg |  | 91.6 deg | ff_cold vin_shift=-0.125 | met |
-| pm_cmfb_cm_range | at least 55 deg |  | 87.8 deg | ff_cold vin_shift=-0.125 | met |
-| thd_cm_range | at most -40 dBc |  | -70.6 dBc | ss_hot temp=-40 vdd=1.7 vin_shift=-0.125 | met |
-| settle_diff_ff_hot | at most 100 ns |  | 39.1 ns | ff_cold temp=125 vdd=1.7 | met |
-| settle_cm_ff_hot | at most 100 ns |  | 30.2 ns | ff_cold temp=125 vdd=1.7 | met |
+| bandwidth | at least 10 MHz | 29 MHz | 19.8 MHz | ss_cold | met |
+| thd | at most -40 dBc |  | -71 dBc | ss_hot temp=-40 vdd=1.7 | met |
+| pm_main | at least 55 deg | 96.2 deg | 91.6 deg | ff_cold | met |
+| pm_cmfb | at least 55 deg | 79.3 deg | 71.2 deg | ss_lowrc_hot | met |
+| ref_startup | at most 100 ns | 21.3 ns | 40.3 ns | ss_cold | met |
+| ref_ramp | 0.98 to 1.02 ratio | 1 ratio | 1 ratio | ss_hot | met |
+| offset_trimmed | -1.5 to 1.5 mV |  | 0.159 mV | tt temp=27 vdd=1.8 sample 16 | met |
+| offset_untrimmed |  |  | 2.8 mV | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
+| offset_drift |  |  | 7.47 uV/C | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
+| bias_trimmed | -5 to 5 % | -0.424 % | 1.41 % | ss_cold and ss_hot temp=27 vdd=1.8 | met (ff_cold from a rerun of the trim bench, see below) |
+| idd_on | at most 1200 uA | 1084 uA | 1084 uA | tt | met |
+| idd_off | at most 2 uA |  | 0.0725 uA | ff_cold temp=125 | met |
+| noise | at most 15 nV/rtHz | 26.5 nV/rtHz | 30.5 nV/rtHz | ss_hot | printed only, missed |
+| ring | at most 0.5 band | 0.000185 band | 0.000185 band | tt | met |
+| cm_error | -50 to 50 mV | 0.91 mV | -7.3 mV | ss_cold | met |
+| vod_at_release | -10 to 10 mV | -2.61 mV | -6.41 mV | ss_lowrc_hot | met |
+| line_share_at_release | at least 0.9 share | 0.952 share | 0.784 share | ss_lowrc_hot | missed, pending |
+| settle_diff_mismatch | at most 100 ns |  | 92.3 ns | ss_cold sample 9 | met |
+| settle_cm_mismatch | at most 100 ns |  | 51.8 ns | ss_cold sample 9 | met |
+| ring_mismatch | at most 0.5 band |  | 0.000225 band | tt sample 3 | met |
+| cm_error_mismatch | -50 to 50 mV |  | 32.5 mV | tt sample 7 | met |
+| line_share_mismatch | at least 0.9 share |  | 0.917 share | tt sample 10 | met |
+| settle_diff_trimmed | at most 100 ns | 54 ns | 75.6 ns | ss_cold | met |
+| settle_cm_trimmed | at most 100 ns | 31.4 ns | 45.4 ns | ss_cold | met |
+| ring_trimmed | at most 0.5 band | 0.000186 band | 0.000271 band | ss_lowrc_hot | met |
+| pm_main_trimmed | at least 55 deg | 94.6 deg | 88.4 deg | ff_cold | met |
+| pm_cmfb_trimmed | at least 55 deg | 79.2 deg | 71.1 deg | ss_lowrc_hot | met |
+| settle_diff_trimmed_mismatch | at most 100 ns |  | 84.3 ns | ss_cold sample 2 | met |
+| ring_trimmed_mismatch | at most 0.5 band |  | 0.000249 band | tt sample 7 | met |
+| settle_diff_offset_trim | at most 100 ns |  | 79.3 ns | ss_cold os_code=-63 | met |
+| settle_cm_offset_trim | at most 100 ns |  | 46.8 ns | ss_cold os_code=63 | met |
+| settle_diff_cm_range | at most 100 ns |  | 78.1 ns | ss_cold vin_shift=-0.125 | met |
+| settle_cm_cm_range | at most 100 ns |  | 47.3 ns | ss_cold vin_shift=0.125 | met |
+| pm_main_cm_range | at least 55 deg |  | 91.1 deg | ff_cold vin_shift=-0.125 | met |
+| pm_cmfb_cm_range | at least 55 deg |  | 71 deg | ss_lowrc_hot vin_shift=0.125 | met |
+| thd_cm_range | at most -40 dBc |  | -70 dBc | ss_hot temp=-40 vdd=1.7 vin_shift=-0.125 | met |
+| settle_diff_ff_hot | at most 100 ns |  | 40 ns | ff_cold temp=125 vdd=1.7 | met |
+| settle_cm_ff_hot | at most 100 ns |  | 25.8 ns | ff_cold temp=125 vdd=1.7 | met |
 | gain_ff_hot | 11.8 to 12.2 dB |  | 12 dB | ff_cold temp=125 vdd=1.7 | met |
-| pm_main_ff_hot | at least 55 deg |  | 94.2 deg | ff_cold temp=125 vdd=1.7 | met |
-| pm_cmfb_ff_hot | at least 55 deg |  | 90.4 deg | ff_cold temp=125 vdd=1.7 | met |
-| thd_ff_hot | at most -40 dBc |  | -64.1 dBc | ff_cold temp=125 vdd=1.7 | met |
-| dc_operating_point | at most 1 mV | 0.00559 mV | 0.058 mV | ff_cold | met |
-| headroom | at least 100 mV |  | -4.4 mV | ss_lowrc_hot temp=125 vin_shift=-0.125 | missed, pending |
+| pm_main_ff_hot | at least 55 deg |  | 93.9 deg | ff_cold temp=125 vdd=1.7 | met |
+| pm_cmfb_ff_hot | at least 55 deg |  | 68.8 deg | ff_cold temp=125 vdd=1.9 | met |
+| thd_ff_hot | at most -40 dBc |  | -62 dBc | ff_cold temp=125 vdd=1.7 | met |
+| line_share_ff_hot | at least 0.9 share |  | 0.765 share | ff_cold temp=125 vdd=1.7 | missed, pending |
+| cm_error_ff_hot | -50 to 50 mV |  | 12.2 mV | ff_cold temp=125 vdd=1.9 | met |
+| dc_operating_point | at most 1 mV | 5.64e-05 mV | 0.0639 mV | ff_cold | met |
+| headroom | at least 100 mV |  | 6.6 mV | ss_lowrc_hot temp=125 vin_shift=0.125 | missed, pending |
 
-robia_core alone (signoff/robia_core.toml, extracted layout, biased by robia_ref): open-loop gain 62.6 to 66.4 dB and unity-gain frequency 180 to 284 MHz at tt, ss_cold and ff_cold, zero DRC errors, an LVS match, and the planted layout fault caught by LVS.
+robia_core alone (signoff/robia_core.toml, extracted layout, biased by robia_ref): open-loop gain 62.6 dB and unity-gain frequency 172.8 MHz at the worst of tt, ss_cold and ff_cold, zero DRC errors, an LVS match, and the planted layout fault caught by LVS.
+
+doc/crossings.rst records one run of `make crossings` on commit 4a7ce27, before the CMFB retune, the line detectors and the reference resets, and has not been run again since. Its misses were cm_error (-50.7 mV), line_share_at_release (0.73 at ff, 1.7 V, 125 C with low resistors and capacitors) and headroom. The first is now met at the corners, and the case of the second is the row line_share_ff_hot.
 
 What is not met or not built yet is listed in signoff/pending, which `make test` prints at its end.
 
@@ -125,7 +129,7 @@ make cc_sweep     # once, outside CI: Miller capacitors 10% either side, into do
 make picture      # the layout picture in doc/, with the klayout module of $PYTHON_EXE
 ```
 
-`make test` took 86 minutes on eight cores in the last run of .ci/run on a clean clone, most of it in the settle and trimmed benches on the extracted core. .ci/run installs the Python packages and runs `make test`.
+`make test` took 92 minutes on eight cores in the last run of .ci/run on a clean clone, most of it in the settle and trimmed benches on the extracted core. .ci/run installs the Python packages and runs `make test`.
 
 ## Layout of the repository
 
