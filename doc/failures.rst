@@ -39,6 +39,12 @@ Open-loop bench latched its outputs at 1.76 V
 Settle runs of 6.5 to 9 minutes on the extracted core
    Cause: the flat extraction of robia_core (about 530 devices and their wiring capacitance) at a 0.2 ns step limit through three 1 us pulse periods. Attempts: a 0.5 ns step limit halved the run time but moved cm_ns from 28.6 to 34.2 ns at ss_cold on the schematic, so it was dropped; ``option klu`` set from the control block changed neither time nor figures. Kept: the held-on run at a 2 ns limit over 1.72 us, with the third pulse's final values taken from the first, which left every figure unchanged (25.571 ns at tt). A settle run takes about 3.3 minutes on an unloaded core, and ``make test`` 86 minutes.
 
+Crossings record judged rows outside their own corners
+   Cause: bench/crossings.py judged every row at every crossing, so idd_on, which the specification holds only at tt, was marked missed at two crossings, and its list of failed runs matched every figure line that named cm_error_mv. Fix: a row with its own corners is printed only, with those corners named, and only lines that report a failed, crashed or timed-out run are listed.
+
+Pulsed settle transient at a 1 ns maximum step
+   Cause: one settle run at tt on the extracted core took half the time of the 0.2 ns step, but cm_ns moved by 1.5 ns and line_share by 0.02, beyond the 0.1 ns that the measures are tested to. Not adopted, so CI stays at about 92 minutes.
+
 robia_ref
 ---------
 

@@ -56,7 +56,7 @@ robia_core is drawn by Magic Tcl scripts in layout/, one for each leaf and layou
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone (`make test`, which runs `signoff run` on signoff/robia_core.toml and signoff/robia.toml) on commit 4ec5544. robia_core is simulated from its extracted layout (capacitance only), and robia_ref, robia_osdac and the gain resistors as schematics with junction areas and estimated wire loads. The corners are the specification's four (tt; ss at 1.7 V and 125 C or -40 C with high resistors and capacitors; ff at 1.9 V and -40 C with low ones) and the project's ss_lowrc_hot (ss, 1.7 V, 125 C, low resistors and capacitors). Typical is tt, 1.8 V, 27 C with the nominal trim codes, and worst is the worst value over the corners, points and mismatch samples that the row names. No figure comes from the model yet. robia_core.toml ended in SIGNOFF PASS. robia.toml ended in SIGNOFF FAIL, because the trim bench took a recovered operating point at ff_cold for a failure, so bias_trimmed had no value there, and every other miss was on the pending list. The bench was mended after that run (doc/failures.rst), and `signoff sim signoff/robia.toml trim --corner ff_cold,tt` then gave bias_trimmed 0.204% at ff_cold and the same -0.424% at tt. The whole of CI was not run again on the mended commit.
+The figures below come from one run of .ci/run on a clean clone (`make test`, which runs `signoff run` on signoff/robia_core.toml and signoff/robia.toml) on commit 4ec5544. robia_core is simulated from its extracted layout (capacitance only), and robia_ref, robia_osdac and the gain resistors as schematics with junction areas and estimated wire loads. The corners are the specification's four (tt; ss at 1.7 V and 125 C or -40 C with high resistors and capacitors; ff at 1.9 V and -40 C with low ones) and the project's ss_lowrc_hot (ss, 1.7 V, 125 C, low resistors and capacitors). Typical is tt, 1.8 V, 27 C with the nominal trim codes, and worst is the worst value over the corners, points and mismatch samples that the row names. No figure comes from the model yet. robia_core.toml ended in SIGNOFF PASS. robia.toml ended in SIGNOFF FAIL, because the trim bench took a recovered operating point at ff_cold for a failure, so bias_trimmed had no value there, and every other miss was on the pending list. The bench was mended after that run (doc/failures.rst), and `signoff sim signoff/robia.toml trim --corner ff_cold,tt` then gave bias_trimmed 0.204% at ff_cold and the same -0.424% at tt. The whole of CI was not run again on the mended commit, so no run of .ci/run has passed on it yet.
 
 | Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
