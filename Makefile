@@ -2,15 +2,19 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := robia_ref robia_input robia_output robia_cmfb robia_osdac
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CORE_LEAVES := robia_input robia_output robia_cmfb
+SIM_CELLS := robia_ref robia_osdac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 PYTHON ?= python3
 
-.PHONY: all netlist layout picture settle pytest signoff test crossings cc_sweep clean
+.PHONY: all netlist sim layout picture settle pytest signoff test crossings cc_sweep clean
 
 all: netlist layout settle
 
-netlist: $(NETLISTS) build/netlist/robia_core.spice
+netlist: $(NETLISTS) build/netlist/robia_core.spice $(patsubst %,build/sim/%.spice,$(SIM_CELLS))
+
+# the netlists that robia.toml simulates: parallel identical transistors merged (bench/merge_parallel.py)
+sim: netlist build/sim/robia_core.spice
 
 layout: build/layout/robia_core.gds
 
@@ -35,16 +39,26 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 build/layout/robia_core.gds: $(patsubst %,build/layout/%.gds,$(CORE_LEAVES))
 
+# Magic's extraction of the drawn core (capacitance only), as signoff extracts it
+build/extracted/robia_core.spice: build/layout/robia_core.gds build/netlist/robia_core.spice
+	signoff extract signoff/robia_core.toml robia_core --to build/extracted
+
+build/sim/robia_core.spice: build/extracted/robia_core.spice bench/merge_parallel.py
+	$(PYTHON) bench/merge_parallel.py $< $@
+
+build/sim/%.spice: build/xschem/%.spice bench/merge_parallel.py
+	$(PYTHON) bench/merge_parallel.py $< $@
+
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/robia_core.gds doc/robia_core_layout.png
 
-settle: netlist layout
+settle: sim
 	signoff sim signoff/robia.toml settle --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: sim
 	signoff run signoff/robia_core.toml
 	signoff run signoff/robia.toml
 
@@ -53,11 +67,11 @@ test: pytest signoff
 	@cat signoff/pending
 
 # once, outside CI: every bench at the crossings of the ranges, into doc/crossings.rst
-crossings: netlist
+crossings: sim
 	$(PYTHON) bench/crossings.py
 
 # once, outside CI: Miller capacitors 10% either side at ss_hot and ff_cold, into doc/cc_sweep.rst
-cc_sweep: netlist
+cc_sweep: sim
 	$(PYTHON) bench/cc_sweep.py
 
 clean:

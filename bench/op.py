@@ -76,6 +76,10 @@ def write_deck(directory, devices, header, netlist, shift, levels):
 .include {ROOT / 'bench/fixture.spice'}
 .option reltol=1e-4
 
+* the input common mode of this run, set after the fixture's defaults so that no reset is needed
+.param vin_shift={shift}
+.param vcm={{vdd/2+vin_shift}}
+
 xdut vdd 0 inp inn outp outn pd bias_trim4 bias_trim3 bias_trim2 bias_trim1 bias_trim0
 + os_trim6 os_trim5 os_trim4 os_trim3 os_trim2 os_trim1 os_trim0 ibias_mon robia
 
@@ -88,10 +92,8 @@ rinn inn_src inn 50
 
 .control
 option num_threads=1
-alterparam vin_shift={shift}
-reset
 op
-print v(xdut.hold) v(vdd)
+print v(xdut.hold) v(vdd) v(inp) v(inn)
 {prints}
 .endc
 .end
@@ -116,6 +118,25 @@ def parse_hold(log):
     if values["v(xdut.hold)"] > values["v(vdd)"] / 2:
         raise MeasureError("hold is still high at the operating point (%.3f V)" % values["v(xdut.hold)"])
     return values["v(xdut.hold)"]
+
+
+def parse_inputs(log, shift, tolerance=5e-3):
+    """Fails unless both inputs sit at half the supply plus the run's shift, as the deck asked."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(v\(vdd\)|v\(inp\)|v\(inn\))\s*=\s*(\S+)\s*$", line.lower())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError("unreadable value in %r" % line)
+    if len(values) != 3:
+        raise MeasureError("vdd, inp or inn was not printed")
+    wanted = values["v(vdd)"] / 2 + shift
+    for pin in ("v(inp)", "v(inn)"):
+        if abs(values[pin] - wanted) > tolerance:
+            raise MeasureError("%s is %.4f V, not the %.4f V of the run's input common mode" % (pin, values[pin], wanted))
+    return wanted
 
 
 def parse_values(log, devices):
@@ -161,6 +182,7 @@ def main():
 
     try:
         parse_hold(run.stdout)
+        parse_inputs(run.stdout, shift)
         margins = parse_values(run.stdout, devices)
     except MeasureError as error:
         sys.exit("op: %s" % error)

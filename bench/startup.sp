@@ -5,9 +5,12 @@ robia startup: reference current through pd pulses and supply ramps
 
 xdut vdd 0 inp inn outp outn pd bias_trim4 bias_trim3 bias_trim2 bias_trim1 bias_trim0
 + os_trim6 os_trim5 os_trim4 os_trim3 os_trim2 os_trim1 os_trim0 ibias_mon robia
+.option klu
 .param held=0
 
-* pd follows the supply while it ramps, then pulses 200 ns on in every 1 us; held=1 keeps it low
+* pd follows the supply while it ramps, then pulses 200 ns on in every 1 us; held=1 keeps it low.
+* The deck is loaded pulsed at a steady supply, and the control block sets each other case by
+* altering the pwl points of vpd and vsupply, which needs no second parse of the netlist.
 vpd pd_src 0 pwl(0 {vdd*(1-held)*(1-ramp)} {tramp} {vdd*(1-held)}
 + 0.8u {vdd*(1-held)} 0.8005u 0 1.0u 0 1.0005u {vdd*(1-held)}
 + 1.8u {vdd*(1-held)} 1.8005u 0 2.0u 0 2.0005u {vdd*(1-held)}
@@ -23,11 +26,28 @@ option num_threads=1
 save v(pd) i(vmon) v(xdut.in_nbias) v(xdut.out_nbias) v(xdut.cm_nbias) v(xdut.os_nbias)
 + v(xdut.in_pbias) v(xdut.in_ptail) v(xdut.out_pbias)
 
-* held on at a steady supply
-alterparam held=1
-alterparam ramp=0
-reset
-tran 0.2n 1u 0 0.5n
+* the loaded points: pd pulsed at a steady supply (held=0, ramp=0)
+let pd_pulsed = @vpd[pwl]
+let supply_steady = @vsupply[pwl]
+let supply_v = supply_steady[1]
+* held: every level of pd low, at the same times
+let pd_index = vector(length(pd_pulsed))
+let pd_odd = pd_index - 2*floor(pd_index/2)
+let pd_held = pd_pulsed*(1 - pd_odd)
+* a ramp of the supply from zero, its end time set before each run
+let supply_ramp = supply_steady
+let supply_ramp[1] = 0
+* pd follows the supply up, then pulses
+let pd_ramp = pd_pulsed
+let pd_ramp[1] = 0
+
+* the truncation-error tolerance (trtol 0.5 against ngspice's 7) sets the steps, short through
+* each power-up and growing to the run's limit in the off times (doc/failures.rst, settle step size)
+option trtol=0.5
+
+* held on at a steady supply; only settled values are read from this run
+alter vpd pwl = pd_held
+tran 0.2n 1u 0 10n
 meas tran iheld find i(vmon) at=0.99u
 foreach line in_nbias out_nbias cm_nbias os_nbias in_pbias in_ptail out_pbias
   meas tran held_$line find v(xdut.$line) at=0.99u
@@ -36,9 +56,8 @@ let iref = abs(iheld)
 set iref = "$&iref"
 
 * three pulses
-alterparam held=0
-reset
-tran 0.1n 3.02u 0 0.2n
+alter vpd pwl = pd_pulsed
+tran 0.1n 3.02u 0 2n
 let iref = $iref
 let imon = abs(i(vmon))
 let band = 0.01*iref
@@ -108,28 +127,28 @@ let ref_ns = worst*1e9
 echo "ref_ns = $&ref_ns"
 
 * supply ramp of 1 us with pd low
-alterparam held=1
-alterparam ramp=1
-alterparam tramp=1u
-reset
+alter vpd pwl = pd_held
+let supply_ramp[2] = 1u
+alter vsupply pwl = supply_ramp
 tran 0.5n 3u 0 2n
 meas tran iramp find i(vmon) at=2.99u
 let ramp_ratio = abs(iramp)/$iref
 echo "ramp_ratio = $&ramp_ratio"
 
 * supply ramp of 1 ms with pd low
-alterparam tramp=1m
-reset
+let supply_ramp[2] = 1m
+alter vsupply pwl = supply_ramp
 tran 10n 1.05m 0 1u
 meas tran islow find i(vmon) at=1.049m
 let ramp_slow_ratio = abs(islow)/$iref
 echo "ramp_slow_ratio = $&ramp_slow_ratio"
 
-* supply ramp with pd high, then a pulse
-alterparam held=0
-alterparam tramp=0.5u
-reset
-tran 0.1n 1.02u 0 0.2n
+* supply ramp of 0.5 us with pd high, then a pulse
+let supply_ramp[2] = 0.5u
+let pd_ramp[2] = 0.5u
+alter vsupply pwl = supply_ramp
+alter vpd pwl = pd_ramp
+tran 0.1n 1.02u 0 2n
 meas tran ipdhigh find i(vmon) at=0.999u
 let ramp_pd_high_ratio = abs(ipdhigh)/$iref
 echo "ramp_pd_high_ratio = $&ramp_pd_high_ratio"

@@ -5,6 +5,7 @@ robia thd: 2 Vpp differential output at 1 MHz, held on
 
 xdut vdd 0 inp inn outp outn pd bias_trim4 bias_trim3 bias_trim2 bias_trim1 bias_trim0
 + os_trim6 os_trim5 os_trim4 os_trim3 os_trim2 os_trim1 os_trim0 ibias_mon robia
+.option klu
 .param fsig=1meg vamp=0.25
 
 vpd pd_src 0 0
@@ -19,7 +20,10 @@ rinn inn_src inn 50
 .control
 option num_threads=1
 save v(outp) v(outn)
-tran 1n 6u 0 1n
+* steps set by the truncation-error tolerance (trtol 0.5 against ngspice's 7), at most 5 ns or 200
+* a period; linearize puts them on the 1 ns grid that the sums below take
+option trtol=0.5
+tran 1n 6u 0 5n
 
 * four whole periods after 2 us of start-up
 linearize v(outp) v(outn)

@@ -52,7 +52,7 @@ def write_deck(path, root, header, netlist):
         f'.include "{header}"',
         f'.include "{netlist}"',
         *[f'.include "{root / level}"' for level in levels_needed(Path(netlist).read_text(), LEVELS, root)],
-        ".option reltol=1e-4",
+        ".option reltol=1e-4 klu",
         "",
         f"xdut {pins} robia",
         "vsupply vdd 0 {vdd}",
@@ -164,14 +164,14 @@ class Part:
     def bias_current(self, code):
         self.set_bias(code)
         start = BIAS_STOP_NS - BIAS_WINDOW_NS
-        values = self.simulator.measure(f"tran 0.1n {BIAS_STOP_NS}n 0 0.5n",
+        values = self.simulator.measure(f"tran 0.1n {BIAS_STOP_NS}n 0 2n",
                                       {"imon": ("i(vmon)", start, BIAS_STOP_NS)})
         # the pin sinks the monitor current, which leaves vmon at its positive node
         return -values["imon"]
 
     def output(self):
         start = SIGNAL_STOP_NS - SIGNAL_WINDOW_NS
-        values = self.simulator.measure(f"tran 0.2n {SIGNAL_STOP_NS}n 0 1n", {
+        values = self.simulator.measure(f"tran 0.2n {SIGNAL_STOP_NS}n 0 5n", {
             "vod": ("v(outp) - v(outn)", start, SIGNAL_STOP_NS),
             "vidp": ("v(inp) - v(inn)", start, SIGNAL_STOP_NS),
         })

@@ -1,5 +1,12 @@
 #!/usr/bin/env python3
-"""Settling and loop margins of a part trimmed as production trims it."""
+"""Settling or loop margins of a part trimmed as production trims it.
+
+python3 bench/trimmed.py settle   the settle deck at the picked bias code
+python3 bench/trimmed.py stab     the stab deck at the picked bias code
+
+The two are separate benches, so that the loop margins run only where their rows ask for them
+(the corners) and the settling runs over the mismatch samples too.
+"""
 
 import os
 import re
@@ -96,25 +103,31 @@ def run_deck(folder, name, text, wanted):
     return figures
 
 
-def main():
+DECKS = {"settle": ("bench/settle.sp", SETTLE), "stab": ("bench/stab.sp", STAB)}
+
+
+def main(which):
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    bench, wanted = DECKS[which]
 
     bias = pick_bias_code(folder, root, header, netlist)
-    settle = run_deck(folder, "settle", coded_deck(root, "bench/settle.sp", header, netlist, bias.code), SETTLE)
-    stab = run_deck(folder, "stab", coded_deck(root, "bench/stab.sp", header, netlist, bias.code), STAB)
+    figures = run_deck(folder, which, coded_deck(root, bench, header, netlist, bias.code), wanted)
 
     print(f"bias_code = {bias.code}")
     print(f"ibias_error_pct = {bias.error_pct:.3f}")
-    for name, value in {**settle, **stab}.items():
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in DECKS:
+        print(f"usage: trimmed.py {' | '.join(DECKS)}", file=sys.stderr)
+        sys.exit(2)
     try:
-        main()
+        main(sys.argv[1])
     except (SimulationError, robia_trim.TrimError, OSError, KeyError) as failure:
         print(f"trimmed bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -108,3 +108,12 @@ def test_inverters_with_drain_and_source_swapped_are_still_logic():
     subckts = two_level()
     subckts["robia"] = subckts.pop("robia_with_swapped")
     assert op.stack_devices(subckts) == [("xdut.xcore.xm7", "sky130_fd_pr__nfet_01v8")]
+
+
+def test_inputs_at_the_runs_common_mode_pass_and_others_fail():
+    log = "v(vdd) = 1.7\nv(inp) = 0.9753\nv(inn) = 0.9748\n"
+    assert op.parse_inputs(log, 0.125) == pytest.approx(0.975)
+    with pytest.raises(op.MeasureError):
+        op.parse_inputs(log, 0.0)
+    with pytest.raises(op.MeasureError):
+        op.parse_inputs("v(vdd) = 1.7\nv(inp) = 0.975\n", 0.125)

@@ -53,3 +53,18 @@ def test_hold_that_never_falls_fails_both_hold_rows():
     assert "out of interval" in log
     assert figures["line_share"] == [0.0]
     assert abs(figures["vod_hold_mv"][0]) > 10
+
+
+def test_deck_loaded_pulsed_stops_the_bench(tmp_path):
+    # the measures take the held-on run from the deck as loaded; loaded with held=0 it is pulsed
+    text = (CASES / "settle_known_0.sp").read_text()
+    assert ".param vdd=1.8 held=1" in text
+    text = text.replace(".param vdd=1.8 held=1", ".param vdd=1.8 held=0")
+    text = text.replace("../../bench/settle.control", str(CASES.parents[1] / "bench" / "settle.control"))
+    deck = tmp_path / "loaded_pulsed.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            timeout=120, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "pd rose in the held-on run" in result.stdout + result.stderr
+    assert "diff_ns =" not in result.stdout

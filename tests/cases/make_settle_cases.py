@@ -203,7 +203,7 @@ def answers(order):
 def deck(order, stuck=False):
     lines = [
         "robia settle measures: known-answer waveforms, order %d (written by make_settle_cases.py)" % order,
-        ".param vdd=%g held=0" % VDD,
+        ".param vdd=%g held=1" % VDD,
         "vsupply vdd 0 %g" % VDD,
         "vpd pd 0 %s" % pwl(pd_wave()),
         "vinp inp 0 %s" % pwl(input_wave(1)),

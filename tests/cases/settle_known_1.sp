@@ -1,5 +1,5 @@
 robia settle measures: known-answer waveforms, order 1 (written by make_settle_cases.py)
-.param vdd=1.8 held=0
+.param vdd=1.8 held=1
 vsupply vdd 0 1.8
 vpd pd 0 pwl(0.0000n {held*0+(1-held)*1.8} 800.0000n {held*0+(1-held)*1.8} 801.0000n {held*0+(1-held)*0} 1000.0000n {held*0+(1-held)*0} 1001.0000n {held*0+(1-held)*1.8} 1800.0000n {held*0+(1-held)*1.8} 1801.0000n {held*0+(1-held)*0} 2000.0000n {held*0+(1-held)*0} 2001.0000n {held*0+(1-held)*1.8} 2800.0000n {held*0+(1-held)*1.8} 2801.0000n {held*0+(1-held)*0} 3000.0000n {held*0+(1-held)*0} 3001.0000n {held*0+(1-held)*1.8})
 vinp inp 0 pwl(0.0000n {held*1.025+(1-held)*1.025} 1500.0000n {held*1.025+(1-held)*1.025} 1501.0000n {held*0.775+(1-held)*0.775} 2500.0000n {held*0.775+(1-held)*0.775} 2501.0000n {held*1.025+(1-held)*1.025})
