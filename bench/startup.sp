@@ -41,9 +41,10 @@ let supply_ramp[1] = 0
 let pd_ramp = pd_pulsed
 let pd_ramp[1] = 0
 
-* the truncation-error tolerance (trtol 0.5 against ngspice's 7) sets the steps, short through
-* each power-up and growing to the run's limit in the off times (doc/failures.rst, settle step size)
-option trtol=0.5
+* the truncation-error tolerance (trtol 0.25 against ngspice's 7) sets the steps, short through
+* each power-up and growing to the run's limit in the off times, with Gear integration as in the
+* settle bench (doc/failures.rst, bench runs)
+option trtol=0.25 method=gear
 
 * held on at a steady supply; only settled values are read from this run
 alter vpd pwl = pd_held

@@ -126,7 +126,7 @@ The first cut was run at the four corners, over mismatch samples and at the cros
      - ring_ratio reached 1.46 at tt with bias code 26, 2.15 at ff_cold, 1.7 to 2.3 at ff and 125 C and 7 to 9.5 at ss with low resistors and capacitors, and the measure saw only the first extremum after band entry.
      - serious
      - The measure takes the largest error after the first extremum or zero crossing that follows band entry. Miller capacitors of 0.54 pF with a 6 kohm res_high_po in series damp the release at every corner.
-     - rows ring, ring_mismatch, ring_trimmed and ring_trimmed_mismatch. stab at the picked code (rows pm_main_trimmed, pm_cmfb_trimmed). make cc_sweep, doc/cc_sweep.rst.
+     - rows ring, ring_mismatch, ring_trimmed and ring_trimmed_mismatch. stab at the picked code, trimmed_stab bench (rows pm_main_trimmed, pm_cmfb_trimmed). make cc_sweep, doc/cc_sweep.rst.
    * - R16
      - The folding mirrors did not track (lengths 0.75 and 0.5 um, drain voltages 0.2 to 0.3 V against 1.16 V), so the held-on output common mode sat 55 mV low at ff, 1.9 V, 125 C, with 22 mV sigma over mismatch.
      - serious
@@ -145,7 +145,7 @@ The first cut was run at the four corners, over mismatch samples and at the cros
    * - R19
      - With ss transistors and low resistors and capacitors the trim picks bias codes 0 to 8, outside the 7 to 26 bracket of the project's rows, and pm_main fell to 47.8 deg at code 26 there. The settle bench's gain included the offset.
      - moderate
-     - The trimmed bench trims each part through the trim package on ibias_mon currents at 27 C and 1.8 V, as production does, then runs the settle and stab decks at the picked code at the corner. The gain is taken between pulses of opposite input sign.
+     - The trimmed bench trims each part through the trim package on ibias_mon currents at 27 C and 1.8 V, as production does, then runs the settle deck at the picked code at the corner; the trimmed_stab bench trims the same way and runs the stab deck. The gain is taken between pulses of opposite input sign.
      - rows settle_diff_trimmed, settle_cm_trimmed, ring_trimmed, pm_main_trimmed, pm_cmfb_trimmed and their mismatch rows, at every corner including ss_lowrc_hot.
    * - OFF
      - Runs of the drawn core showed hold falling 1.8 ns earlier in the second and third pulses than in the first at tt, because detector and hold-gate nodes of robia_ref kept charge from the previous pulse, against the plan's rule that every pulse starts from the same off state.

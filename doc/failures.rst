@@ -45,6 +45,17 @@ Crossings record judged rows outside their own corners
 Pulsed settle transient at a 1 ns maximum step
    Cause: one settle run at tt on the extracted core took half the time of the 0.2 ns step, but cm_ns moved by 1.5 ns and line_share by 0.02, beyond the 0.1 ns that the measures are tested to. Not adopted, so CI stays at about 92 minutes.
 
+Bench runs of 2 to 10 minutes, and CI at 92 minutes
+   Cause: three costs, found with ngspice's rusage on a settle run at tt on the extracted core (368 s). Each of the kit's transistors is a subcircuit that carries its own copy of every size bin's model, so loading the netlist's 849 transistor instances took 24 s, and each ``alterparam`` with ``reset`` loads it again (three loads in a settle run, six in a startup run, two in an op run). Evaluating those instances took 200 s of the 287 s of the pulsed transient. And the 0.2 ns step limit forced 15,330 time points through three 1 us periods, 80% of them in the off times where nothing moves.
+   Fix: bench/merge_parallel.py merges parallel identical transistors (same nodes, model and sizes) into their first instance with m=N and mult=N in the netlists that robia.toml simulates: 238 of robia_core's 492 (from Magic's extraction), 79 of robia_ref's 248 and 91 of robia_osdac's 109. The kit scales its only mismatch term, the threshold, by 1/sqrt(l*w*mult), the spread of the mean of N units, so the merged circuit is the same in nominal and in distribution, though the fixed-seed samples draw other numbers. The same tt deck on the merged netlist gave figures within 0.03 ns and 0.02 mV of the unmerged one in 65 s against 144 s. The pulsed transients take their steps from the truncation-error tolerance (trtol 0.5 against ngspice's 7) under a 2 ns limit, with 3,098 time points. The settle deck is loaded held on, the startup deck switches its cases by altering the pwl points of vpd and vsupply, and the op deck sets its input common mode before loading, so none of them loads twice for that. The loop margins at the trimmed code run in their own bench, trimmed_stab, only at the corners that its rows name.
+   Accuracy, against a reference run at reltol 1e-4 and a 0.2 ns limit (ngspice run directly on the settle decks that signoff wrote at tt, ss_cold and ss_lowrc_hot for the CI run of commit 4ec5544, unmerged): diff_ns within 0.2 ns at tt and ss_cold and 0.43 ns at ss_lowrc_hot, cm_ns within 0.4 ns, vod_hold_mv within 0.08 mV, line_share within 0.001. The old 0.2 ns limit at ngspice's trtol was 0.6 mV off in vod_hold_mv at tt. ring_ratio at ss_lowrc_hot read 0.10 against the reference's 0.00015: a wobble of about 1 mV after band entry, at ngspice's reltol of 1e-3, that the 0.2 ns limit had smoothed.
+
+Held-on settle run at a 10 ns step limit
+   Cause: the second held-on final value, 219 ns after the input reverses, came out 0.8 mV off, which moved the 1% band's centre; ring_ratio at tt read 0.079 and diff_ns 49.93 against 49.60 ns. Fix: the held-on run keeps its 2 ns limit.
+
+Ring measure took a flat stretch for a crossing
+   Cause: with 2 ns steps through the known-answer waveforms, ngspice's ``when`` on a stretch of exactly zero error or slope returned -inf or -2095 s, so the largest error was taken from the start of the run and ring_ratio read 100. The known-answer tests caught it. Fix: a zero or turn time before band entry counts as no crossing.
+
 robia_ref
 ---------
 

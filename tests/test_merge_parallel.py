@@ -90,3 +90,47 @@ print i(vd)
         assert value, run.stdout[-1000:]
         results.append(float(value[0].split("=")[1]))
     assert results[1] == pytest.approx(results[0], rel=1e-6)
+
+
+def _kit_header(seed):
+    models = pathlib.Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    if not (models / "continuous" / "models_fet.spice").exists():
+        pytest.fail("the kit's combined models are not under PDK_ROOT")
+    files = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "corners/tt.spice"]
+    return "\n".join([".param MC_MM_SWITCH=1 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+                     + ['.include "%s"' % (models / name) for name in files] + [".option seed=%d" % seed])
+
+
+def test_merged_group_spreads_as_its_units(tmp_path):
+    # four units against their merged instance over 40 fixed seeds: the spread of the drain current
+    # agrees (it is twice the units' without mult, as m alone shares one full draw)
+    units = "\n".join("xu%d du g 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 mult=1 m=1" % k for k in range(4))
+    unit_currents, merged_currents = [], []
+    for seed in range(1, 41):
+        deck = f"""four units and their merged instance
+{_kit_header(seed)}
+vd d 0 0.9
+vg g 0 0.6
+{units}
+vu d du 0
+xm dm g 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 mult=4 m=4
+vm d dm 0
+.control
+op
+print i(vu) i(vm)
+.endc
+.end
+"""
+        path = tmp_path / "mc.sp"
+        path.write_text(deck)
+        run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
+        values = dict(line.split(" = ") for line in run.stdout.splitlines() if line.startswith(("i(vu) = ", "i(vm) = ")))
+        assert len(values) == 2, run.stdout[-1000:]
+        unit_currents.append(float(values["i(vu)"]))
+        merged_currents.append(float(values["i(vm)"]))
+    import statistics
+    ratio = statistics.stdev(merged_currents) / statistics.stdev(unit_currents)
+    assert 0.7 < ratio < 1.4
+    assert statistics.mean(merged_currents) == pytest.approx(statistics.mean(unit_currents), rel=0.05)
