@@ -124,7 +124,7 @@ def main():
     out = ["Crossings of the specification's ranges", "=======================================", "",
            "The benches of every block were run once at the crossings of the specification's ranges, "
            "outside CI, by ``make crossings`` (bench/crossings.py, which writes this file). "
-           f"Run of {day} on commit {commit}, with the extracted core and the other blocks as schematics, no mismatch samples. "
+           f"Run of {day} on commit {commit}, with the extracted core and the other blocks as schematics, parallel identical transistors merged as in CI (bench/merge_parallel.py), no mismatch samples. "
            "Each crossing is at 1.7 V.", "",
            ".. list-table::", "   :header-rows: 1", "",
            "   * - Corner", "     - Process", "     - Temperature", "     - Resistors and capacitors",

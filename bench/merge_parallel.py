@@ -4,7 +4,10 @@
 python3 bench/merge_parallel.py IN OUT
 
 Inside each subcircuit, transistor instances of the kit (sky130_fd_pr__*fet*) that share all four
-nodes, the model and every parameter, and carry no multiplier of their own, form a group. The group
+nodes, the model and every parameter, and carry no multiplier of their own, form a group. Where every
+parameter is a plain name=value, as in an extraction, drain and source may be exchanged, with the
+areas and perimeters of each side going with its node (ad and pd with the drain, as and ps with the
+source): the kit's transistors are symmetric, and interdigitated fingers alternate. The group
 becomes its first instance, at that instance's place, with m=N and mult=N. ngspice's m makes the one
 instance carry the current and charge of N, and the kit's models scale the mismatch of threshold,
 their only mismatch term, by 1/sqrt(l*w*mult), which is the spread of the mean of N units. Every other
@@ -18,6 +21,10 @@ from pathlib import Path
 
 TRANSISTOR = re.compile(r"^sky130_fd_pr__\w*fet\w*$", re.IGNORECASE)
 MULTIPLIER = re.compile(r"^(m|mult)=(\S+)$", re.IGNORECASE)
+PLAIN = re.compile(r"^([a-z_]\w*)=([^'\"{}\s]+)$")
+# per-side parameters, drain side then source side, in the same order
+DRAIN_SIDE = ("ad", "pd", "nrd")
+SOURCE_SIDE = ("as", "ps", "nrs")
 
 
 class MergeError(ValueError):
@@ -54,7 +61,14 @@ def transistor_key(words):
                 return None
             continue
         parameters.append(word.lower())
-    return tuple(word.lower() for word in words[1:5]), words[index].lower(), tuple(parameters)
+    drain, gate, source, bulk = (word.lower() for word in words[1:5])
+    model = words[index].lower()
+    plain = dict(PLAIN.match(word).groups() for word in parameters if PLAIN.match(word))
+    if len(plain) != len(parameters):
+        return (drain, gate, source, bulk), model, tuple(parameters)
+    sides = sorted([(drain,) + tuple(plain.pop(name, "") for name in DRAIN_SIDE),
+                    (source,) + tuple(plain.pop(name, "") for name in SOURCE_SIDE)])
+    return ("sides", tuple(sides), gate, bulk), model, tuple(sorted(plain.items()))
 
 
 def merge(text):

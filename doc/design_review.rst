@@ -157,3 +157,8 @@ The first cut was run at the four corners, over mismatch samples and at the cros
      - moderate
      - reltol of 1e-4 in the benches that linearize the held-on state, which then converge directly at every corner.
      - row dc_operating_point (dcop bench: the operating point against the state 1 us after a power-up, within 1 mV).
+   * - SIM
+     - The plan keeps copies of a unit device as separate instances, never one device with m, because copies made with m share one mismatch draw. Simulated that way, each bench run loaded and evaluated 849 transistor subcircuits, each with its own copy of the kit's size bins, and CI took 92 minutes against its 30-minute aim.
+     - moderate
+     - The schematics and the layout keep every copy. Only the netlists that robia.toml simulates merge parallel identical transistors into one instance with m=N and mult=N (bench/merge_parallel.py), and the kit scales its threshold mismatch by 1/sqrt(l*w*mult), so the merged draw spreads as the mean of the N copies.
+     - tests/test_merge_parallel.py (merged against units in current, and in spread over 40 seeds). doc/failures.rst, bench runs (output offset spread of the whole macro over 80 seeds, merged and not).

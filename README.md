@@ -123,13 +123,16 @@ The project needs the SKY130 PDK under $PDK_ROOT, ngspice, xschem, Magic, Python
 
 ```
 make              # netlists the leaf cells, draws the core and runs the settle bench at the typical corner
+make sim          # the netlists that signoff/robia.toml simulates, in build/sim/ (below)
 make test         # Python tests, then signoff run on every configuration in signoff/, then the open items
 make crossings    # once, outside CI: every bench at the crossings of the ranges, into doc/crossings.rst
 make cc_sweep     # once, outside CI: Miller capacitors 10% either side, into doc/cc_sweep.rst
 make picture      # the layout picture in doc/, with the klayout module of $PYTHON_EXE
 ```
 
-`make test` took 92 minutes on eight cores in the last run of .ci/run on a clean clone, most of it in the settle and trimmed benches on the extracted core. .ci/run installs the Python packages and runs `make test`.
+signoff/robia.toml simulates robia_ref and robia_osdac from their schematics' netlists and robia_core from Magic's extraction of its layout (`signoff extract`, capacitance only), each passed through bench/merge_parallel.py, which merges parallel identical transistors (same nodes, model and sizes, drain and source exchanged where their areas go with them) into one instance with m=N and mult=N. The schematics and the layout keep every copy as its own instance, as the plan asks (doc/design_review.rst, row SIM). The kit scales its threshold mismatch by 1/sqrt(l*w*mult), so a merged instance spreads as the mean of its N units; the merge removes 500 of 849 transistor instances and makes each bench three to five times faster. doc/failures.rst (bench runs) gives the checks of this and of the benches' step settings.
+
+RESULTS_TIME_PLACEHOLDER .ci/run installs the Python packages and runs `make test`.
 
 ## Layout of the repository
 
@@ -138,7 +141,7 @@ make picture      # the layout picture in doc/, with the klayout module of $PYTH
 | xschem/ | the five leaf cells, netlisted by make into build/xschem/ |
 | spice/ | robia_core.spice and robia.spice, the levels above the leaves |
 | layout/ | Magic Tcl scripts of the drawn core and the picture script |
-| bench/ | ngspice decks, the shared settle measures, the op, trim and trimmed command benches, and the crossings and Miller capacitor sweep scripts |
+| bench/ | ngspice decks, the shared settle measures, the op, trim and trimmed command benches, the merge of parallel transistors for simulation, and the crossings and Miller capacitor sweep scripts |
 | trim/ | robia_trim, the production-trim procedure |
 | signoff/ | robia.toml, the locked limits it includes, robia_core.toml for the drawn core, and the pending list |
 | doc/ | design review table, design failure notes, crossings and Miller capacitor sweep records, layout picture |

@@ -22,7 +22,7 @@ robia_core stacks robia_output, robia_input and robia_cmfb from the bottom, all 
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/robia_input.tcl </dev/null
 ```
 
-signoff/robia_core.toml checks the drawn core: `signoff run signoff/robia_core.toml --only drc,lvs` runs the kit's KLayout deck, Magic's full rules and the netgen match in under a minute, and the whole run adds the capacitance-only extraction, the core's own rows and the planted layout fault. `signoff extract signoff/robia_core.toml robia_core` writes build/extracted/robia_core.spice, the netlist that the benches of signoff/robia.toml simulate in place of the schematic. `make picture` draws doc/robia_core_layout.png.
+signoff/robia_core.toml checks the drawn core: `signoff run signoff/robia_core.toml --only drc,lvs` runs the kit's KLayout deck, Magic's full rules and the netgen match in under a minute, and the whole run adds the capacitance-only extraction, the core's own rows and the planted layout fault. `signoff extract signoff/robia_core.toml robia_core` writes build/extracted/robia_core.spice, and `make sim` merges its parallel identical transistors into build/sim/robia_core.spice (bench/merge_parallel.py), the netlist that the benches of signoff/robia.toml simulate in place of the schematic. `make picture` draws doc/robia_core_layout.png.
 
 The schematic that LVS compares must have exactly the devices drawn: the finger plan below, with no wire-load capacitors, because an ideal capacitor has no layout. For robia_core it is build/netlist/robia_core.spice, which make writes from spice/robia_core.spice and the three leaf netlists. Parallel units and series resistor units are merged by the match, but the schematic should still hold them as drawn so that schematic and extraction simulate the same devices.
 
