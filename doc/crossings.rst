@@ -1,7 +1,7 @@
 Crossings of the specification's ranges
 =======================================
 
-The benches of every block were run once at the crossings of the specification's ranges, outside CI, by ``make crossings`` (bench/crossings.py, which writes this file). Run of 2026-12-21 on commit 4a7ce27, with the extracted core and the other blocks as schematics, no mismatch samples. Each crossing is at 1.7 V.
+The benches of every block were run once at the crossings of the specification's ranges, outside CI, by ``make crossings`` (bench/crossings.py, which writes this file). Run of 2026-12-21 on commit c1aabae, with the extracted core and the other blocks as schematics, parallel identical transistors merged as in CI (bench/merge_parallel.py), no mismatch samples. Each crossing is at 1.7 V.
 
 .. list-table::
    :header-rows: 1
@@ -55,63 +55,93 @@ Results
      - Verdict
    * - bandwidth
      - x_slow_cold
-     - 27.71 MHz
+     - 28.1 MHz
      - at least 10
      - met
    * - bandwidth
      - x_fast_hot_low
-     - 41.02 MHz
+     - 41.27 MHz
      - at least 10
      - met
    * - bandwidth
      - x_ss_lowrc_cold
-     - 43.23 MHz
+     - 44.06 MHz
      - at least 10
      - met
    * - bandwidth
      - x_ss_lowrc_hot
-     - 50.98 MHz
+     - 51.43 MHz
      - at least 10
      - met
    * - bandwidth
      - x_ff_highrc_cold
-     - 16.66 MHz
+     - 16.78 MHz
      - at least 10
      - met
    * - bandwidth
      - x_ff_highrc_hot
-     - 18.26 MHz
+     - 18.33 MHz
      - at least 10
      - met
    * - cm_error
      - x_slow_cold
-     - -50.39 mV
+     - -7.704 mV
      - at least -50, at most 50
-     - MISSED
+     - met
    * - cm_error
      - x_fast_hot_low
-     - -30.44 mV
+     - 7.223 mV
      - at least -50, at most 50
      - met
    * - cm_error
      - x_ss_lowrc_cold
-     - -50.73 mV
+     - -8.406 mV
      - at least -50, at most 50
-     - MISSED
+     - met
    * - cm_error
      - x_ss_lowrc_hot
-     - -41.52 mV
+     - 2.189 mV
      - at least -50, at most 50
      - met
    * - cm_error
      - x_ff_highrc_cold
-     - -41.99 mV
+     - -2.891 mV
      - at least -50, at most 50
      - met
    * - cm_error
      - x_ff_highrc_hot
-     - -28.45 mV
+     - 7.071 mV
      - at least -50, at most 50
+     - met
+   * - dc_operating_point
+     - x_slow_cold
+     - 0.0001577 mV
+     - at most 1
+     - met
+   * - dc_operating_point
+     - x_fast_hot_low
+     - 0.0003385 mV
+     - at most 1
+     - met
+   * - dc_operating_point
+     - x_ss_lowrc_cold
+     - 0.0003205 mV
+     - at most 1
+     - met
+   * - dc_operating_point
+     - x_ss_lowrc_hot
+     - 0.0002265 mV
+     - at most 1
+     - met
+   * - dc_operating_point
+     - x_ff_highrc_cold
+     - 0.003777 mV
+     - at most 1
+     - met
+   * - dc_operating_point
+     - x_ff_highrc_hot
+     - 0.0006406 mV
+     - at most 1
      - met
    * - gain
      - x_slow_cold
@@ -134,18 +164,8 @@ Results
      - at least 11.8, at most 12.2
      - met
    * - gain
-     - x_ss_lowrc_hot
-     - 12.02 dB
-     - at least 11.8, at most 12.2
-     - met
-   * - gain
      - x_ff_highrc_cold
      - 12.01 dB
-     - at least 11.8, at most 12.2
-     - met
-   * - gain
-     - x_ff_highrc_hot
-     - 12 dB
      - at least 11.8, at most 12.2
      - met
    * - gain
@@ -174,18 +194,8 @@ Results
      - at least 11.9, at most 12.1
      - printed only, the row holds at tt
    * - gain_typical
-     - x_ss_lowrc_hot
-     - 12.02 dB
-     - at least 11.9, at most 12.1
-     - printed only, the row holds at tt
-   * - gain_typical
      - x_ff_highrc_cold
      - 12.01 dB
-     - at least 11.9, at most 12.1
-     - printed only, the row holds at tt
-   * - gain_typical
-     - x_ff_highrc_hot
-     - 12 dB
      - at least 11.9, at most 12.1
      - printed only, the row holds at tt
    * - gain_typical
@@ -210,47 +220,47 @@ Results
      - MISSED
    * - headroom
      - x_slow_cold temp=125 vin_shift=-0.125
-     - 78.5 mV
+     - 86 mV
      - at least 100
      - MISSED
    * - headroom
      - x_slow_cold temp=125 vin_shift=0
-     - 78.8 mV
+     - 90.5 mV
      - at least 100
      - MISSED
    * - headroom
      - x_slow_cold temp=125 vin_shift=0.125
-     - 78.8 mV
+     - 90.5 mV
      - at least 100
      - MISSED
    * - headroom
      - x_fast_hot_low temp=-40 vin_shift=-0.125
-     - 121.2 mV
+     - 128.3 mV
      - at least 100
      - met
    * - headroom
      - x_fast_hot_low temp=-40 vin_shift=0
-     - 144 mV
+     - 146 mV
      - at least 100
      - met
    * - headroom
      - x_fast_hot_low temp=-40 vin_shift=0.125
-     - 145.8 mV
+     - 145.7 mV
      - at least 100
      - met
    * - headroom
      - x_fast_hot_low temp=125 vin_shift=-0.125
-     - 99.2 mV
+     - 100.1 mV
      - at least 100
-     - MISSED
+     - met
    * - headroom
      - x_fast_hot_low temp=125 vin_shift=0
-     - 97 mV
+     - 97.6 mV
      - at least 100
      - MISSED
    * - headroom
      - x_fast_hot_low temp=125 vin_shift=0.125
-     - 94.7 mV
+     - 95.1 mV
      - at least 100
      - MISSED
    * - headroom
@@ -270,17 +280,17 @@ Results
      - MISSED
    * - headroom
      - x_ss_lowrc_cold temp=125 vin_shift=-0.125
-     - -4.4 mV
+     - 15.5 mV
      - at least 100
      - MISSED
    * - headroom
      - x_ss_lowrc_cold temp=125 vin_shift=0
-     - -4.4 mV
+     - 11 mV
      - at least 100
      - MISSED
    * - headroom
      - x_ss_lowrc_cold temp=125 vin_shift=0.125
-     - -4.4 mV
+     - 6.6 mV
      - at least 100
      - MISSED
    * - headroom
@@ -300,287 +310,227 @@ Results
      - MISSED
    * - headroom
      - x_ss_lowrc_hot temp=125 vin_shift=-0.125
-     - -4.4 mV
+     - 15.5 mV
      - at least 100
      - MISSED
    * - headroom
      - x_ss_lowrc_hot temp=125 vin_shift=0
-     - -4.4 mV
+     - 11 mV
      - at least 100
      - MISSED
    * - headroom
      - x_ss_lowrc_hot temp=125 vin_shift=0.125
-     - -4.4 mV
+     - 6.6 mV
      - at least 100
      - MISSED
    * - headroom
      - x_ff_highrc_cold temp=-40 vin_shift=-0.125
-     - 137.2 mV
+     - 151 mV
      - at least 100
      - met
    * - headroom
      - x_ff_highrc_cold temp=-40 vin_shift=0
-     - 139.4 mV
+     - 150.5 mV
      - at least 100
      - met
    * - headroom
      - x_ff_highrc_cold temp=-40 vin_shift=0.125
-     - 141.4 mV
+     - 150.1 mV
      - at least 100
      - met
    * - headroom
      - x_ff_highrc_cold temp=125 vin_shift=-0.125
-     - 46.7 mV
+     - 48.8 mV
      - at least 100
      - MISSED
    * - headroom
      - x_ff_highrc_cold temp=125 vin_shift=0
-     - 44.1 mV
+     - 46 mV
      - at least 100
      - MISSED
    * - headroom
      - x_ff_highrc_cold temp=125 vin_shift=0.125
-     - 41.7 mV
+     - 43.3 mV
      - at least 100
      - MISSED
    * - headroom
      - x_ff_highrc_hot temp=-40 vin_shift=-0.125
-     - 137.2 mV
+     - 151 mV
      - at least 100
      - met
    * - headroom
      - x_ff_highrc_hot temp=-40 vin_shift=0
-     - 139.4 mV
+     - 150.5 mV
      - at least 100
      - met
    * - headroom
      - x_ff_highrc_hot temp=-40 vin_shift=0.125
-     - 141.4 mV
+     - 150.1 mV
      - at least 100
      - met
    * - headroom
      - x_ff_highrc_hot temp=125 vin_shift=-0.125
-     - 46.7 mV
+     - 48.8 mV
      - at least 100
      - MISSED
    * - headroom
      - x_ff_highrc_hot temp=125 vin_shift=0
-     - 44.1 mV
+     - 46 mV
      - at least 100
      - MISSED
    * - headroom
      - x_ff_highrc_hot temp=125 vin_shift=0.125
-     - 41.7 mV
+     - 43.3 mV
      - at least 100
      - MISSED
    * - idd_off
      - x_slow_cold temp=125
-     - 0.01611 uA
+     - 0.01741 uA
      - at most 2
      - met
    * - idd_off
      - x_fast_hot_low temp=125
-     - 0.03166 uA
+     - 0.06808 uA
      - at most 2
      - met
    * - idd_off
      - x_ss_lowrc_cold temp=125
-     - 0.01599 uA
+     - 0.01727 uA
      - at most 2
      - met
    * - idd_off
      - x_ss_lowrc_hot temp=125
-     - 0.01599 uA
+     - 0.01727 uA
      - at most 2
      - met
    * - idd_off
      - x_ff_highrc_cold temp=125
-     - 0.03195 uA
+     - 0.06789 uA
      - at most 2
      - met
    * - idd_off
      - x_ff_highrc_hot temp=125
-     - 0.03195 uA
+     - 0.06789 uA
      - at most 2
      - met
    * - idd_on
      - x_slow_cold
-     - 791 uA
+     - 810.5 uA
      - at most 1200
      - printed only, the row holds at tt
    * - idd_on
      - x_fast_hot_low
-     - 1650 uA
+     - 1702 uA
      - at most 1200
      - printed only, the row holds at tt
    * - idd_on
      - x_ss_lowrc_cold
-     - 1015 uA
+     - 1042 uA
      - at most 1200
      - printed only, the row holds at tt
    * - idd_on
      - x_ss_lowrc_hot
-     - 1868 uA
+     - 1931 uA
      - at most 1200
      - printed only, the row holds at tt
    * - idd_on
      - x_ff_highrc_cold
-     - 572.1 uA
+     - 585.9 uA
      - at most 1200
      - printed only, the row holds at tt
    * - idd_on
      - x_ff_highrc_hot
-     - 994.2 uA
+     - 1027 uA
      - at most 1200
      - printed only, the row holds at tt
    * - line_share_at_release
      - x_slow_cold
-     - 0.9306 share
+     - 0.9506 share
      - at least 0.9
      - met
    * - line_share_at_release
      - x_fast_hot_low
-     - 0.7289 share
+     - 0.7629 share
      - at least 0.9
      - MISSED
    * - line_share_at_release
      - x_ss_lowrc_cold
-     - 0.9798 share
+     - 0.9756 share
      - at least 0.9
      - met
    * - line_share_at_release
      - x_ss_lowrc_hot
-     - 0.7647 share
+     - 0.7821 share
      - at least 0.9
      - MISSED
    * - line_share_at_release
      - x_ff_highrc_cold
-     - 0.9077 share
+     - 0.9627 share
      - at least 0.9
      - met
    * - line_share_at_release
      - x_ff_highrc_hot
-     - 0.8092 share
+     - 0.9364 share
      - at least 0.9
-     - MISSED
+     - met
    * - pm_cmfb
      - x_slow_cold
-     - 88.48 deg
+     - 76.32 deg
      - at least 55
      - met
    * - pm_cmfb
      - x_fast_hot_low
-     - 90.39 deg
+     - 73.38 deg
      - at least 55
      - met
    * - pm_cmfb
      - x_ss_lowrc_cold
-     - 84.85 deg
+     - 68.98 deg
      - at least 55
      - met
    * - pm_cmfb
      - x_ss_lowrc_hot
-     - 89.03 deg
+     - 71.18 deg
      - at least 55
      - met
    * - pm_cmfb
      - x_ff_highrc_cold
-     - 91.62 deg
+     - 83.82 deg
      - at least 55
      - met
    * - pm_cmfb
      - x_ff_highrc_hot
-     - 96.92 deg
-     - at least 55
-     - met
-   * - pm_cmfb_trimmed
-     - x_slow_cold
-     - 87.1 deg
-     - at least 55
-     - met
-   * - pm_cmfb_trimmed
-     - x_fast_hot_low
-     - 87.77 deg
-     - at least 55
-     - met
-   * - pm_cmfb_trimmed
-     - x_ss_lowrc_cold
-     - 83.29 deg
-     - at least 55
-     - met
-   * - pm_cmfb_trimmed
-     - x_ss_lowrc_hot
-     - 85.35 deg
-     - at least 55
-     - met
-   * - pm_cmfb_trimmed
-     - x_ff_highrc_cold
-     - 93.45 deg
-     - at least 55
-     - met
-   * - pm_cmfb_trimmed
-     - x_ff_highrc_hot
-     - 99.3 deg
+     - 87.88 deg
      - at least 55
      - met
    * - pm_main
      - x_slow_cold
-     - 91.65 deg
+     - 90.81 deg
      - at least 55
      - met
    * - pm_main
      - x_fast_hot_low
-     - 94.16 deg
+     - 93.85 deg
      - at least 55
      - met
    * - pm_main
      - x_ss_lowrc_cold
-     - 87.22 deg
+     - 86.32 deg
      - at least 55
      - met
    * - pm_main
      - x_ss_lowrc_hot
-     - 92.12 deg
+     - 91.8 deg
      - at least 55
      - met
    * - pm_main
      - x_ff_highrc_cold
-     - 94.86 deg
+     - 94.35 deg
      - at least 55
      - met
    * - pm_main
      - x_ff_highrc_hot
-     - 100.8 deg
-     - at least 55
-     - met
-   * - pm_main_trimmed
-     - x_slow_cold
-     - 89.41 deg
-     - at least 55
-     - met
-   * - pm_main_trimmed
-     - x_fast_hot_low
-     - 91.88 deg
-     - at least 55
-     - met
-   * - pm_main_trimmed
-     - x_ss_lowrc_cold
-     - 84.08 deg
-     - at least 55
-     - met
-   * - pm_main_trimmed
-     - x_ss_lowrc_hot
-     - 89.52 deg
-     - at least 55
-     - met
-   * - pm_main_trimmed
-     - x_ff_highrc_cold
-     - 97.35 deg
-     - at least 55
-     - met
-   * - pm_main_trimmed
-     - x_ff_highrc_hot
-     - 103.2 deg
+     - 100.6 deg
      - at least 55
      - met
    * - ref_ramp
@@ -615,232 +565,232 @@ Results
      - met
    * - ref_startup
      - x_slow_cold
-     - 36.13 ns
+     - 38.65 ns
      - at most 100
      - met
    * - ref_startup
      - x_fast_hot_low
-     - 34.42 ns
+     - 34.26 ns
      - at most 100
      - met
    * - ref_startup
      - x_ss_lowrc_cold
-     - 43.69 ns
+     - 38.84 ns
      - at most 100
      - met
    * - ref_startup
      - x_ss_lowrc_hot
-     - 38.72 ns
+     - 38.71 ns
      - at most 100
      - met
    * - ref_startup
      - x_ff_highrc_cold
-     - 42.98 ns
+     - 40.77 ns
      - at most 100
      - met
    * - ref_startup
      - x_ff_highrc_hot
-     - 43.6 ns
+     - 42.87 ns
      - at most 100
      - met
    * - ring
      - x_slow_cold
-     - 7.505e-05 band
+     - 2.767e-05 band
      - at most 0.5
      - met
    * - ring
      - x_fast_hot_low
-     - 0.000565 band
+     - 0.0005683 band
      - at most 0.5
      - met
    * - ring
      - x_ss_lowrc_cold
-     - 0.0008296 band
+     - 2.311e-05 band
      - at most 0.5
      - met
    * - ring
      - x_ss_lowrc_hot
-     - 0.0001519 band
+     - 0.0001706 band
      - at most 0.5
      - met
    * - ring
      - x_ff_highrc_cold
-     - 0.0001574 band
+     - 0.0001573 band
      - at most 0.5
      - met
    * - ring
      - x_ff_highrc_hot
-     - 0.0004407 band
+     - 0.0004339 band
      - at most 0.5
      - met
    * - ring_trimmed
      - x_slow_cold
-     - 8.068e-05 band
+     - 2.768e-05 band
      - at most 0.5
      - met
    * - ring_trimmed
      - x_fast_hot_low
-     - 0.0004913 band
+     - 0.0004867 band
      - at most 0.5
      - met
    * - ring_trimmed
      - x_ss_lowrc_cold
-     - 3.715e-05 band
+     - 1.609e-05 band
      - at most 0.5
      - met
    * - ring_trimmed
      - x_ss_lowrc_hot
-     - 0.0002793 band
+     - 0.0002694 band
      - at most 0.5
      - met
    * - ring_trimmed
      - x_ff_highrc_cold
-     - 0.0001381 band
+     - 0.0001435 band
      - at most 0.5
      - met
    * - ring_trimmed
      - x_ff_highrc_hot
-     - 0.0004279 band
+     - 0.000426 band
      - at most 0.5
      - met
    * - settle_cm
      - x_slow_cold
-     - 43.38 ns
+     - 44.55 ns
      - at most 100
      - met
    * - settle_cm
      - x_fast_hot_low
-     - 30.18 ns
+     - 25.91 ns
      - at most 100
      - met
    * - settle_cm
      - x_ss_lowrc_cold
-     - 59.61 ns
+     - 46.52 ns
      - at most 100
      - met
    * - settle_cm
      - x_ss_lowrc_hot
-     - 35.55 ns
+     - 32.02 ns
      - at most 100
      - met
    * - settle_cm
      - x_ff_highrc_cold
-     - 47.71 ns
+     - 33.91 ns
      - at most 100
      - met
    * - settle_cm
      - x_ff_highrc_hot
-     - 27.75 ns
+     - 28.88 ns
      - at most 100
      - met
    * - settle_cm_trimmed
      - x_slow_cold
-     - 46.57 ns
+     - 44.35 ns
      - at most 100
      - met
    * - settle_cm_trimmed
      - x_fast_hot_low
-     - 31.1 ns
+     - 27.76 ns
      - at most 100
      - met
    * - settle_cm_trimmed
      - x_ss_lowrc_cold
-     - 46.37 ns
+     - 48.67 ns
      - at most 100
      - met
    * - settle_cm_trimmed
      - x_ss_lowrc_hot
-     - 38.77 ns
+     - 33.17 ns
      - at most 100
      - met
    * - settle_cm_trimmed
      - x_ff_highrc_cold
-     - 36.13 ns
+     - 35.61 ns
      - at most 100
      - met
    * - settle_cm_trimmed
      - x_ff_highrc_hot
-     - 27.58 ns
+     - 30.65 ns
      - at most 100
      - met
    * - settle_diff
      - x_slow_cold
-     - 64.24 ns
+     - 64.72 ns
      - at most 100
      - met
    * - settle_diff
      - x_fast_hot_low
-     - 39.05 ns
+     - 39.82 ns
      - at most 100
      - met
    * - settle_diff
      - x_ss_lowrc_cold
-     - 55.05 ns
+     - 55.8 ns
      - at most 100
      - met
    * - settle_diff
      - x_ss_lowrc_hot
-     - 41.19 ns
+     - 42.15 ns
      - at most 100
      - met
    * - settle_diff
      - x_ff_highrc_cold
-     - 76.25 ns
+     - 77.28 ns
      - at most 100
      - met
    * - settle_diff
      - x_ff_highrc_hot
-     - 57.6 ns
+     - 58.35 ns
      - at most 100
      - met
    * - settle_diff_trimmed
      - x_slow_cold
-     - 73.68 ns
+     - 74.58 ns
      - at most 100
      - met
    * - settle_diff_trimmed
      - x_fast_hot_low
-     - 46.33 ns
+     - 46.92 ns
      - at most 100
      - met
    * - settle_diff_trimmed
      - x_ss_lowrc_cold
-     - 73.79 ns
+     - 74.48 ns
      - at most 100
      - met
    * - settle_diff_trimmed
      - x_ss_lowrc_hot
-     - 51.78 ns
+     - 52.13 ns
      - at most 100
      - met
    * - settle_diff_trimmed
      - x_ff_highrc_cold
-     - 67.58 ns
+     - 67.79 ns
      - at most 100
      - met
    * - settle_diff_trimmed
      - x_ff_highrc_hot
-     - 52.07 ns
+     - 52.99 ns
      - at most 100
      - met
    * - thd
      - x_slow_cold temp=-40 vdd=1.7
-     - -77.91 dBc
+     - -77.3 dBc
      - at most -40
      - met
    * - thd
      - x_fast_hot_low temp=-40 vdd=1.7
-     - -83.2 dBc
+     - -79.9 dBc
      - at most -40
      - met
    * - thd
      - x_ss_lowrc_cold temp=-40 vdd=1.7
-     - -85.92 dBc
+     - -84.43 dBc
      - at most -40
      - met
    * - thd
      - x_ss_lowrc_hot temp=-40 vdd=1.7
-     - -85.92 dBc
+     - -84.43 dBc
      - at most -40
      - met
    * - thd
@@ -855,35 +805,35 @@ Results
      - met
    * - vod_at_release
      - x_slow_cold
-     - -4.419 mV
+     - -3.978 mV
      - at least -10, at most 10
      - met
    * - vod_at_release
      - x_fast_hot_low
-     - -2.637 mV
+     - -3.455 mV
      - at least -10, at most 10
      - met
    * - vod_at_release
      - x_ss_lowrc_cold
-     - 6.223 mV
+     - -5.011 mV
      - at least -10, at most 10
      - met
    * - vod_at_release
      - x_ss_lowrc_hot
-     - 6.457 mV
+     - -6.062 mV
      - at least -10, at most 10
      - met
    * - vod_at_release
      - x_ff_highrc_cold
-     - 1.977 mV
+     - -1.853 mV
      - at least -10, at most 10
      - met
    * - vod_at_release
      - x_ff_highrc_hot
-     - -2.139 mV
+     - -2.19 mV
      - at least -10, at most 10
      - met
 
-32 values missed their limits.
+28 values missed their limits.
 
 signoff sim exited with 1, as it does when a row is missed.

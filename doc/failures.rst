@@ -47,7 +47,7 @@ Pulsed settle transient at a 1 ns maximum step
 
 Bench runs of 2 to 10 minutes, and CI at 92 minutes
    Cause: three costs, found with ngspice's rusage on a settle run at tt on the extracted core (368 s). Each of the kit's transistors is a subcircuit that carries its own copy of every size bin's model, so loading the netlist's 849 transistor instances took 24 s, and each ``alterparam`` with ``reset`` loads it again (three loads in a settle run, six in a startup run, two in an op run). Evaluating those instances took 200 s of the 287 s of the pulsed transient. And the 0.2 ns step limit forced 15,330 time points through three 1 us periods, 80% of them in the off times where nothing moves.
-   Fix: bench/merge_parallel.py merges parallel identical transistors (same nodes, model and sizes, drain and source exchanged too where the sides' areas go with them) into their first instance with m=N and mult=N in the netlists that robia.toml simulates: 330 of robia_core's 492 (from Magic's extraction), 79 of robia_ref's 248 and 91 of robia_osdac's 109. The kit scales its only mismatch term, the threshold, by 1/sqrt(l*w*mult), the spread of the mean of N units, so the merged circuit is the same in nominal and, to first order, in distribution, though the fixed-seed samples draw other numbers. The settle deck at tt on the merged netlist gave figures within 0.03 ns and 0.02 mV of the unmerged one in 65 s against 144 s. The pulsed transients of the settle and startup benches take their steps from the truncation-error tolerance (trtol 0.25 against ngspice's 7) with Gear integration under a 2 ns limit. The settle deck is loaded held on, the startup deck switches its cases by altering the pwl points of vpd and vsupply, and the op deck sets its input common mode before loading, so none of them loads twice for that. The loop margins at the trimmed code run in their own bench, trimmed_stab, only at the corners that its rows name. `signoff run signoff/robia.toml` went from 90 to 24.5 minutes on eight cores with only the same-orientation merge, and the exchanged drains and sources took the settle deck at tt from 59 s to about 35 s more.
+   Fix: bench/merge_parallel.py merges parallel identical transistors (same nodes, model and sizes, drain and source exchanged too where the sides' areas go with them) into their first instance with m=N and mult=N in the netlists that robia.toml simulates: 330 of robia_core's 492 (from Magic's extraction), 79 of robia_ref's 248 and 91 of robia_osdac's 109. The kit scales its only mismatch term, the threshold, by 1/sqrt(l*w*mult), the spread of the mean of N units, so the merged circuit is the same in nominal and, to first order, in distribution, though the fixed-seed samples draw other numbers. The settle deck at tt on the merged netlist gave figures within 0.03 ns and 0.02 mV of the unmerged one in 65 s against 144 s. The pulsed transients of the settle and startup benches take their steps from the truncation-error tolerance (trtol 0.25 against ngspice's 7) with Gear integration under a 2 ns limit. The settle deck is loaded held on, the startup deck switches its cases by altering the pwl points of vpd and vsupply, and the op deck sets its input common mode before loading, so none of them loads twice for that. The loop margins at the trimmed code run in their own bench, trimmed_stab, only at the corners that its rows name. `signoff run signoff/robia.toml` went from 90 to 24.5 minutes on eight cores with the same-orientation merge alone, and to 20.3 minutes with exchanged drains and sources merged too (154 CPU-minutes, of which the trim bench took 45, the settle bench 41 and the trimmed bench 36).
    Step settings tried, against a reference run at reltol 1e-4 and a 0.2 ns limit (ngspice run directly, in signoff's start-up settings, on settle decks that signoff wrote on the merged netlist, tt sample 3 and ss_lowrc_hot): trapezoidal steps at trtol 0.5 were 2.0 ns off in cm_ns and read ring_ratio 0.20 and 0.11 where the reference reads 0.0001, from a wobble of about 1 mV after band entry; trapezoidal at trtol 0.25 was within 0.4 ns but still read ring_ratio 0.08; Gear at trtol 0.5 was 0.6 ns off. Kept: Gear at trtol 0.25, within +0.23 and +0.57 ns of the reference in diff_ns and +0.35 and +0.32 ns in cm_ns (slower, never faster), 0.06 mV in vod_hold_mv, 0.0002 in line_share, and ring_ratio at the reference's 0.0001. The old 0.2 ns limit at ngspice's trtol was 0.6 mV off in vod_hold_mv at tt. The startup deck at ss_cold, the same way: ref_ns 0.32 ns under the reference (38.45 against 38.77 ns) and each bias line's 1% time within 0.43 ns.
    Merged mismatch, checked: tests/test_merge_parallel.py holds the spread of four units' drain current against their merged instance over 40 seeds (ratio 1.10; m alone, without mult, gives 2). The whole macro's held-on output offset at tt over seeds 1 to 80 had a standard deviation of 16.2 mV merged and 13.6 mV unmerged (17.3 and 11.4 mV over the first 40, 14.9 and 15.4 mV over the next 40), a difference within what 80 samples resolve (ngspice run directly on the trim deck of sample 1 with pd held low, outside signoff).
 
