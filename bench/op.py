@@ -103,18 +103,25 @@ print v(xdut.hold) v(vdd) v(inp) v(inn)
     return path
 
 
-def parse_hold(log):
-    """Fails unless hold has fallen at the operating point, which only then is the held-on state."""
+def printed(log, names):
+    """The scalar node voltages that the deck printed, by name; fails unless each was printed."""
     values = {}
     for line in log.splitlines():
-        match = re.match(r"^\s*(v\(xdut\.hold\)|v\(vdd\))\s*=\s*(\S+)\s*$", line.lower())
-        if match:
+        match = re.match(r"^\s*(v\([\w.]+\))\s*=\s*(\S+)\s*$", line.lower())
+        if match and match.group(1) in names:
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise MeasureError("unreadable value in %r" % line)
-    if len(values) != 2:
-        raise MeasureError("hold or vdd was not printed")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError("%s was not printed" % " or ".join(missing))
+    return values
+
+
+def parse_hold(log):
+    """Fails unless hold has fallen at the operating point, which only then is the held-on state."""
+    values = printed(log, ("v(xdut.hold)", "v(vdd)"))
     if values["v(xdut.hold)"] > values["v(vdd)"] / 2:
         raise MeasureError("hold is still high at the operating point (%.3f V)" % values["v(xdut.hold)"])
     return values["v(xdut.hold)"]
@@ -122,16 +129,7 @@ def parse_hold(log):
 
 def parse_inputs(log, shift, tolerance=5e-3):
     """Fails unless both inputs sit at half the supply plus the run's shift, as the deck asked."""
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*(v\(vdd\)|v\(inp\)|v\(inn\))\s*=\s*(\S+)\s*$", line.lower())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasureError("unreadable value in %r" % line)
-    if len(values) != 3:
-        raise MeasureError("vdd, inp or inn was not printed")
+    values = printed(log, ("v(vdd)", "v(inp)", "v(inn)"))
     wanted = values["v(vdd)"] / 2 + shift
     for pin in ("v(inp)", "v(inn)"):
         if abs(values[pin] - wanted) > tolerance:
