@@ -5,6 +5,7 @@ robia startup: reference current through pd pulses and supply ramps
 
 xdut vdd 0 inp inn outp outn pd bias_trim4 bias_trim3 bias_trim2 bias_trim1 bias_trim0
 + os_trim6 os_trim5 os_trim4 os_trim3 os_trim2 os_trim1 os_trim0 ibias_mon robia
+* KLU, the sparse solver built into ngspice: the same figures about 10% faster (doc/failures.rst, bench runs)
 .option klu
 .param held=0
 

@@ -21,6 +21,8 @@ GAIN_STEP = 20e-3
 
 # pd is released at 5 ns, so the part starts from its clamped state like every pulse
 BIAS_STOP_NS, BIAS_WINDOW_NS = 80, 30
+# steps of up to 2 ns (bias) and 5 ns (offset): the figures are averages over settled windows, and
+# the trim at tt moved by 0.003% (doc/failures.rst, thd and trim bench steps)
 SIGNAL_STOP_NS, SIGNAL_WINDOW_NS = 300, 50
 
 FAILURE = re.compile(r"error|failed|no such|too small|aborted|singular|cannot|can't", re.IGNORECASE)
@@ -52,6 +54,7 @@ def write_deck(path, root, header, netlist):
         f'.include "{header}"',
         f'.include "{netlist}"',
         *[f'.include "{root / level}"' for level in levels_needed(Path(netlist).read_text(), LEVELS, root)],
+        # KLU solver, about 10% faster with the same figures (doc/failures.rst, bench runs)
         ".option reltol=1e-4 klu",
         "",
         f"xdut {pins} robia",

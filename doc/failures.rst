@@ -43,13 +43,19 @@ Crossings record judged rows outside their own corners
    Cause: bench/crossings.py judged every row at every crossing, so idd_on, which the specification holds only at tt, was marked missed at two crossings, and its list of failed runs matched every figure line that named cm_error_mv. Fix: a row with its own corners is printed only, with those corners named, and only lines that report a failed, crashed or timed-out run are listed.
 
 Pulsed settle transient at a 1 ns maximum step
-   Cause: one settle run at tt on the extracted core took half the time of the 0.2 ns step, but cm_ns moved by 1.5 ns and line_share by 0.02, beyond the 0.1 ns that the measures are tested to. Not adopted, so CI stays at about 92 minutes.
+   Cause: one settle run at tt on the extracted core took half the time of the 0.2 ns step, but cm_ns moved by 1.5 ns and line_share by 0.02, beyond the 0.1 ns that the measures are tested to. Not adopted then; the entry on bench runs below took the run times down another way.
 
 Bench runs of 2 to 10 minutes, and CI at 92 minutes
    Cause: three costs, found with ngspice's rusage on a settle run at tt on the extracted core (368 s). Each of the kit's transistors is a subcircuit that carries its own copy of every size bin's model, so loading the netlist's 849 transistor instances took 24 s, and each ``alterparam`` with ``reset`` loads it again (three loads in a settle run, six in a startup run, two in an op run). Evaluating those instances took 200 s of the 287 s of the pulsed transient. And the 0.2 ns step limit forced 15,330 time points through three 1 us periods, 80% of them in the off times where nothing moves.
-   Fix: bench/merge_parallel.py merges parallel identical transistors (same nodes, model and sizes, drain and source exchanged too where the sides' areas go with them) into their first instance with m=N and mult=N in the netlists that robia.toml simulates: 330 of robia_core's 492 (from Magic's extraction), 79 of robia_ref's 248 and 91 of robia_osdac's 109. The kit scales its only mismatch term, the threshold, by 1/sqrt(l*w*mult), the spread of the mean of N units, so the merged circuit is the same in nominal and, to first order, in distribution, though the fixed-seed samples draw other numbers. The settle deck at tt on the merged netlist gave figures within 0.03 ns and 0.02 mV of the unmerged one in 65 s against 144 s. The pulsed transients of the settle and startup benches take their steps from the truncation-error tolerance (trtol 0.25 against ngspice's 7) with Gear integration under a 2 ns limit. The settle deck is loaded held on, the startup deck switches its cases by altering the pwl points of vpd and vsupply, and the op deck sets its input common mode before loading, so none of them loads twice for that. The loop margins at the trimmed code run in their own bench, trimmed_stab, only at the corners that its rows name. `signoff run signoff/robia.toml` went from 90 to 24.5 minutes on eight cores with the same-orientation merge alone, and to 20.3 minutes with exchanged drains and sources merged too (154 CPU-minutes, of which the trim bench took 45, the settle bench 41 and the trimmed bench 36).
-   Step settings tried, against a reference run at reltol 1e-4 and a 0.2 ns limit (ngspice run directly, in signoff's start-up settings, on settle decks that signoff wrote on the merged netlist, tt sample 3 and ss_lowrc_hot): trapezoidal steps at trtol 0.5 were 2.0 ns off in cm_ns and read ring_ratio 0.20 and 0.11 where the reference reads 0.0001, from a wobble of about 1 mV after band entry; trapezoidal at trtol 0.25 was within 0.4 ns but still read ring_ratio 0.08; Gear at trtol 0.5 was 0.6 ns off. Kept: Gear at trtol 0.25, within +0.23 and +0.57 ns of the reference in diff_ns and +0.35 and +0.32 ns in cm_ns (slower, never faster), 0.06 mV in vod_hold_mv, 0.0002 in line_share, and ring_ratio at the reference's 0.0001. The old 0.2 ns limit at ngspice's trtol was 0.6 mV off in vod_hold_mv at tt. The startup deck at ss_cold, the same way: ref_ns 0.32 ns under the reference (38.45 against 38.77 ns) and each bias line's 1% time within 0.43 ns.
-   Merged mismatch, checked: tests/test_merge_parallel.py holds the spread of four units' drain current against their merged instance over 40 seeds (ratio 1.10; m alone, without mult, gives 2). The whole macro's held-on output offset at tt over seeds 1 to 80 had a standard deviation of 16.2 mV merged and 13.6 mV unmerged (17.3 and 11.4 mV over the first 40, 14.9 and 15.4 mV over the next 40), a difference within what 80 samples resolve (ngspice run directly on the trim deck of sample 1 with pd held low, outside signoff).
+   Fix: bench/merge_parallel.py merges parallel identical transistors (same nodes, model and sizes, drain and source exchanged too where the sides' areas go with them) into their first instance with m=N and mult=N in the netlists that robia.toml simulates: 330 of robia_core's 492 (from Magic's extraction), 79 of robia_ref's 248 and 91 of robia_osdac's 109. The kit scales its only mismatch term, the threshold, by 1/sqrt(l*w*mult), the spread of the mean of N units, so the merged circuit is the same in nominal and, to first order, in distribution, though the fixed-seed samples draw other numbers. The settle deck at tt on the merged netlist gave figures within 0.03 ns and 0.02 mV of the unmerged one in 65 s against 144 s (ngspice run directly on the deck that signoff wrote for the CI run of 4ec5544, without signoff's start-up file, both at trapezoidal trtol 0.5). The pulsed transients of the settle and startup benches take their steps from the truncation-error tolerance (trtol 0.25 against ngspice's 7) with Gear integration under a 2 ns limit. ``.option klu`` in the transient decks puts ngspice on its KLU solver, which took the pulsed transient's analysis from 287 to 258 s with the same figures on that deck; the earlier ``option klu`` from the control block came after the netlist was read, so ngspice had kept its Sparse solver. The settle deck is loaded held on, the startup deck switches its cases by altering the pwl points of vpd and vsupply, and the op deck sets its input common mode before loading, so none of them loads twice for that. The loop margins at the trimmed code run in their own bench, trimmed_stab, only at the corners that its rows name. `signoff run signoff/robia.toml` went from 90 minutes (CI run of 4ec5544 on a clean clone) to 24.5 minutes on eight cores with the same-orientation merge alone (run of c735ff0), and to 20.3 minutes with exchanged drains and sources merged too (run of c1aabae) (154 CPU-minutes, of which the trim bench took 45, the settle bench 41 and the trimmed bench 36).
+   Step settings tried, against a reference run at reltol 1e-4 and a 0.2 ns limit (ngspice run directly, in signoff's start-up settings, on settle decks that signoff wrote on the merged netlist, tt sample 3 and ss_lowrc_hot): trapezoidal steps at trtol 0.5 were 2.0 ns off in cm_ns and read ring_ratio 0.20 and 0.11 where the reference reads 0.0001, from a wobble of about 1 mV after band entry; trapezoidal at trtol 0.25 was within 0.4 ns but still read ring_ratio 0.08; Gear at trtol 0.5 was 0.6 ns off. Kept: Gear at trtol 0.25, within +0.23 and +0.57 ns of the reference in diff_ns and +0.35 and +0.32 ns in cm_ns (slower, never faster), 0.06 mV in vod_hold_mv, 0.0002 in line_share, and ring_ratio at the reference's 0.0001. The old 0.2 ns limit at ngspice's trtol was 0.6 mV off in vod_hold_mv at tt (unmerged deck of the CI run of 4ec5544, without signoff's start-up file). The startup deck at ss_cold, the same way: ref_ns 0.32 ns under the reference (38.45 against 38.77 ns) and each bias line's 1% time within 0.43 ns.
+   Merged mismatch, checked: tests/test_merge_parallel.py holds the spread of four units' drain current against their merged instance over 40 seeds (ratio 1.10; m alone, without mult, gives 2). The whole macro's held-on output offset at tt over seeds 1 to 80 had a standard deviation of 16.2 mV merged and 13.6 mV unmerged (17.3 and 11.4 mV over the first 40, 14.9 and 15.4 mV over the next 40), a difference within what 80 samples resolve (ngspice run directly on the trim deck of sample 1 with pd held low, without signoff's start-up file).
+
+thd and trim bench steps
+   The thd bench's transient went from a 1 ns limit at ngspice's trtol to trapezoidal steps at trtol 0.5 under a 5 ns limit: at ss_hot, -40 C, 1.7 V it read -70.27 dBc against -71.03 dBc, in 115 s against about 170 s (ngspice run directly on the deck of the CI run of 4ec5544, without signoff's start-up file). No tighter reference was run; the difference is at the simulator's accuracy for harmonics 70 dB down, against a -40 dBc limit. The trim bench's transients allow 2 ns steps in the 80 ns bias runs and 5 ns in the 300 ns offset runs, where the figures are averages over settled windows: at tt, bias_trimmed moved from -0.424 to -0.427% and the offset figures not at all.
+
+dcop_mv taken for a unit error
+   Cause: with the merged netlists dcop_mv fell to 0.031 mV, and signoff judged a figure that far under its 1 mV limit to be printed in the wrong unit, so the row failed (run of 2c158b8). Fix: the dcop bench names dcop_mv as printed (``as_printed``), which is what it is.
 
 Trim bench on operating points
    Cause: measuring ibias_mon and the output offset at the held-on operating point, as a tester holds pd low, in place of a transient of 80 or 300 ns after pd falls, was tried to shorten the trim bench. Each operating point took 4 to 18 s against about 3.4 s for a transient, and at tt dynamic gmin stepping failed with no later method completing, so the bench stopped. Not adopted; the transients stay.

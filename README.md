@@ -56,7 +56,7 @@ robia_core is drawn by Magic Tcl scripts in layout/, one for each leaf and layou
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/robia.toml` on commit c1aabae, whose circuits and benches are those of this tree; robia_core.toml's figures further down come from the same commit. robia_core is simulated from its extracted layout (capacitance only), and robia_ref, robia_osdac and the gain resistors as schematics with junction areas and estimated wire loads, all with parallel identical transistors merged (below). The corners are the specification's four (tt; ss at 1.7 V and 125 C or -40 C with high resistors and capacitors; ff at 1.9 V and -40 C with low ones) and the project's ss_lowrc_hot (ss, 1.7 V, 125 C, low resistors and capacitors). Typical is tt, 1.8 V, 27 C with the nominal trim codes, and worst is the worst value over the corners, points and mismatch samples that the row names. No figure comes from the model yet. The run ended in SIGNOFF OPEN: every miss is on the pending list. The fixed-seed mismatch samples draw other numbers than before the merge, so the worst samples moved (settle_diff_mismatch 82.3 ns at ss_cold sample 9, was 92.3 ns).
+The figures below come from one run of `signoff run signoff/robia.toml` on commit c1aabae, whose circuits and benches are those of this tree; robia_core.toml's figures further down come from the same commit. robia_core is simulated from its extracted layout (capacitance only), and robia_ref, robia_osdac and the gain resistors as schematics with junction areas and estimated wire loads, all with parallel identical transistors merged (below). The corners are the specification's four (tt; ss at 1.7 V and 125 C or -40 C with high resistors and capacitors; ff at 1.9 V and -40 C with low ones) and the project's ss_lowrc_hot (ss, 1.7 V, 125 C, low resistors and capacitors). Typical is tt, 1.8 V, 27 C with the nominal trim codes, and worst is the worst value over the corners, points and mismatch samples that the row names. No figure comes from the model yet. The run ended in SIGNOFF OPEN: every miss is on the pending list. .ci/run on a clean clone of 2859692, which has the same circuits and benches, wrote the same values.csv. The fixed-seed mismatch samples draw other numbers than before the merge, so the worst samples moved (settle_diff_mismatch 82.3 ns at ss_cold sample 9, was 92.3 ns).
 
 | Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -130,9 +130,9 @@ make cc_sweep     # once, outside CI: Miller capacitors 10% either side, into do
 make picture      # the layout picture in doc/, with the klayout module of $PYTHON_EXE
 ```
 
-signoff/robia.toml simulates robia_ref and robia_osdac from their schematics' netlists and robia_core from Magic's extraction of its layout (`signoff extract`, capacitance only), each passed through bench/merge_parallel.py, which merges parallel identical transistors (same nodes, model and sizes, drain and source exchanged where their areas go with them) into one instance with m=N and mult=N. The schematics and the layout keep every copy as its own instance, as the plan asks (doc/design_review.rst, row SIM). The kit scales its threshold mismatch by 1/sqrt(l*w*mult), so a merged instance spreads as the mean of its N units; the merge removes 500 of 849 transistor instances and makes each bench three to five times faster. doc/failures.rst (bench runs) gives the checks of this and of the benches' step settings.
+signoff/robia.toml simulates robia_ref and robia_osdac from their schematics' netlists and robia_core from Magic's extraction of its layout (`signoff extract`, capacitance only), each passed through bench/merge_parallel.py, which merges parallel identical transistors (same nodes, model and sizes, drain and source exchanged where their areas go with them) into one instance with m=N and mult=N. The schematics and the layout keep every copy as its own instance, as the plan asks (doc/design_review.rst, row SIM). The kit scales its threshold mismatch by 1/sqrt(l*w*mult), so a merged instance spreads as the mean of its N units; the merge removes 500 of 849 transistor instances, and with exchanged drains and sources left apart it already took one settle run at tt from 144 to 65 s (doc/failures.rst, bench runs). doc/failures.rst (bench runs) gives the checks of this and of the benches' step settings.
 
-`signoff run signoff/robia.toml` took 20 minutes on eight cores in the run that gave the figures above, and signoff/robia_core.toml under 2 minutes. Before the merge and the benches' step settings, `make test` took 92 minutes. .ci/run installs the Python packages and runs `make test`.
+`signoff run signoff/robia.toml` took 20 minutes on eight cores in the run that gave the figures above, and signoff/robia_core.toml under 2 minutes. The whole of .ci/run took 21 minutes on a clean clone of 2859692; before the merge and the benches' step settings, `make test` took 92 minutes (clean clone of 4ec5544). .ci/run installs the Python packages and runs `make test`.
 
 ## Layout of the repository
 
