@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 PYTHON_EXE ?= python3
 PYTHON ?= python3
 
-.PHONY: all netlist sim layout picture settle pytest signoff test crossings cc_sweep clean
+.PHONY: all netlist sim layout picture plots datasheet settle pytest signoff test crossings cc_sweep clean
 
 all: netlist layout settle
 
@@ -51,6 +51,14 @@ build/sim/%.spice: build/xschem/%.spice bench/merge_parallel.py
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/robia_core.gds doc/robia_core_layout.png
+
+# once, after make signoff: the datasheet's plots from the same netlists, with matplotlib
+plots: sim picture
+	$(PYTHON) doc/plots.py
+
+# after make signoff on a committed tree: its values into doc/runs/, then the tables of the datasheet and README
+datasheet:
+	$(PYTHON) doc/datasheet.py --take robia --take robia_core
 
 settle: sim
 	signoff sim signoff/robia.toml settle --corner tt

@@ -56,62 +56,16 @@ robia_core is drawn by Magic Tcl scripts in layout/, one for each leaf and layou
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/robia.toml` on commit c1aabae, whose circuits and benches are those of this tree; robia_core.toml's figures further down come from the same commit. robia_core is simulated from its extracted layout (capacitance only), and robia_ref, robia_osdac and the gain resistors as schematics with junction areas and estimated wire loads, all with parallel identical transistors merged (below). The corners are the specification's four (tt; ss at 1.7 V and 125 C or -40 C with high resistors and capacitors; ff at 1.9 V and -40 C with low ones) and the project's ss_lowrc_hot (ss, 1.7 V, 125 C, low resistors and capacitors). Typical is tt, 1.8 V, 27 C with the nominal trim codes, and worst is the worst value over the corners, points and mismatch samples that the row names. No figure comes from the model yet. The run ended in SIGNOFF OPEN: every miss is on the pending list. .ci/run on a clean clone of 2859692, which has the same circuits and benches, wrote the same values.csv. The fixed-seed mismatch samples draw other numbers than before the merge, so the worst samples moved (settle_diff_mismatch 82.3 ns at ss_cold sample 9, was 92.3 ns).
+The tables below are written by doc/datasheet.py from the sign-off run held in doc/runs/, as are the tables of doc/datasheet.rst. robia_core is simulated from its extracted layout (capacitance only), and robia_ref, robia_osdac and the gain resistors as schematics with junction areas and estimated wire loads, all with parallel identical transistors merged (below). The corners are the specification's four (tt; ss at 1.7 V and 125 C or -40 C with high resistors and capacitors; ff at 1.9 V and -40 C with low ones) and the project's ss_lowrc_hot (ss, 1.7 V, 125 C, low resistors and capacitors). Typical is tt, 1.8 V, 27 C with the nominal trim codes, and worst is the worst value over the corners, points and mismatch samples that the row names. Only model_settle comes from the model, compared with the transistors.
 
-| Row | Limit | Typical | Worst | Where | Status |
-|---|---|---|---|---|---|
-| settle_diff | at most 100 ns | 49.6 ns | 76.9 ns | ss_cold | met |
-| settle_cm | at most 100 ns | 30.5 ns | 46.6 ns | ss_cold | met |
-| gain_typical | 11.9 to 12.1 dB | 12 dB | 12 dB | tt | met |
-| gain | 11.8 to 12.2 dB | 12 dB | 12 dB | ss_cold | met |
-| bandwidth | at least 10 MHz | 29 MHz | 19.8 MHz | ss_cold | met |
-| thd | at most -40 dBc |  | -71 dBc | ss_hot temp=-40 vdd=1.7 | met |
-| pm_main | at least 55 deg | 96.2 deg | 91.6 deg | ff_cold | met |
-| pm_cmfb | at least 55 deg | 79.3 deg | 71.2 deg | ss_lowrc_hot | met |
-| ref_startup | at most 100 ns | 21.1 ns | 38.7 ns | ss_lowrc_hot | met |
-| ref_ramp | 0.98 to 1.02 ratio | 1 ratio | 1 ratio | ss_hot | met |
-| offset_trimmed | -1.5 to 1.5 mV |  | 0.314 mV | tt temp=27 vdd=1.8 sample 11 | met |
-| offset_untrimmed |  |  | 2.92 mV | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
-| offset_drift |  |  | 8.11 uV/C | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
-| bias_trimmed | -5 to 5 % | -0.427 % | 1.41 % | ss_hot temp=27 vdd=1.8 | met |
-| idd_on | at most 1200 uA | 1084 uA | 1084 uA | tt | met |
-| idd_off | at most 2 uA |  | 0.0725 uA | ff_cold temp=125 | met |
-| noise | at most 15 nV/rtHz | 26.5 nV/rtHz | 30.5 nV/rtHz | ss_hot | printed only, missed |
-| ring | at most 0.5 band | 0.000149 band | 0.000171 band | ss_lowrc_hot | met |
-| cm_error | -50 to 50 mV | 0.91 mV | -7.3 mV | ss_cold | met |
-| vod_at_release | -10 to 10 mV | -2.38 mV | -6.06 mV | ss_lowrc_hot | met |
-| line_share_at_release | at least 0.9 share | 0.951 share | 0.782 share | ss_lowrc_hot | missed, pending |
-| settle_diff_mismatch | at most 100 ns |  | 82.3 ns | ss_cold sample 9 | met |
-| settle_cm_mismatch | at most 100 ns |  | 48.7 ns | ss_cold sample 9 | met |
-| ring_mismatch | at most 0.5 band |  | 0.000204 band | tt sample 4 | met |
-| cm_error_mismatch | -50 to 50 mV |  | 39.1 mV | tt sample 7 | met |
-| line_share_mismatch | at least 0.9 share |  | 0.911 share | tt sample 4 | met |
-| settle_diff_trimmed | at most 100 ns | 53.8 ns | 75.2 ns | ss_cold | met |
-| settle_cm_trimmed | at most 100 ns | 31.8 ns | 45.9 ns | ss_cold | met |
-| ring_trimmed | at most 0.5 band | 0.000164 band | 0.000269 band | ss_lowrc_hot | met |
-| pm_main_trimmed | at least 55 deg | 94.6 deg | 88.4 deg | ff_cold | met |
-| pm_cmfb_trimmed | at least 55 deg | 79.2 deg | 71.1 deg | ss_lowrc_hot | met |
-| settle_diff_trimmed_mismatch | at most 100 ns |  | 79.3 ns | ss_cold sample 3 | met |
-| ring_trimmed_mismatch | at most 0.5 band |  | 0.000208 band | tt sample 8 | met |
-| settle_diff_offset_trim | at most 100 ns |  | 78.9 ns | ss_cold os_code=-63 | met |
-| settle_cm_offset_trim | at most 100 ns |  | 47.2 ns | ss_cold os_code=63 | met |
-| settle_diff_cm_range | at most 100 ns |  | 77.8 ns | ss_cold vin_shift=-0.125 | met |
-| settle_cm_cm_range | at most 100 ns |  | 47.6 ns | ss_cold vin_shift=0.125 | met |
-| pm_main_cm_range | at least 55 deg |  | 91.1 deg | ff_cold vin_shift=-0.125 | met |
-| pm_cmfb_cm_range | at least 55 deg |  | 71 deg | ss_lowrc_hot vin_shift=0.125 | met |
-| thd_cm_range | at most -40 dBc |  | -69.9 dBc | ss_hot temp=-40 vdd=1.7 vin_shift=-0.125 | met |
-| settle_diff_ff_hot | at most 100 ns |  | 39.8 ns | ff_cold temp=125 vdd=1.7 | met |
-| settle_cm_ff_hot | at most 100 ns |  | 25.9 ns | ff_cold temp=125 vdd=1.7 | met |
-| gain_ff_hot | 11.8 to 12.2 dB |  | 12 dB | ff_cold temp=125 vdd=1.7 | met |
-| pm_main_ff_hot | at least 55 deg |  | 93.9 deg | ff_cold temp=125 vdd=1.7 | met |
-| pm_cmfb_ff_hot | at least 55 deg |  | 68.8 deg | ff_cold temp=125 vdd=1.9 | met |
-| thd_ff_hot | at most -40 dBc |  | -62 dBc | ff_cold temp=125 vdd=1.7 | met |
-| line_share_ff_hot | at least 0.9 share |  | 0.763 share | ff_cold temp=125 vdd=1.7 | missed, pending |
-| cm_error_ff_hot | -50 to 50 mV |  | 12.2 mV | ff_cold temp=125 vdd=1.9 | met |
-| dc_operating_point | at most 1 mV | 5.64e-05 mV | 0.0228 mV | ss_cold | met |
-| headroom | at least 100 mV |  | 6.6 mV | ss_lowrc_hot temp=125 vin_shift=0.125 | missed, pending |
+<!-- begin generated: runs (doc/datasheet.py) -->
+<!-- end generated: runs -->
 
-robia_core alone (signoff/robia_core.toml, extracted layout, biased by robia_ref): open-loop gain 62.6 dB and unity-gain frequency 172.8 MHz at the worst of tt, ss_cold and ff_cold, zero DRC errors, an LVS match, and the planted layout fault caught by LVS.
+<!-- begin generated: rows (doc/datasheet.py) -->
+<!-- end generated: rows -->
+
+<!-- begin generated: core (doc/datasheet.py) -->
+<!-- end generated: core -->
 
 doc/crossings.rst records one run of `make crossings` on commit c1aabae (5.6 minutes on eight cores). Its 28 misses are line_share_at_release at two crossings (0.763 at ff, 1.7 V, 125 C with low resistors and capacitors, the case of the row line_share_ff_hot, and 0.782 at ss_lowrc_hot) and headroom at 26 of its 36 points, all but the fast transistors at -40 C and one point at 100.1 mV (6.6 mV at worst, at ss with low resistors and capacitors); both rows are pending. The first run, on commit 4a7ce27 before the CMFB retune and the line detectors, had 32, cm_error (-50.7 mV) among them.
 
