@@ -7,14 +7,21 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 PYTHON_EXE ?= python3
 PYTHON ?= python3
 
-.PHONY: all netlist sim layout picture settle pytest signoff test crossings cc_sweep clean
+.PHONY: all netlist sim model layout picture settle pytest signoff test crossings cc_sweep clean
 
 all: netlist layout settle
 
 netlist: $(NETLISTS) build/netlist/robia_core.spice $(patsubst %,build/sim/%.spice,$(SIM_CELLS))
 
-# the netlists that robia.toml simulates: parallel identical transistors merged (bench/merge_parallel.py)
-sim: netlist build/sim/robia_core.spice
+# the netlists that robia.toml simulates: parallel identical transistors merged (bench/merge_parallel.py),
+# and the compiled Verilog-A model
+sim: netlist build/sim/robia_core.spice model
+
+model: build/model/robia.osdi
+
+build/model/robia.osdi: model/robia.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 layout: build/layout/robia_core.gds
 
@@ -55,7 +62,7 @@ picture: layout
 settle: sim
 	signoff sim signoff/robia.toml settle --corner tt
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -q tests
 
 signoff: sim
