@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 PYTHON_EXE ?= python3
 PYTHON ?= python3
 
-.PHONY: all netlist sim model layout picture settle pytest signoff test crossings cc_sweep clean
+.PHONY: all netlist sim model layout picture settle pytest signoff test crossings cc_sweep records clean
 
 all: netlist layout settle
 
@@ -80,6 +80,13 @@ crossings: sim
 # once, outside CI: Miller capacitors 10% either side at ss_hot and ff_cold, into doc/cc_sweep.rst
 cc_sweep: sim
 	$(PYTHON) bench/cc_sweep.py
+
+# once, outside CI: long records on the Verilog-A model with the parameters of a model bench run at tt,
+# into doc/model_records.rst. The bench's exit status is left to the records script, which needs
+# only the parameters that the run wrote, so that a missed row is recorded too.
+records: sim
+	-signoff sim signoff/robia.toml model --corner tt -j 1
+	$(PYTHON) bench/model_records.py
 
 clean:
 	rm -rf build

@@ -326,3 +326,40 @@ def unity_crossing(frequency, loop):
 def phase_margin(frequency, loop, at):
     phase = np.degrees(np.unwrap(np.angle(loop)))
     return float(180 + np.interp(at, frequency, phase))
+
+
+# records on the model: settling of each pulse of a train, distortion of a held-on sine
+
+def pulse_settling(time, vod, pd, final, fall, on_time, band=0.01):
+    """From pd's 50% point until vod stays within band of final, inside the on-window; inf if it never does.
+
+    pd's threshold comes from its own levels 1 ns before the fall and 20 ns after. The window ends
+    1 ns before pd rises again.
+    """
+    t_pd = edge_time(time, pd, fall - 1e-9, fall + 20e-9, fall - 1e-9, 0.5, rising=False)
+    stop = fall + on_time - 1e-9
+    inside = (time > t_pd) & (time < stop)
+    t = np.concatenate(([t_pd], time[inside], [stop]))
+    error = np.abs(np.interp(t, time, vod) - final) - band * abs(final)
+    if error[-1] > 0:
+        return math.inf
+    outside = np.nonzero(error > 0)[0]
+    if not len(outside):
+        return 0.0
+    k = outside[-1]
+    return float(t[k] + (t[k + 1] - t[k]) * error[k] / (error[k] - error[k + 1]) - t_pd)
+
+
+def harmonic_distortion(time, wave, frequency, start, periods, harmonics=10, points=64):
+    """THD in dBc over whole periods from start, the wave resampled evenly, harmonics 2 to harmonics."""
+    stop = start + periods / frequency
+    if not (time[0] <= start and stop <= time[-1]):
+        raise ModelError(f"{periods} periods from {start:.4g} s run past the data")
+    t = start + np.arange(periods * harmonics * points) / (frequency * harmonics * points)
+    v = np.interp(t, time, wave)
+    phase = 2 * math.pi * frequency * (t - start)
+    power = [np.mean(v * np.cos(k * phase)) ** 2 + np.mean(v * np.sin(k * phase)) ** 2
+             for k in range(1, harmonics + 1)]
+    if power[0] <= 0:
+        raise ModelError("no fundamental in the wave")
+    return 10 * math.log10(sum(power[1:]) / power[0])

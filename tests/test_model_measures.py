@@ -160,3 +160,50 @@ def test_injections_at_different_frequencies_fail():
     current["frequency"] = current["frequency"] * 1.01
     with pytest.raises(ModelError):
         model_fit.middlebrook(table("model_cm_voltage.txt"), current)
+
+
+# records: settling of each pulse of a train, distortion of a sine
+
+@pytest.mark.parametrize("pulse", [0, 1, 2, 3])
+def test_pulse_settling_gives_the_known_answers(pulse):
+    known = KNOWN["train"]
+    train = table("model_train.txt")
+    found = model_fit.pulse_settling(train["time"], train["v(outp)"] - train["v(outn)"], train["v(pd)"],
+                                     known["finals"][pulse], known["falls"][pulse], known["on_time"])
+    expected = known["settle"][pulse]
+    if expected is None:
+        assert math.isinf(found)
+    else:
+        # straight lines between points 0.5 ns apart on the exponential
+        assert found == pytest.approx(expected, abs=10e-12)
+
+
+def test_pulse_settling_against_the_wrong_sign_never_settles():
+    known = KNOWN["train"]
+    train = table("model_train.txt")
+    found = model_fit.pulse_settling(train["time"], train["v(outp)"] - train["v(outn)"], train["v(pd)"],
+                                     -known["finals"][0], known["falls"][0], known["on_time"])
+    assert math.isinf(found)
+
+
+def sine_with_harmonics(second, third, periods=6, frequency=1e6):
+    # uneven points, as a simulator's steps are
+    time = np.sort(np.concatenate([np.linspace(0, periods / frequency, 3001),
+                                   np.linspace(0, periods / frequency, 777)[1:-1]]))
+    phase = 2 * math.pi * frequency * time
+    return time, np.sin(phase) + second * np.sin(2 * phase + 0.3) + third * np.cos(3 * phase)
+
+
+def test_distortion_of_a_sine_with_known_harmonics():
+    time, wave = sine_with_harmonics(0.01, 0.005)
+    expected = 10 * math.log10(0.01 ** 2 + 0.005 ** 2)
+    assert model_fit.harmonic_distortion(time, wave, 1e6, 1e-6, 4) == pytest.approx(expected, abs=0.01)
+    # half the harmonics read 6 dB lower
+    time, wave = sine_with_harmonics(0.005, 0.0025)
+    assert model_fit.harmonic_distortion(time, wave, 1e6, 1e-6, 4) == pytest.approx(expected - 6.02, abs=0.01)
+
+
+def test_distortion_past_the_end_of_the_data_fails():
+    time, wave = sine_with_harmonics(0.01, 0.0)
+    with pytest.raises(ModelError):
+        model_fit.harmonic_distortion(time, wave, 1e6, 3e-6, 4)

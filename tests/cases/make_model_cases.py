@@ -36,13 +36,13 @@ def write_table(name, columns):
     (HERE / name).write_text("\n".join(rows) + "\n")
 
 
-def uneven_grid(stop, fine=(), base=(0.37e-9, 1.13e-9)):
-    """Time points alternating between two step sizes, with 0.05 ns steps inside the fine spans."""
+def uneven_grid(stop, fine=(), base=(0.37e-9, 1.13e-9), small=0.1e-9):
+    """Time points alternating between two step sizes, with small steps inside the fine spans."""
     points, t, k = [0.0], 0.0, 0
     while t < stop:
         step = base[k % 2]
         if any(a <= t < b for a, b in fine):
-            step = 0.05e-9
+            step = small
         t = min(stop, t + step)
         points.append(t)
         k += 1
@@ -74,7 +74,7 @@ SLOW = {0: {}, 1: {"in_nbias": (0.0, 0.70, 6e-9, 10e-9), "cm_nbias": (0.0, 0.64,
 
 
 def power_case(order, stuck=False, drop=None):
-    time = uneven_grid(POWER_STOP, fine=[(PD_FALL - 1e-9, PD_FALL + 40e-9)])
+    time = uneven_grid(POWER_STOP, fine=[(PD_FALL - 1e-9, PD_FALL + 20e-9)], base=(0.77e-9, 1.93e-9))
     pd = ramp(time, PD_FALL, PD_FALL + 0.5e-9, VDD, 0.0)
     hold = VDD + 0 * time if stuck else ramp(time, PD_MID + HOLD_START, PD_MID + HOLD_START + 1e-9, VDD, HOLD_LOW)
     rises = dict(LINE_RISE, **SLOW[order])
@@ -179,7 +179,8 @@ def steps_case(order):
     """Each stretch holds its value to its end time and moves to the next over 1 ns, as the deck's sources do."""
     edge = 1e-9
     ends = [STEPS[name] for name in ("start", "low", "high", "coded", "over")]
-    time = np.union1d(uneven_grid(STEPS["under"], fine=[(STEPS["low"], STEPS["low"] + 40e-9)]),
+    time = np.union1d(uneven_grid(STEPS["under"], fine=[(STEPS["low"], STEPS["low"] + 40e-9)],
+                                  base=(0.77e-9, 1.93e-9)),
                       ends + [end + edge for end in ends])
 
     def stretches(values):
@@ -252,6 +253,51 @@ def cm_answers():
     return {"fcm": crossover, "pm_cm": margin}
 
 
+# a train of four pulses on the model's records: pd falls from 1.8 V to 0.1 V, so its 50% point is
+# at 0.95 V, and each pulse's vod is given after that point
+
+TRAIN_FALLS = (0.8e-6, 1.8e-6, 2.8e-6, 3.8e-6)
+TRAIN_ON = 200e-9
+TRAIN_FINALS = (1.0, -1.0, 1.0, -1.0)
+
+
+def train_vod(k, after):
+    """vod of pulse k at a time after pd's 50% point, and its known 1% settling time (inf: never)."""
+    final = TRAIN_FINALS[k]
+    if k == 0:
+        # exponential approach from 10 ns with an 8 ns time constant
+        shape = np.where(after < 10e-9, 0.0, 1 - np.exp(-np.clip(after - 10e-9, 0, None) / 8e-9))
+        return final * shape, 10e-9 + 8e-9 * math.log(100)
+    if k == 1:
+        # inside the band from 40 ns, out again to 2% at 65 ns, and back in for good at 70 ns
+        shape = np.interp(after, [0, 40e-9, 60e-9, 65e-9, 75e-9], [0, 0.995, 0.995, 0.98, 1.0])
+        return final * shape, 70e-9
+    if k == 2:
+        # too slow: 4.3% short of its final value at the end of the window
+        return final * (1 - np.exp(-after / 60e-9)), math.inf
+    # at its final value throughout
+    return final + 0 * after, 0.0
+
+
+def train_case():
+    time = np.union1d(uneven_grid(TRAIN_FALLS[-1] + TRAIN_ON + 20e-9, base=(7.7e-9, 19.3e-9), small=0.5e-9,
+                                  fine=[(f - 2e-9, f + TRAIN_ON + 2e-9) for f in TRAIN_FALLS]),
+                      [t for f in TRAIN_FALLS for t in (f, f + 0.5e-9, f + 1e-9, f + TRAIN_ON, f + TRAIN_ON + 1e-9)])
+    pd_points = [(0.0, VDD)]
+    for fall in TRAIN_FALLS:
+        pd_points += [(fall, VDD), (fall + 1e-9, 0.1), (fall + TRAIN_ON, 0.1), (fall + TRAIN_ON + 1e-9, VDD)]
+    pd = np.interp(time, *zip(*pd_points))
+    vod = np.zeros_like(time)
+    answers = []
+    for k, fall in enumerate(TRAIN_FALLS):
+        middle = fall + 0.5e-9
+        inside = (time >= middle) & (time <= fall + TRAIN_ON)
+        wave, settle = train_vod(k, time[inside] - middle)
+        vod[inside] = wave
+        answers.append(settle)
+    return [("time", time), ("v(pd)", pd), ("v(outp)", 0.9 + vod / 2), ("v(outn)", 0.9 - vod / 2)], answers
+
+
 def main():
     known = {"note": NOTE}
 
@@ -276,6 +322,11 @@ def main():
     write_table("model_cm_voltage.txt", voltage)
     write_table("model_cm_current.txt", current)
     known["cm"] = cm_answers()
+
+    columns, answers = train_case()
+    write_table("model_train.txt", columns)
+    known["train"] = {"falls": TRAIN_FALLS, "on_time": TRAIN_ON, "finals": TRAIN_FINALS,
+                      "settle": [None if math.isinf(a) else a for a in answers]}
 
     (HERE / "model_known.json").write_text(json.dumps(known, indent=2) + "\n")
 
