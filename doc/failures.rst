@@ -325,3 +325,29 @@ Output common-mode error after the finger plan
 
 Open-loop bench with unit mirrors off a poly resistor in place of robia_ref
    Cause: the mirrors starved the core at ss_cold, where the output common mode fell to 23 mV. Fix: the bench keeps robia_ref and robia_osdac as its bias fixture, netlisted from their schematics.
+
+Verilog-A model
+---------------
+
+Figures in these entries come from development runs of the model bench (``signoff sim signoff/robia.toml model``) before the commit that added it, or from the model's own tests, as named.
+
+Model with no held-on operating point
+   Cause: the power-up ramp integrated pd's on state with nothing to stop it, so with pd held low it had no operating point, and the common-mode state regulated the pins through the output clamp, whose slope vanishes near the rails. Newton drove the state to 1e32 V, the pins sat at 0 V in the settle deck's held-on run and cm_error_mv read -899. Fix: a leak of 100 us on the ramp, and the common-mode state regulated directly, the pins following it through the stiff drive.
+
+Open-loop fit with one real second pole
+   Cause: a0 (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)) fitted the core at every corner, but with the Miller capacitors halved in area the core's response has a complex pole pair near 250 MHz, and the fit returned poles in the right half-plane, so the bench stopped. Fix: the second pole is a pair (fp2, qp2), fitted with a third-order denominator up to where the loop gain falls to 0.1. The healthy core has a pair too, with qp2 of 0.93 to 0.97.
+
+Model ahead of the transistors when hold falls
+   Cause: with its states cleared while hold was high, the model's output jumped by the zero's lead, sr (1/wz - 1/wp2), about 0.13 V at tt, as hold fell. The transistors' output starts from zero once the output gates leave their clamps. settle_error_pct read -5.2% at tt and -5.7% at ff_cold. Fix: the clamps preset the states of an output that slews through zero, -2.2% at tt.
+
+Model's tail fast at ss_cold
+   Cause: with A(s) taken at vid = 0, the model's closed-loop tail ran about 8% faster than the transistors' at ss_cold, where the output stage at its settled 0.49 V from mid-supply on each pin gives a slower pole (15.8 MHz against 16.5 MHz at vod = 0). settle_error_pct read -4.7% there. Fix: A(s) is taken at the settle bench's input of +250 mV, -2.4% at ss_cold.
+
+Offset code by a second operating point
+   Cause: at ss_cold an operating point after the held-on transient, with the offset code altered, failed every stepping method and then the transient fallback with "timestep too small". Fix: the core run drives the offset pins from sources of its own and changes the code within the held-on transient.
+
+hold's edge between time steps
+   Cause: the straight ramp gave ngspice no reason to shorten its steps, so it stepped 1 ns across hold's edge, and the model's own test read hold 83 ps late. Fix: the model bounds the step to half the time left to the edge, and to half the edge's width.
+
+Integrator wound up in overdrive
+   Cause: with the input 1.2 V past the swing the Miller state ran to a0 sr / wu, about 170 V, and took 1.7 us to slew back, so the model's own held-on test read a swing of 1.26 V from each rail. Fix: the integrator stops at 1.1 times the output swing.
