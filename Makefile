@@ -7,14 +7,21 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 PYTHON_EXE ?= python3
 PYTHON ?= python3
 
-.PHONY: all netlist sim layout picture plots datasheet settle pytest signoff test crossings cc_sweep clean
+.PHONY: all netlist sim model layout picture plots datasheet settle pytest signoff test crossings cc_sweep records clean
 
 all: netlist layout settle
 
 netlist: $(NETLISTS) build/netlist/robia_core.spice $(patsubst %,build/sim/%.spice,$(SIM_CELLS))
 
-# the netlists that robia.toml simulates: parallel identical transistors merged (bench/merge_parallel.py)
-sim: netlist build/sim/robia_core.spice
+# the netlists that robia.toml simulates: parallel identical transistors merged (bench/merge_parallel.py),
+# and the compiled Verilog-A model
+sim: netlist build/sim/robia_core.spice model
+
+model: build/model/robia.osdi
+
+build/model/robia.osdi: model/robia.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 layout: build/layout/robia_core.gds
 
@@ -63,7 +70,7 @@ datasheet:
 settle: sim
 	signoff sim signoff/robia.toml settle --corner tt
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -q tests
 
 signoff: sim
@@ -81,6 +88,13 @@ crossings: sim
 # once, outside CI: Miller capacitors 10% either side at ss_hot and ff_cold, into doc/cc_sweep.rst
 cc_sweep: sim
 	$(PYTHON) bench/cc_sweep.py
+
+# once, outside CI: long records on the Verilog-A model with the parameters of a model bench run at tt,
+# into doc/model_records.rst. The bench's exit status is left to the records script, which needs
+# only the parameters that the run wrote, so that a missed row is recorded too.
+records: sim
+	-signoff sim signoff/robia.toml model --corner tt -j 1
+	$(PYTHON) bench/model_records.py
 
 clean:
 	rm -rf build
