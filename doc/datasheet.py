@@ -299,6 +299,24 @@ def core_sentence(run):
             f"{'was caught' if checks.get('faults') == 'pass' else 'check ' + checks.get('faults', 'not run')}.")
 
 
+def records_block():
+    """The sections of doc/model_records.rst after its parameters, one heading level down."""
+    path = ROOT / "doc" / "model_records.rst"
+    if not path.exists():
+        raise DatasheetError("no doc/model_records.rst; run make records")
+    lines = path.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines[:-1])
+              if lines[index + 1] and set(lines[index + 1]) == {"-"} and len(lines[index + 1]) >= len(line) > 0]
+    sections = [index for index in starts if lines[index] != "Parameters"]
+    if not sections:
+        raise DatasheetError("doc/model_records.rst has no record sections")
+    body = lines[sections[0]:]
+    for index in range(len(body) - 1):
+        if body[index + 1] and set(body[index + 1]) == {"-"} and index + sections[0] in starts:
+            body[index + 1] = "^" * len(body[index])
+    return body
+
+
 def replace_block(path, name, lines, markdown=False):
     text = path.read_text()
     if markdown:
@@ -411,6 +429,7 @@ def generate():
     replace_block(datasheet, "runs", runs)
     replace_block(datasheet, "electrical", electrical_table(robia, specs))
     replace_block(datasheet, "powerup", powerup_table(robia))
+    replace_block(datasheet, "records", records_block())
     header = ["Row", "Limit", "Typical", "Worst", "Where", "Status"]
     replace_block(datasheet, "rows", rst_table(header, row_lines(robia, specs, pending), [16, 14, 12, 12, 26, 12]))
     replace_block(datasheet, "core", rst_table(["Parameter", "Min", "Typ", "Max", "Unit", "Limit"],

@@ -203,7 +203,7 @@ After the block simulations the bench runs bench/settle.sp with its measures in 
      - 230.7 V/us
      - 21.04 ns
 
-With the Miller capacitors of robia_output halved in area (the extracted netlist edited in a scratch run of bench/model.py on the same commit, outside signoff), the parameters followed the circuit: fu rose from 138 to 252 MHz and sr from 100 to 193 V/us at tt, and from 98 to 180 MHz and 56 to 104 V/us at ss_cold. The transistors settled in 31.5 ns at tt and 53.5 ns at ss_cold, the model in 29.3 and 48.5 ns (-6.8% and -9.5%), and the common-mode loop's phase margin fell to 44 and 51 degrees.
+With the planted fault miller_capacitors_half_area applied (tests/faults/miller_capacitors_half_area.patch on a copy of commit 2a539d3, ``make sim``, then ``signoff sim signoff/robia.toml model --corner tt``), the parameters followed the circuit: fu rose from 138 to 261 MHz, sr from 100 to 201 V/us, fz from 68 to 281 MHz and fcm from 56 to 83 MHz. The transistors settled in 30.2 ns and the model in 28.5 ns (-5.6%), and the common-mode loop's phase margin fell to 41.8 degrees, which the fault's row pm_cmfb catches. An earlier scratch run with only the extracted netlist edited gave -6.8% at tt and -9.5% at ss_cold.
 
 doc/model_records.rst holds the records that are too long for CI (settling against amplitude, on-time and input common mode, distortion, a train of 1000 pulses), which ``make records`` runs on the model with the parameters of a model bench run at tt.
 
