@@ -18,6 +18,10 @@ from netlist import levels_needed  # noqa: E402
 LEVELS = ("spice/robia_core.spice", "spice/robia.spice")
 COLD, HOT = -40.0, 125.0
 GAIN_STEP = 20e-3
+BIAS_PROBES = (0, 16, 31)
+OFFSET_PROBES = (-32, 0, 32)
+GAIN_CODE = 0
+PASSES = 8
 
 # pd is released at 5 ns, so the part starts from its clamped state like every pulse
 BIAS_STOP_NS, BIAS_WINDOW_NS = 80, 30
@@ -54,8 +58,9 @@ def write_deck(path, root, header, netlist):
         f'.include "{header}"',
         f'.include "{netlist}"',
         *[f'.include "{root / level}"' for level in levels_needed(Path(netlist).read_text(), LEVELS, root)],
-        # KLU solver, about 10% faster with the same figures (doc/failures.rst, bench runs)
-        ".option reltol=1e-4 klu",
+        # KLU solver, about 10% faster with the same figures (doc/failures.rst, bench runs); one thread
+        # set here, because this ngspice runs without the start-up file in which signoff sets it
+        ".option reltol=1e-4 klu num_threads=1",
         "",
         f"xdut {pins} robia",
         "vsupply vdd 0 {vdd}",
@@ -194,6 +199,49 @@ class Part:
         return robia_trim.input_referred(points[0][1], gain), gain
 
 
+def part_name():
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    corner = os.environ.get("SIGNOFF_CORNER", "part")
+    return f"{corner}-seed{seed}" if seed else corner
+
+
+def bias_trim(part, folder, name):
+    """The tester's bias passes: probes, then the codes that robia-trim names, into bias.csv."""
+    path = folder / "bias.csv"
+    part.set_offset(0)
+    currents = {code: part.bias_current(code) for code in BIAS_PROBES}
+    for _ in range(PASSES):
+        robia_trim.write_bias(path, name, currents)
+        trim = robia_trim.trim_files(path)
+        if not trim.bias.next_codes:
+            return path, trim
+        for code in trim.bias.next_codes:
+            currents[code] = part.bias_current(code)
+    raise robia_trim.TrimError(f"bias search still open after {PASSES} passes")
+
+
+def offset_trim(part, folder, name, bias_path, bias_code):
+    """The tester's offset passes at the picked bias code, into offset.csv, with the gain step at GAIN_CODE."""
+    path = folder / "offset.csv"
+    part.set_bias(bias_code)
+    rows = []
+    for code in OFFSET_PROBES:
+        rows.append((code, 0.0, part.offset(code)))
+    part.set_offset(GAIN_CODE)
+    part.set_input(GAIN_STEP)
+    rows.append((GAIN_CODE, *part.output()))
+    part.set_input(0.0)
+    for _ in range(PASSES):
+        robia_trim.write_offset(path, name, bias_code, rows)
+        trim = robia_trim.trim_files(bias_path, path)
+        if not trim.offset.next_codes:
+            robia_trim.write_result(folder / "trim.csv", trim)
+            return trim, {code: vod for code, vid, vod in rows if vid == 0}
+        for code in trim.offset.next_codes:
+            rows.append((code, 0.0, part.offset(code)))
+    raise robia_trim.TrimError(f"offset search still open after {PASSES} passes")
+
+
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -208,19 +256,14 @@ def main():
         try:
             simulator.command("option noinit")
             part = Part(simulator, vdd)
+            name = part_name()
 
-            # bias code at offset code zero
-            part.set_offset(0)
-            bias = robia_trim.trim_bias(part.bias_current)
-            part.set_bias(bias.code)
-
-            # offset code, slope fitted on this part
-            trim = robia_trim.trim_offset(part.offset)
-            part.set_offset(trim.code)
-            trimmed, gain = part.referred_offset()
-            untrimmed = robia_trim.input_referred(trim.measured[0], gain)
+            bias_path, picked = bias_trim(part, folder, name)
+            trim, offsets = offset_trim(part, folder, name, bias_path, picked.bias.code)
+            untrimmed = robia_trim.input_referred(offsets[0], trim.gain)
 
             # drift of the trimmed part
+            part.set_offset(trim.offset.code)
             shifts = {}
             for corner_temp in (COLD, HOT):
                 part.set_temp(corner_temp)
@@ -230,14 +273,14 @@ def main():
         finally:
             simulator.close()
 
-    print(f"offset_mv = {1e3 * trimmed:.4f}")
+    print(f"offset_mv = {1e3 * trim.offset_input:.4f}")
     print(f"offset_untrimmed_mv = {1e3 * untrimmed:.4f}")
     print(f"offset_drift_uv_per_c = {1e6 * drift:.3f}")
-    print(f"ibias_error_pct = {bias.error_pct:.3f}")
-    print(f"bias_code = {bias.code}")
-    print(f"offset_code = {trim.code}")
-    print(f"offset_step_uv = {1e6 * trim.slope / abs(gain):.2f}")
-    print(f"gain = {abs(gain):.4f}")
+    print(f"ibias_error_pct = {trim.bias.error_pct:.3f}")
+    print(f"bias_code = {trim.bias.code}")
+    print(f"offset_code = {trim.offset.code}")
+    print(f"offset_step_uv = {1e6 * trim.offset.slope / abs(trim.gain):.2f}")
+    print(f"gain = {abs(trim.gain):.4f}")
 
 
 if __name__ == "__main__":

@@ -44,10 +44,11 @@ def pick_bias_code(folder, root, header, netlist):
             simulator.command("option noinit")
             part = trim.Part(simulator, TRIM_VDD)
             part.set_temp(TRIM_TEMP)
-            part.set_offset(0)
-            return robia_trim.trim_bias(part.bias_current)
+            path, picked = trim.bias_trim(part, folder, trim.part_name())
         finally:
             simulator.close()
+    robia_trim.write_result(folder / "trim.csv", picked)
+    return picked.bias
 
 
 def coded_deck(root, bench, header, netlist, code):

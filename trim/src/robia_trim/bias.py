@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -17,6 +18,16 @@ class BiasPick:
     reference: float
     predicted: float
     error_pct: float
+
+
+@dataclass(frozen=True)
+class BiasPlan:
+    code: int
+    current: float
+    error_pct: float
+    measured: bool
+    next_codes: tuple
+    reference: float
 
 
 @dataclass(frozen=True)
@@ -65,13 +76,54 @@ def pick_bias_code(codes, currents, target=TARGET):
     return BiasPick(code, reference, predicted[code], error_pct(predicted[code], target))
 
 
-def trim_bias(measure, probes=(0, 16, 31), steps=4, target=TARGET):
-    """Pick the bias code from measurements at the probe codes, then confirm it.
+def plan_bias(codes, currents, target=TARGET):
+    """Pick from the currents measured so far, and name the codes that would close the search.
 
-    measure(code) returns the ibias_mon current in amperes. The picked code
-    is measured, and the search steps to a neighbour while the measurement
-    says that the neighbour is nearer, at most steps times. The best measured
-    code is kept.
+    The search is closed once the data holds the two adjacent codes whose currents bracket the
+    target, or the end code past which the target lies, and the pick is then the measured code
+    nearest the target. Until then the pick is interpolated between the nearest measured codes
+    either side of the target, and the codes either side of the crossing are named.
+    """
+    reference = fit_reference(codes, currents)
+    measured = dict(zip((int(code) for code in codes), (float(current) for current in currents)))
+    if len(measured) < 2:
+        raise TrimError("bias search needs currents at two codes at least")
+    ordered = sorted(measured)
+    below = [code for code in ordered if measured[code] <= target]
+    above = [code for code in ordered if measured[code] >= target]
+
+    if below and above and below[-1] == above[0]:
+        code = above[0]
+        return BiasPlan(code, measured[code], error_pct(measured[code], target), True, (), reference)
+
+    # the line to interpolate on and the span it may pick from
+    if below and above:
+        first, last = below[-1], above[0]
+        low, high = first, last
+    elif above:
+        first, last = ordered[0], ordered[1]
+        low, high = CODES[0], ordered[0]
+    else:
+        first, last = ordered[-2], ordered[-1]
+        low, high = ordered[-1], CODES[-1]
+    per_code = (measured[last] - measured[first]) / (last - first)
+
+    def predicted(code):
+        return measured[code] if code in measured else measured[first] + per_code * (code - first)
+
+    code = min(range(low, high + 1), key=lambda c: (abs(predicted(c) - target), c))
+    step = math.floor(first + (target - measured[first]) / per_code)
+    following = sorted({min(max(c, low), high) for c in (step, step + 1)} - set(measured))
+
+    current = predicted(code)
+    return BiasPlan(code, current, error_pct(current, target), code in measured, tuple(following), reference)
+
+
+def trim_bias(measure, probes=(0, 16, 31), steps=6, target=TARGET):
+    """Run the bias search on a part through measure(code), the ibias_mon current in amperes.
+
+    The probe codes are measured first, then the codes that plan_bias names, pass by pass,
+    at most steps passes. The result is the closed search's pick.
     """
     measured = {}
 
@@ -83,22 +135,13 @@ def trim_bias(measure, probes=(0, 16, 31), steps=4, target=TARGET):
 
     for code in probes:
         take(code)
-    pick = pick_bias_code(list(measured), list(measured.values()), target)
-
-    code = pick.code
+    plan = plan_bias(list(measured), list(measured.values()), target)
     for _ in range(steps):
-        if code not in measured:
+        if not plan.next_codes:
+            break
+        for code in plan.next_codes:
             take(code)
-        local = measured[code] / ratio(code)
-        step = 1 if measured[code] < target else -1
-        neighbour = code + step
-        if neighbour not in CODES or neighbour in measured:
-            break
-        if abs(local * ratio(neighbour) - target) >= abs(measured[code] - target):
-            break
-        code = neighbour
-    if code not in measured:
-        take(code)
-
-    best = min(measured, key=lambda c: (abs(measured[c] - target), c))
-    return BiasTrim(best, measured[best], error_pct(measured[best], target), pick.reference, dict(measured))
+        plan = plan_bias(list(measured), list(measured.values()), target)
+    if plan.next_codes:
+        raise TrimError(f"bias search still open after {steps} passes, at codes {sorted(measured)}")
+    return BiasTrim(plan.code, plan.current, plan.error_pct, plan.reference, dict(measured))

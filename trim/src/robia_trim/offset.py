@@ -20,6 +20,17 @@ class OffsetFit:
 
 
 @dataclass(frozen=True)
+class OffsetPlan:
+    code: int
+    offset: float
+    measured: bool
+    next_codes: tuple
+    slope: float
+    intercept: float
+    clamped: bool
+
+
+@dataclass(frozen=True)
 class OffsetTrim:
     code: int
     offset: float
@@ -55,13 +66,30 @@ def pick_offset_code(codes, offsets):
     return OffsetFit(intercept, slope, code, abs(ideal) > OFFSET_LIMIT + 0.5)
 
 
-def trim_offset(measure, probes=(-32, 0, 32), steps=3):
-    """Fit the DAC slope on the part, pick the code and re-measure it.
+def plan_offset(codes, offsets):
+    """Pick from the output offsets measured so far, and name the code that would close the search.
 
-    measure(value) returns the output offset in volts at a signed DAC value.
-    The re-measured residual is divided by the fitted slope to step to a
-    better code, at most steps times, because unit mismatch bends the DAC
-    away from the straight line. The best measured code is kept.
+    The residual of the best measured code, divided by the slope fitted over every measured code,
+    points at the code to measure next. The search is closed when it points back at that code or
+    at one already measured, because unit mismatch bends the DAC away from the straight line.
+    """
+    intercept, slope = fit_offset(codes, offsets)
+    measured = dict(zip((int(code) for code in codes), (float(offset) for offset in offsets)))
+    clamped = abs(intercept / slope) > OFFSET_LIMIT + 0.5
+
+    best = min(measured, key=lambda c: (abs(measured[c]), abs(c)))
+    following = int(np.clip(best - np.rint(measured[best] / slope), -OFFSET_LIMIT, OFFSET_LIMIT))
+    if following == best or following in measured:
+        return OffsetPlan(best, measured[best], True, (), slope, intercept, clamped)
+    predicted = measured[best] + slope * (following - best)
+    return OffsetPlan(following, predicted, False, (following,), slope, intercept, clamped)
+
+
+def trim_offset(measure, probes=(-32, 0, 32), steps=6):
+    """Run the offset search on a part through measure(value), the output offset in volts.
+
+    The probe codes are measured first, then the code that plan_offset names, pass by pass,
+    at most steps passes. The result is the closed search's pick.
     """
     measured = {}
 
@@ -70,19 +98,16 @@ def trim_offset(measure, probes=(-32, 0, 32), steps=3):
 
     for code in probes:
         take(code)
-    fit = pick_offset_code(list(measured), list(measured.values()))
-
-    code = fit.code
+    plan = plan_offset(list(measured), list(measured.values()))
     for _ in range(steps):
-        if code not in measured:
-            take(code)
-        following = int(np.clip(code - np.rint(measured[code] / fit.slope), -OFFSET_LIMIT, OFFSET_LIMIT))
-        if following == code or following in measured:
+        if not plan.next_codes:
             break
-        code = following
-
-    best = min(measured, key=lambda c: (abs(measured[c]), abs(c)))
-    return OffsetTrim(best, measured[best], fit.slope, fit.intercept, fit.clamped, dict(measured))
+        for code in plan.next_codes:
+            take(code)
+        plan = plan_offset(list(measured), list(measured.values()))
+    if plan.next_codes:
+        raise TrimError(f"offset search still open after {steps} passes, at codes {sorted(measured)}")
+    return OffsetTrim(plan.code, plan.offset, plan.slope, plan.intercept, plan.clamped, dict(measured))
 
 
 def fit_gain(inputs, outputs):
