@@ -325,3 +325,12 @@ Output common-mode error after the finger plan
 
 Open-loop bench with unit mirrors off a poly resistor in place of robia_ref
    Cause: the mirrors starved the core at ss_cold, where the output common mode fell to 23 mV. Fix: the bench keeps robia_ref and robia_osdac as its bias fixture, netlisted from their schematics.
+
+Production trim
+---------------
+
+Trim bench ngspice on two threads
+   Cause: the trim bench drives ngspice in its own run folder, where signoff's start-up file, which sets num_threads=1, is not read, so every run took two threads at full load (seen with ps on a trim run at tt). Fix: the trim deck sets ``num_threads=1`` in its options, which the trimmed benches' bias passes share. The figures at tt did not move.
+
+Bias search left open at exactly 10 uA
+   Cause: the tester file's microamperes were turned into amperes by multiplying by 1e-6, which made 10 uA come out just under 10e-6 A, so a part measuring exactly 10 uA at code 16 had its search reopened at code 17. A code measured at exactly 10 uA then divided by zero when its own bracket was interpolated. The known-answer tests caught both. Fix: the units are converted by division by 1e6 and 1e3, and a code measured at exactly the target closes the search.

@@ -1,5 +1,6 @@
 import filecmp
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -234,3 +235,14 @@ def test_plan_offset(codes, offsets, code, following):
     assert plan.code == code
     assert plan.next_codes == following
     assert plan.slope == pytest.approx(1e-3, rel=0.01)
+
+
+def test_doc_examples(tmp_path):
+    # the example files of doc/trim.rst, in the order bias, offset, result
+    text = (Path(__file__).resolve().parents[1] / "doc" / "trim.rst").read_text()
+    blocks = [block for block in re.findall(r"::\n\n((?:   .*\n)+)", text) if block.startswith("   part,")]
+    bias, offset, result = ["".join(line[3:] + "\n" for line in block.splitlines()) for block in blocks]
+    (tmp_path / "bias.csv").write_text(bias)
+    (tmp_path / "offset.csv").write_text(offset)
+    write_result(tmp_path / "trim.csv", trim_files(tmp_path / "bias.csv", tmp_path / "offset.csv"))
+    assert (tmp_path / "trim.csv").read_text() == result

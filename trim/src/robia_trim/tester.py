@@ -23,9 +23,9 @@ VID_MV = 250.0
 VOD_MV = 3800.0
 GAIN = (-5.0, -3.0)
 
-PART = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.:/+-]*")
-INTEGER = re.compile(r"[+-]?\d+")
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+PART = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.:/+-]*", re.ASCII)
+INTEGER = re.compile(r"[+-]?\d+", re.ASCII)
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?", re.ASCII)
 
 
 @dataclass(frozen=True)
