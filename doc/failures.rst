@@ -330,7 +330,10 @@ Production trim
 ---------------
 
 Trim bench ngspice on two threads
-   Cause: the trim bench drives ngspice in its own run folder, where signoff's start-up file, which sets num_threads=1, is not read, so every run took two threads at full load (seen with ps on a trim run at tt). Fix: the trim deck sets ``num_threads=1`` in its options, which the trimmed benches' bias passes share. The figures at tt did not move.
+   Cause: the trim bench starts ngspice with -n, which leaves out the start-up files and with them signoff's num_threads=1, so every run took two threads at full load (seen with ps on a trim run at tt). Fix: the trim deck sets ``num_threads=1`` in its options, which the trimmed benches' bias passes share. The figures at tt did not move.
 
 Bias search left open at exactly 10 uA
    Cause: the tester file's microamperes were turned into amperes by multiplying by 1e-6, which made 10 uA come out just under 10e-6 A, so a part measuring exactly 10 uA at code 16 had its search reopened at code 17. A code measured at exactly 10 uA then divided by zero when its own bracket was interpolated. The known-answer tests caught both. Fix: the units are converted by division by 1e6 and 1e3, and a code measured at exactly the target closes the search.
+
+Operating point of the trimmed settle deck at ff_cold, mismatch sample 1
+   ``signoff sim signoff/robia.toml trimmed`` over all five corners with their mismatch samples (commit b6ae69c) stopped at ff_cold sample 1, where the trim picks bias code 8: the held-on transient's operating point failed after gmin and source stepping ("Transient solution failed"). The same deck at bias code 16, run by hand with that run's start-up file, converges. The trimmed mismatch rows run at tt and ss_cold only, where all 20 samples converged, so no row misses. Cause not found, and not fixed.

@@ -11,9 +11,9 @@ The part is held on (pd low) at 1.8 V and 27 C with 1 pF on each output, ibias_m
 The flow runs in passes. After each pass the tester adds its rows to the file and runs ``robia-trim``, which names in the result file the codes that the next pass must measure. A search is closed when it names none.
 
 1. Bias probe pass. At offset code 0, ibias_mon is measured at bias codes 0, 16 and 31 and written to the bias file. ``robia-trim --bias bias.csv --out trim.csv`` then picks the bias code.
-2. Bias search passes. The codes in next_bias_codes are measured and added to the bias file, and the command is run again, until next_bias_codes is empty. One pass of two codes is usual.
+2. Bias search passes. The codes in next_bias_codes are measured and added to the bias file, and the command is run again, until next_bias_codes is empty.
 3. Offset probe pass. At the picked bias code, the output is measured at offset codes -32, 0 and 32 with the inputs shorted (vid_mv 0), and once more at offset code 0 with a differential input of about 20 mV, the gain step. These rows and the bias code go into the offset file, and ``robia-trim --bias bias.csv --offset offset.csv --out trim.csv`` picks the offset code.
-4. Offset search passes. The code in next_offset_codes is measured with the inputs shorted and added to the offset file, and the command is run again, until next_offset_codes is empty. One to three passes of one code are usual.
+4. Offset search passes. The code in next_offset_codes is measured with the inputs shorted and added to the offset file, and the command is run again, until next_offset_codes is empty.
 5. Both codes of the result file are programmed into the part.
 
 A shorter flow can stop after either probe pass. The pick is then predicted from the probes, and the result file says so. The offset file must always be taken at the bias code that the bias file picks, so a bias pass that moves the pick makes the offset file inconsistent, and the command refuses it.
@@ -23,6 +23,8 @@ The bias current rises with the code as (16 + code)/32 of the reference. The bia
 The offset DAC adds a roughly constant step per code to the output offset, but unit mismatch bends it, so its slope is fitted on every part and never assumed. The slope is fitted through every offset at vid_mv 0. The residual of the measured code with the least output offset, over the slope and rounded, points at the next code. The search is closed when that code is the same one or one already measured, and the pick is then the measured code with the least output offset. Until then the pick is the code pointed at, with its offset predicted from the slope. The gain is the slope of vod_mv against vid_mv over the rows of the gain step, and the input-referred offset is the output offset over the gain's magnitude, so it carries the sign of the output offset.
 
 The trim bench (bench/trim.py) runs steps 1 to 4 on each corner and mismatch sample and writes bias.csv, offset.csv and the result, trim.csv, into its run folder. Its offset_trimmed and bias_trimmed figures are the result's input-referred offset and bias error, both measured. The trimmed benches (bench/trimmed.py) run steps 1 and 2 at 27 C and 1.8 V and then simulate their deck at the picked bias code, and write bias.csv and trim.csv. Both call the function that the command calls (robia_trim.trim_files) on the files they wrote.
+
+In the trim bench at tt, on the nominal part and its 20 mismatch samples (``signoff sim signoff/robia.toml trim --corner tt -j 2`` on commit 67afaf9), every search closed. The bias files held 4 to 6 codes, after one or two search passes, and the offset files 3 to 5 codes at vid_mv 0 besides the gain step, after zero to two. The trimmed offset was 0.314 mV at worst (sample 11, whose DAC steps by twice its fitted slope between codes -7 and -8) and the bias error -1.23 to 1.60%. The offset figures are those of the sign-off run of commit c1aabae, whose bench searched through measurement callbacks (0.314 mV, and 2.92 mV and 8.11 uV/C for the untrimmed offset and the drift).
 
 Command
 -------
