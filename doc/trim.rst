@@ -24,7 +24,7 @@ The offset DAC adds a roughly constant step per code to the output offset, but u
 
 The trim bench (bench/trim.py) runs steps 1 to 4 on each corner and mismatch sample and writes bias.csv, offset.csv and the result, trim.csv, into its run folder. Its offset_trimmed and bias_trimmed figures are the result's input-referred offset and bias error, both measured. The trimmed benches (bench/trimmed.py) run steps 1 and 2 at 27 C and 1.8 V and then simulate their deck at the picked bias code, and write bias.csv and trim.csv. Both call the function that the command calls (robia_trim.trim_files) on the files they wrote.
 
-In the trim bench at tt, on the nominal part and its 20 mismatch samples (``signoff sim signoff/robia.toml trim --corner tt -j 2`` on commit 67afaf9), every search closed. The bias files held 4 to 6 codes, after one or two search passes, and the offset files 3 to 5 codes at vid_mv 0 besides the gain step, after zero to two. The trimmed offset was 0.314 mV at worst (sample 11, whose DAC steps by twice its fitted slope between codes -7 and -8) and the bias error -1.23 to 1.60%. The offset figures are those of the sign-off run of commit c1aabae, whose bench searched through measurement callbacks (0.314 mV, and 2.92 mV and 8.11 uV/C for the untrimmed offset and the drift).
+In the trim bench at tt, on the nominal part and its 20 mismatch samples (``signoff sim signoff/robia.toml trim --corner tt -j 2`` on commit 2c4a3cd), every search closed. The bias files held 4 to 6 codes, after one or two search passes, and the offset files 3 to 5 codes at vid_mv 0 besides the gain step, after zero to two. The trimmed offset was 0.314 mV at worst (sample 11, whose DAC steps by twice its fitted slope between codes -7 and -8) and the bias error -1.23 to 1.60%. The offset figures are those of the sign-off run of commit c1aabae, whose bench searched through measurement callbacks (0.314 mV, and 2.92 mV and 8.11 uV/C for the untrimmed offset and the drift).
 
 Command
 -------
