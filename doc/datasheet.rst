@@ -187,7 +187,7 @@ The response has a shelf near 100 MHz, 5 dB under the pass band, where the Mille
 Offset and bias trim
 --------------------
 
-The bias code is trimmed first. The tester measures the current that ibias_mon sinks at the probed bias codes, with ibias_mon held near mid-supply, and the procedure fits the reference current to the (16 + code)/32 law and picks the code nearest 10 uA. The offset code is then trimmed at the picked bias code. The tester measures the differential output with the inputs shorted at mid-supply at the probed offset codes, and once more with a small differential input step so that the output offset can be referred to the input. The procedure fits the DAC's slope on the part, because the step moves with bias, temperature and process, and picks the code that brings the offset nearest zero. Both codes are then written to the trim pins.
+The part is trimmed once on the tester, held on at 27 C and 1.8 V. The bias code is trimmed first. The tester measures the current that ibias_mon sinks at bias codes 0, 16 and 31, with ibias_mon held at vdd/2, and the procedure fits the reference current to the (16 + code)/32 law and names the codes to measure next, until two adjacent codes bracket 10 uA. The offset code is then trimmed at the picked bias code. The tester measures the differential output with the inputs shorted at mid-supply at offset codes -32, 0 and 32, and once more with a differential input step of about 20 mV so that the output offset can be referred to the input. The procedure fits the DAC's slope on the part, because the step moves with bias, temperature and process, and steps to the code that brings the offset nearest zero. Both codes are then programmed into the trim pins.
 
 The procedure is the Python package robia_trim with its console command robia-trim. doc/trim.rst describes the production flow, the tester's file formats and every error that the command refuses with. The trim bench of signoff/robia.toml runs the same code on ngspice measurements, so the figures in the table under Trim come from the procedure that ships.
 

@@ -71,9 +71,21 @@ doc/crossings.rst records one run of `make crossings` on commit c1aabae (5.6 min
 
 What is not met or not built yet is listed in signoff/pending, which `make test` prints at its end.
 
+## Views for integration
+
+doc/datasheet.rst is the macro's reference manual: pins, operating conditions, electrical characteristics over the corners, power-up timing, the trim flow, the layout and application notes. Its tables come from the sign-off run in doc/runs/ through doc/datasheet.py, which also writes the tables above, and its plots (settling, closed-loop response, output spectrum) from doc/plots.py.
+
+| View | File | Notes |
+|---|---|---|
+| xschem symbols | xschem/robia.sym and xschem/CELL.sym of each leaf | written by xschem/make_symbols.py from the netlists' port order. robia.sym netlists as an instance of the subcircuit robia and includes spice/robia.spice. Put xschem/ on XSCHEM_USER_LIBRARY_PATH, and include spice/robia_core.spice and the leaf netlists as well |
+| Verilog-A model | model/robia.va | pd is a continuous input. doc/model.rst gives its equations and where the model bench takes each parameter, and doc/model_records.rst its long records |
+| production trim | trim/ (robia_trim, command robia-trim) | picks the bias and offset codes from tester files. doc/trim.rst gives the flow, the file formats and the errors |
+
+signoff/robia.toml plants two circuit faults, each a patch in tests/faults/ that signoff applies to a copy: the Miller capacitors at half their area (caught by pm_cmfb, and the model bench's loop parameters follow it, doc/model.rst) and the start-up cut switch of robia_ref gated from vdd (caught by idd_off). signoff/robia_core.toml plants a layout fault that LVS catches.
+
 ## Building and testing
 
-The project needs the SKY130 PDK under $PDK_ROOT, ngspice, xschem, Magic, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off command. Only a run of `signoff` that ends in SIGNOFF PASS signs ROBIA off. Until every open item is closed it ends in SIGNOFF OPEN.
+The project needs the SKY130 PDK under $PDK_ROOT, ngspice, xschem, Magic, OpenVAF, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off command. `make plots` also needs matplotlib. Only a run of `signoff` that ends in SIGNOFF PASS signs ROBIA off. Until every open item is closed it ends in SIGNOFF OPEN.
 
 ```
 make              # netlists the leaf cells, draws the core and runs the settle bench at the typical corner
@@ -82,6 +94,10 @@ make test         # Python tests, then signoff run on every configuration in sig
 make crossings    # once, outside CI: every bench at the crossings of the ranges, into doc/crossings.rst
 make cc_sweep     # once, outside CI: Miller capacitors 10% either side, into doc/cc_sweep.rst
 make picture      # the layout picture in doc/, with the klayout module of $PYTHON_EXE
+make model        # the Verilog-A model compiled by OpenVAF into build/model/robia.osdi (make sim does it too)
+make records      # once, outside CI: long records on the model, into doc/model_records.rst
+make plots        # once, after make signoff: the datasheet's plots in doc/
+make datasheet    # after make signoff on a committed tree: the run into doc/runs/, then the generated tables
 ```
 
 signoff/robia.toml simulates robia_ref and robia_osdac from their schematics' netlists and robia_core from Magic's extraction of its layout (`signoff extract`, capacitance only), each passed through bench/merge_parallel.py, which merges parallel identical transistors (same nodes, model and sizes, drain and source exchanged where their areas go with them) into one instance with m=N and mult=N. The schematics and the layout keep every copy as its own instance, as the plan asks (doc/design_review.rst, row SIM). The kit scales its threshold mismatch by 1/sqrt(l*w*mult), so a merged instance spreads as the mean of its N units; the merge removes 500 of 849 transistor instances, and with exchanged drains and sources left apart it already took one settle run at tt from 144 to 65 s (doc/failures.rst, bench runs). doc/failures.rst (bench runs) gives the checks of this and of the benches' step settings.
@@ -92,11 +108,12 @@ signoff/robia.toml simulates robia_ref and robia_osdac from their schematics' ne
 
 | Folder | Contents |
 |---|---|
-| xschem/ | the five leaf cells, netlisted by make into build/xschem/ |
+| xschem/ | the five leaf cells, netlisted by make into build/xschem/, and the symbols of the leaves and of robia |
 | spice/ | robia_core.spice and robia.spice, the levels above the leaves |
 | layout/ | Magic Tcl scripts of the drawn core and the picture script |
-| bench/ | ngspice decks, the shared settle measures, the op, trim and trimmed command benches, the merge of parallel transistors for simulation, and the crossings and Miller capacitor sweep scripts |
-| trim/ | robia_trim, the production-trim procedure |
+| model/ | robia.va, the Verilog-A model |
+| bench/ | ngspice decks, the shared settle measures, the op, trim, trimmed and model command benches, the model's parameter fit and records, the merge of parallel transistors for simulation, and the crossings and Miller capacitor sweep scripts |
+| trim/ | robia_trim, the production-trim procedure, with its command robia-trim |
 | signoff/ | robia.toml, the locked limits it includes, robia_core.toml for the drawn core, and the pending list |
-| doc/ | design review table, design failure notes, crossings and Miller capacitor sweep records, layout picture |
+| doc/ | datasheet and its generators, model and trim manuals, design review table, design failure notes, crossings, Miller capacitor sweep and model records, the sign-off run of the datasheet (runs/), plots and layout picture |
 | tests/ | tests of the Python code and of the settle measures, with their cases in tests/cases/ and the planted faults in tests/faults/ |
