@@ -162,3 +162,38 @@ The first cut was run at the four corners, over mismatch samples and at the cros
      - moderate
      - The schematics and the layout keep every copy. Only the netlists that robia.toml simulates merge parallel identical transistors into one instance with m=N and mult=N (bench/merge_parallel.py), and the kit scales its threshold mismatch by 1/sqrt(l*w*mult), so the merged draw spreads as the mean of the N copies.
      - tests/test_merge_parallel.py (merged against units in current, and in spread over 40 seeds). doc/failures.rst, bench runs (output offset spread of the whole macro over 80 seeds, merged and not).
+
+Review of the model, trim and fault work
+----------------------------------------
+
+The Verilog-A model, the production-trim procedure and the planted faults were run against the extracted core at every corner of signoff/robia.toml. The cases below were each shown by a run. doc/failures.rst keeps the attempts behind each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With its loop states cleared while hold was high, the model's output jumped by the Miller zero's lead when hold fell and led the transistors by about 2.5 ns at tt.
+     - moderate
+     - While hold is high the model holds its integrator and second-pole states at the values of an output that slews through vod = 0, as the clamped Miller network of the circuit does.
+     - row model_settle at every corner (model bench).
+   * - M2
+     - A fit of the core's open loop with one real second pole returned poles in the right half-plane with the Miller capacitors at half their area, where the core has a complex pole pair near 250 MHz, so the model could not follow that circuit.
+     - moderate
+     - The second pole is a pair (fp2, qp2), fitted with a third-order denominator up to where the loop gain falls to 0.1.
+     - planted fault miller_capacitors_half_area, and the model bench run on the patched copy in doc/model.rst (fu 138 to 261 MHz at tt, model_settle -5.6%).
+   * - F1
+     - With the Miller capacitors at half their area pm_main stays at 57 to 75 deg over the corners, but pm_cmfb falls to 32 to 49 deg, because the common-mode loop also closes through the output stage and loses its margin first. Any speed-up of the differential loop by smaller Miller capacitors must keep the common-mode loop's margin.
+     - moderate
+     - The Miller capacitors are unchanged. The fault is aimed at pm_cmfb.
+     - planted fault miller_capacitors_half_area (row pm_cmfb at every corner). Rows pm_cmfb, pm_cmfb_trimmed and pm_cmfb_cm_range.
+   * - T1
+     - The trim procedure took its measurements through callbacks inside one ngspice session, so it could not run on tester data, and the re-measurements of its searches had no place in a production flow.
+     - moderate
+     - robia-trim reads the tester's bias and offset files and names the codes for the tester's next pass. The trim and trimmed benches write the same files and call the same function (robia_trim.trim_files).
+     - tests/test_trim_files.py and tests/test_trim_command.py (known answers, both orders, garbled, missing and inconsistent files), rows offset_trimmed, bias_trimmed and the trimmed rows.
