@@ -2,7 +2,8 @@
 """Writes the generated tables of doc/datasheet.rst and README.md from sign-off runs.
 
 python3 doc/datasheet.py --take robia      copies build/signoff/robia's values.csv and report.json
-                                           into doc/runs/ with the commit they were run on
+                                           into doc/runs/ with the commit they were run on (HEAD,
+                                           or --commit C where only documents changed since C)
 python3 doc/datasheet.py                   rewrites every generated table from doc/runs/
 """
 
@@ -145,6 +146,10 @@ def spread(records):
         return None
     values = [value for _, value, _ in records]
     typical = [value for where, value, _ in records if where == "tt"]
+    if not typical:
+        # a row that names its own temperature or supply: its one point at the tt process
+        typical = [value for where, value, _ in records if where.startswith("tt ") and "sample" not in where]
+        typical = typical if len(typical) == 1 else []
     return min(values), typical[0] if typical else None, max(values)
 
 
@@ -153,9 +158,11 @@ def worst(spec, records, figure):
     if figure is None:
         return None, ""
     if spec.get("statistic"):
-        count = len(records)
+        # the run gives a statistic as one value, its where naming the samples
+        if len(records) == 1 and spec["statistic"] in records[0][0]:
+            return figure, records[0][0]
         corners = sorted({where.split()[0] for where, _, _ in records})
-        return figure, f"{', '.join(corners)}, {spec['statistic']} of {count} samples"
+        return figure, f"{', '.join(corners)}, {spec['statistic']} of {len(records)} samples"
     where = min(records, key=lambda record: abs(record[1] - figure))[0] if records else ""
     return figure, where
 
@@ -179,11 +186,16 @@ class Run:
         return self.report["figures"].get(f"spec.{row}")
 
     def status(self, row, spec, pending):
+        if spec.get("stretch"):
+            figure = self.figure(row)
+            if figure is None:
+                return "not run"
+            outside = (spec.get("min") is not None and figure < spec["min"]) or \
+                      (spec.get("max") is not None and figure > spec["max"])
+            return "printed only, missed" if outside else "printed only"
         status = self.report["rows"].get(row)
         if status is None:
             return "not run"
-        if spec.get("stretch"):
-            return "printed only"
         if status != "pass" and any(key.endswith(f":spec:{row}") for key, _ in pending):
             return "missed, pending"
         return STATUS.get(status, status)
@@ -215,9 +227,8 @@ def electrical_table(run, specs):
             spec = specs[row]
             records = run.values.get(row, [])
             if spec.get("statistic"):
-                figure = run.figure(row)
-                least = typical = None
-                greatest = figure
+                least = greatest = None
+                typical = run.figure(row)
             else:
                 found = spread(records)
                 least, typical, greatest = found if found else (None, None, None)
@@ -237,7 +248,7 @@ def row_lines(run, specs, pending):
         typical = [value for where, value, _ in records if where == "tt"]
         figure, where = worst(spec, records, run.figure(name))
         unit = records[0][2] if records else spec.get("unit", "")
-        lines.append([name, f"{limit_text(spec)} {unit}".strip(),
+        lines.append([name, f"{limit_text(spec)} {unit}" if limit_text(spec) else "no limit",
                       f"{number(typical[0])} {unit}" if typical else "",
                       f"{number(figure)} {unit}" if figure is not None else "",
                       where, run.status(name, spec, pending)])
@@ -261,7 +272,7 @@ def core_lines(run, specs):
 
 POWERUP = [
     ("Reference current within 1%", "ref_startup"),
-    ("Latest bias line within 1%", "line_ns"),
+    ("Latest bias line within 1% of its final value", "line_ns"),
     ("hold released", "hold_ns"),
     ("Common mode within 1%", "settle_cm"),
     ("Differential output within 1%", "settle_diff"),
@@ -273,7 +284,7 @@ def powerup_table(run):
     printed_figures = run.report.get("printed")
     if not printed_figures:
         raise DatasheetError("the robia run has no printed figures from its logs; take it again")
-    corners = list(printed_figures["hold_ns"])
+    corners = [corner for corner in read_corners("signoff/robia.toml") if corner in printed_figures["hold_ns"]]
     lines = []
     for title, key in POWERUP:
         if key in printed_figures:
@@ -379,8 +390,15 @@ def printed(folder, corners):
     return found
 
 
-def take(name):
-    """Copies a run's values and the parts of its report that the tables use into doc/runs/."""
+SIMULATED = ["bench", "spice", "xschem", "layout", "model", "signoff", "trim", "Makefile"]
+
+
+def take(name, commit="HEAD"):
+    """Copies a run's values and the parts of its report that the tables use into doc/runs/.
+
+    commit names the commit that the run was made on. Later commits may change documents only,
+    so every file that a run reads must be the same at that commit and in the working tree.
+    """
     folder = ROOT / "build" / "signoff" / name
     values, report = folder / "spec" / "values.csv", folder / "report.json"
     for path in (values, report):
@@ -389,12 +407,14 @@ def take(name):
     data = json.loads(report.read_text())
     if "spec" not in data.get("checks", {}):
         raise DatasheetError(f"{report.relative_to(ROOT)} has no spec check")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True, check=True).stdout.strip()
-    if dirty:
-        raise DatasheetError("the tree has uncommitted changes, so the run cannot be named by its commit")
+    found = subprocess.run(["git", "rev-parse", "--short", commit], cwd=ROOT, capture_output=True, text=True)
+    if found.returncode:
+        raise DatasheetError(f"no commit {commit}")
+    commit = found.stdout.strip()
+    changed = subprocess.run(["git", "diff", "--name-only", commit, "--", *SIMULATED], cwd=ROOT,
+                             capture_output=True, text=True, check=True).stdout.split()
+    if changed:
+        raise DatasheetError(f"{', '.join(changed[:3])} differ from commit {commit}, so the run cannot be named by it")
     stamp = datetime.datetime.fromtimestamp(report.stat().st_mtime).date().isoformat()
     kept = {
         "commit": commit,
@@ -448,9 +468,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--take", action="append", default=[], metavar="CONFIG",
                         help="copy build/signoff/CONFIG's run into doc/runs/ first (robia, robia_core)")
+    parser.add_argument("--commit", default="HEAD", help="the commit that the taken runs were made on")
     args = parser.parse_args()
     for name in args.take:
-        take(name)
+        take(name, args.commit)
     generate()
 
 

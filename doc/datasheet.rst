@@ -146,11 +146,261 @@ The tables are written by doc/datasheet.py from the values of one sign-off run, 
 
 .. begin generated: runs (doc/datasheet.py)
 
+The figures come from ``signoff run signoff/robia.toml`` on commit 81cfee2 (2026-12-21), which ended in SIGNOFF OPEN, and from ``signoff run signoff/robia_core.toml`` on commit 81cfee2 (2026-12-21), which ended in SIGNOFF PASS.
+
 .. end generated: runs
 
 The corners are tt; ss at 1.7 V and 125 C (ss_hot) or -40 C (ss_cold) with high resistors and capacitors; ff at 1.9 V and -40 C with low resistors and capacitors (ff_cold); and ss at 1.7 V and 125 C with low resistors and capacitors (ss_lowrc_hot), the worst crossing of passives against transistors.
 
 .. begin generated: electrical (doc/datasheet.py)
+
+Power-up and settling
+^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 8 8 8 7 11 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - From
+   * - Differential settling to 1%
+     - 250 mV input, from pd falling through 50%
+     - 42.03
+     - 49.63
+     - 76.86
+     - ns
+     - at most 100
+     - extracted core
+   * - Common-mode settling to 1%
+     - 250 mV input, from pd falling through 50%
+     - 27.28
+     - 30.51
+     - 46.62
+     - ns
+     - at most 100
+     - extracted core
+   * - Largest error after band entry
+     - over the 1% band's half-width
+     - 0.00001675
+     - 0.0001489
+     - 0.0001706
+     - band
+     - at most 0.5
+     - extracted core
+   * - Differential output at hold release
+     - 
+     - -6.062
+     - -2.383
+     - -1.916
+     - mV
+     - -10 to 10
+     - extracted core
+   * - Least core bias line share at hold release
+     - 
+     - 0.7821
+     - 0.9511
+     - 0.9796
+     - share
+     - at least 0.9
+     - extracted core
+   * - Reference current within 1%
+     - from pd falling through 50%
+     - 21.11
+     - 21.11
+     - 38.71
+     - ns
+     - at most 100
+     - extracted core
+   * - Reference after a supply ramp with pd low
+     - over its pulsed value
+     - 1.0000
+     - 1.000
+     - 1.000
+     - ratio
+     - 0.98 to 1.02
+     - extracted core
+
+Amplifier, held on
+^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 8 8 8 7 11 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - From
+   * - Closed-loop gain
+     - vod over vid
+     - 12.01
+     - 12.02
+     - 12.02
+     - dB
+     - 11.8 to 12.2
+     - extracted core
+   * - Closed-loop -3 dB bandwidth
+     - 1 pF on each output
+     - 19.84
+     - 28.98
+     - 51.43
+     - MHz
+     - at least 10
+     - extracted core
+   * - Differential loop phase margin
+     - 
+     - 91.61
+     - 96.23
+     - 100.8
+     - deg
+     - at least 55
+     - extracted core
+   * - Common-mode loop phase margin
+     - 
+     - 71.18
+     - 79.30
+     - 85.17
+     - deg
+     - at least 55
+     - extracted core
+   * - Total harmonic distortion
+     - 2 Vpp differential output, 1 MHz, 1.7 V, -40 C
+     - -84.43
+     - -78.37
+     - -70.99
+     - dBc
+     - at most -40
+     - extracted core
+   * - Output common mode less vdd/2
+     - 
+     - -7.297
+     - 0.9101
+     - 3.737
+     - mV
+     - -50 to 50
+     - extracted core
+   * - Input-referred noise density
+     - 1 MHz, estimate from .noise
+     - 23.91
+     - 26.48
+     - 30.54
+     - nV/rtHz
+     - at most 15
+     - extracted core
+
+Supply
+^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 8 8 8 7 11 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - From
+   * - Supply current, on
+     - nominal codes, tt only
+     - 1084
+     - 1084
+     - 1084
+     - uA
+     - at most 1200
+     - extracted core
+   * - Supply current, off
+     - pd high, 125 C
+     - 0.01727
+     - 0.02595
+     - 0.07247
+     - uA
+     - at most 2
+     - extracted core
+
+Trim
+^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 8 8 8 7 11 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - From
+   * - Bias current after trim
+     - 27 C, 1.8 V, against 10 uA
+     - -1.304
+     - -0.4280
+     - 1.410
+     - %
+     - -5 to 5
+     - extracted core
+   * - Input offset before trim, sigma
+     - tt, 27 C, 1.8 V, 20 samples
+     - 
+     - 2.916
+     - 
+     - mV
+     - 
+     - extracted core
+   * - Input offset after trim
+     - tt, 27 C, 1.8 V, 20 samples
+     - -0.2136
+     - 
+     - 0.3144
+     - mV
+     - -1.5 to 1.5
+     - extracted core
+   * - Drift of the trimmed offset, sigma
+     - -40 C to 125 C, 20 samples
+     - 
+     - 8.110
+     - 
+     - uV/C
+     - 
+     - extracted core
+
+Model
+^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 8 8 8 7 11 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - From
+   * - Model against transistors, settling time
+     - differential settling
+     - -2.390
+     - -1.366
+     - 2.679
+     - %
+     - -10 to 10
+     - model against extracted core
 
 .. end generated: electrical
 
@@ -164,6 +414,46 @@ While pd is high the reference and every bias line are clamped to their off rail
 When pd falls, the reference starts, the lines charge and the bias-ready detector releases hold. The outputs then slew and settle. Every pulse starts from the same clamped state, so the first pulse after a long sleep settles like every later one, and the reference also starts after a supply ramp with pd already low (row ref_ramp).
 
 .. begin generated: powerup (doc/datasheet.py)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event, ns after pd falls
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_lowrc_hot
+   * - Reference current within 1%
+     - 21.11
+     - 33.24
+     - 38.46
+     - 28.20
+     - 38.71
+   * - Latest bias line within 1% of its final value
+     - 40.23
+     - 37.55
+     - 66.55
+     - 36.09
+     - 52.88
+   * - hold released
+     - 16.42
+     - 14.77
+     - 27.58
+     - 15.77
+     - 21.26
+   * - Common mode within 1%
+     - 30.51
+     - 33.32
+     - 46.62
+     - 27.28
+     - 32.02
+   * - Differential output within 1%
+     - 49.63
+     - 57.75
+     - 76.86
+     - 42.03
+     - 42.15
 
 .. end generated: powerup
 
@@ -198,6 +488,40 @@ robia_core (robia_input, robia_output and robia_cmfb) is drawn in Magic from Tcl
 
 .. begin generated: core (doc/datasheet.py)
 
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+   * - Differential open-loop gain at 1 khz, bias lines fed from unit mirrors of robia_ref's sizes, 1 pf and the feedback resistors on each output
+     - 62.61
+     - 65.64
+     - 66.42
+     - dB
+     - at least 60
+   * - Frequency at which the open-loop gain falls to 0 db
+     - 172.8
+     - 256.3
+     - 279.2
+     - MHz
+     - at least 100
+   * - Drawn area
+     - 
+     - 45892
+     - 
+     - um2
+     - 
+   * - Extracted wiring capacitance
+     - 
+     - 2379
+     - 
+     - fF
+     - 
+
 .. end generated: core
 
 .. figure:: robia_core_layout.png
@@ -212,6 +536,182 @@ Verilog-A model
 model/robia.va is a behavioural model of the macro with the same pins, for system simulation of the receiver. pd is a continuous input. doc/model.rst gives its equations and where each parameter comes from. The model bench of signoff/robia.toml takes the parameters from block simulations of the transistors at each corner and compares the model's settling time with the transistors' (row model_settle). doc/model_records.rst holds the records that are too long for the sign-off run (settling against amplitude, on-time and input common mode, THD against amplitude and frequency, and a train of 1000 pulses), run on the model. The records below are copied from it. Their parameters come from the model bench at tt, and doc/model_records.rst names that run.
 
 .. begin generated: records (doc/datasheet.py)
+
+Settling against input amplitude
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Settling
+     - Status
+   * - vid 0.05 V (vod 0.2 V)
+     - 47.15 ns
+     - met
+   * - vid 0.1 V (vod 0.4 V)
+     - 47.29 ns
+     - met
+   * - vid 0.15 V (vod 0.6 V)
+     - 47.68 ns
+     - met
+   * - vid 0.2 V (vod 0.8 V)
+     - 48.16 ns
+     - met
+   * - vid 0.25 V (vod 1 V)
+     - 48.95 ns
+     - met
+   * - vid 0.3 V (vod 1.2 V)
+     - 49.87 ns
+     - met
+   * - vid 0.35 V (vod 1.4 V)
+     - 50.87 ns
+     - met
+   * - vid 0.4 V (vod 1.6 V)
+     - 52.06 ns
+     - met
+   * - vid 0.45 V (vod 1.8 V)
+     - 50.45 ns
+     - met
+
+Settling against on-time
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Settling
+     - Status
+   * - on for 40 ns in every 1 us
+     - not settled in the window
+     - missed
+   * - on for 50 ns in every 1 us
+     - not settled in the window
+     - missed
+   * - on for 60 ns in every 1 us
+     - 48.95 ns
+     - met
+   * - on for 80 ns in every 1 us
+     - 48.95 ns
+     - met
+   * - on for 100 ns in every 1 us
+     - 48.95 ns
+     - met
+   * - on for 150 ns in every 1 us
+     - 48.95 ns
+     - met
+   * - on for 200 ns in every 1 us
+     - 48.95 ns
+     - met
+   * - on for 300 ns in every 1 us
+     - 48.95 ns
+     - met
+   * - on for 500 ns in every 1 us
+     - 48.95 ns
+     - met
+
+Settling against input common mode
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Settling
+     - Status
+   * - vdd/2 -0.3 V
+     - 48.92 ns
+     - met
+   * - vdd/2 -0.2 V
+     - 48.97 ns
+     - met
+   * - vdd/2 -0.125 V
+     - 48.95 ns
+     - met
+   * - vdd/2 +0 V
+     - 48.95 ns
+     - met
+   * - vdd/2 +0.125 V
+     - 48.95 ns
+     - met
+   * - vdd/2 +0.2 V
+     - 48.95 ns
+     - met
+   * - vdd/2 +0.3 V
+     - 48.95 ns
+     - met
+
+Distortion, held on
+^^^^^^^^^^^^^^^^^^^
+
+Harmonics 2 to 10 over four whole periods, against the specification's -40 dBc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - THD
+     - Status
+   * - vod 0.25 V peak, 1 MHz
+     - -123.0 dBc
+     - met
+   * - vod 0.5 V peak, 1 MHz
+     - -110.9 dBc
+     - met
+   * - vod 1 V peak, 1 MHz
+     - -98.9 dBc
+     - met
+   * - vod 1.4 V peak, 1 MHz
+     - -93.0 dBc
+     - met
+   * - vod 1.6 V peak, 1 MHz
+     - -90.9 dBc
+     - met
+   * - vod 1.7 V peak, 1 MHz
+     - -72.5 dBc
+     - met
+   * - vod 1 V peak, 0.1 MHz
+     - -150.7 dBc
+     - met
+   * - vod 1 V peak, 0.3 MHz
+     - -129.1 dBc
+     - met
+   * - vod 1 V peak, 1 MHz
+     - -98.9 dBc
+     - met
+   * - vod 1 V peak, 3 MHz
+     - -70.7 dBc
+     - met
+   * - vod 1 V peak, 10 MHz
+     - -42.5 dBc
+     - met
+   * - vod 1 V peak, 20 MHz
+     - -30.2 dBc
+     - missed
+
+Train of 1000 pulses
+^^^^^^^^^^^^^^^^^^^^
+
+1000 pulses of 200 ns in every 1 us, the input's sign reversed in each off time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - first pulse
+     - 48.95 ns
+   * - last pulse
+     - 48.95 ns
+   * - fastest pulse
+     - 48.95 ns
+   * - slowest pulse
+     - 48.95 ns
+   * - spread, slowest less fastest
+     - 0.000 ns
+   * - pulses over 100 ns or not settled
+     - 0
 
 .. end generated: records
 
@@ -233,6 +733,323 @@ Every row of signoff/robia.toml: the specification's rows and the project's own,
 
 .. begin generated: rows (doc/datasheet.py)
 
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 12 26 12
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Where
+     - Status
+   * - settle_diff
+     - at most 100 ns
+     - 49.63 ns
+     - 76.86 ns
+     - ss_cold
+     - met
+   * - settle_cm
+     - at most 100 ns
+     - 30.51 ns
+     - 46.62 ns
+     - ss_cold
+     - met
+   * - gain_typical
+     - 11.9 to 12.1 dB
+     - 12.02 dB
+     - 12.02 dB
+     - tt
+     - met
+   * - gain
+     - 11.8 to 12.2 dB
+     - 12.02 dB
+     - 12.02 dB
+     - ss_cold
+     - met
+   * - bandwidth
+     - at least 10 MHz
+     - 28.98 MHz
+     - 19.84 MHz
+     - ss_cold
+     - met
+   * - thd
+     - at most -40 dBc
+     - 
+     - -70.99 dBc
+     - ss_hot temp=-40 vdd=1.7
+     - met
+   * - pm_main
+     - at least 55 deg
+     - 96.23 deg
+     - 91.61 deg
+     - ff_cold
+     - met
+   * - pm_cmfb
+     - at least 55 deg
+     - 79.30 deg
+     - 71.18 deg
+     - ss_lowrc_hot
+     - met
+   * - ref_startup
+     - at most 100 ns
+     - 21.11 ns
+     - 38.71 ns
+     - ss_lowrc_hot
+     - met
+   * - ref_ramp
+     - 0.98 to 1.02 ratio
+     - 1.000 ratio
+     - 1.0000 ratio
+     - ss_hot
+     - met
+   * - offset_trimmed
+     - -1.5 to 1.5 mV
+     - 
+     - 0.3144 mV
+     - tt temp=27 vdd=1.8 sample 11
+     - met
+   * - offset_untrimmed
+     - no limit
+     - 
+     - 2.916 mV
+     - tt temp=27 vdd=1.8, sigma of 20 samples
+     - printed only
+   * - offset_drift
+     - no limit
+     - 
+     - 8.110 uV/C
+     - tt temp=27 vdd=1.8, sigma of 20 samples
+     - printed only
+   * - bias_trimmed
+     - -5 to 5 %
+     - 
+     - 1.410 %
+     - ss_hot temp=27 vdd=1.8
+     - met
+   * - idd_on
+     - at most 1200 uA
+     - 1084 uA
+     - 1084 uA
+     - tt
+     - met
+   * - idd_off
+     - at most 2 uA
+     - 
+     - 0.07247 uA
+     - ff_cold temp=125
+     - met
+   * - noise
+     - at most 15 nV/rtHz
+     - 26.48 nV/rtHz
+     - 30.54 nV/rtHz
+     - ss_hot
+     - printed only, missed
+   * - model_settle
+     - -10 to 10 %
+     - -1.366 %
+     - 2.679 %
+     - ss_lowrc_hot
+     - met
+   * - ring
+     - at most 0.5 band
+     - 0.0001489 band
+     - 0.0001706 band
+     - ss_lowrc_hot
+     - met
+   * - cm_error
+     - -50 to 50 mV
+     - 0.9101 mV
+     - -7.297 mV
+     - ss_cold
+     - met
+   * - vod_at_release
+     - -10 to 10 mV
+     - -2.383 mV
+     - -6.062 mV
+     - ss_lowrc_hot
+     - met
+   * - line_share_at_release
+     - at least 0.9 share
+     - 0.9511 share
+     - 0.7821 share
+     - ss_lowrc_hot
+     - missed, pending
+   * - settle_diff_mismatch
+     - at most 100 ns
+     - 
+     - 82.25 ns
+     - ss_cold sample 9
+     - met
+   * - settle_cm_mismatch
+     - at most 100 ns
+     - 
+     - 48.67 ns
+     - ss_cold sample 9
+     - met
+   * - ring_mismatch
+     - at most 0.5 band
+     - 
+     - 0.0002039 band
+     - tt sample 4
+     - met
+   * - cm_error_mismatch
+     - -50 to 50 mV
+     - 
+     - 39.14 mV
+     - tt sample 7
+     - met
+   * - line_share_mismatch
+     - at least 0.9 share
+     - 
+     - 0.9107 share
+     - tt sample 4
+     - met
+   * - settle_diff_trimmed
+     - at most 100 ns
+     - 53.80 ns
+     - 75.22 ns
+     - ss_cold
+     - met
+   * - settle_cm_trimmed
+     - at most 100 ns
+     - 31.80 ns
+     - 45.93 ns
+     - ss_cold
+     - met
+   * - ring_trimmed
+     - at most 0.5 band
+     - 0.0001636 band
+     - 0.0002694 band
+     - ss_lowrc_hot
+     - met
+   * - pm_main_trimmed
+     - at least 55 deg
+     - 94.56 deg
+     - 88.39 deg
+     - ff_cold
+     - met
+   * - pm_cmfb_trimmed
+     - at least 55 deg
+     - 79.20 deg
+     - 71.13 deg
+     - ss_lowrc_hot
+     - met
+   * - settle_diff_trimmed_mismatch
+     - at most 100 ns
+     - 
+     - 79.32 ns
+     - ss_cold sample 3
+     - met
+   * - ring_trimmed_mismatch
+     - at most 0.5 band
+     - 
+     - 0.0002079 band
+     - tt sample 8
+     - met
+   * - settle_diff_offset_trim
+     - at most 100 ns
+     - 
+     - 78.93 ns
+     - ss_cold os_code=-63
+     - met
+   * - settle_cm_offset_trim
+     - at most 100 ns
+     - 
+     - 47.22 ns
+     - ss_cold os_code=63
+     - met
+   * - settle_diff_cm_range
+     - at most 100 ns
+     - 
+     - 77.79 ns
+     - ss_cold vin_shift=-0.125
+     - met
+   * - settle_cm_cm_range
+     - at most 100 ns
+     - 
+     - 47.58 ns
+     - ss_cold vin_shift=0.125
+     - met
+   * - pm_main_cm_range
+     - at least 55 deg
+     - 
+     - 91.13 deg
+     - ff_cold vin_shift=-0.125
+     - met
+   * - pm_cmfb_cm_range
+     - at least 55 deg
+     - 
+     - 71.03 deg
+     - ss_lowrc_hot vin_shift=0.125
+     - met
+   * - thd_cm_range
+     - at most -40 dBc
+     - 
+     - -69.94 dBc
+     - ss_hot temp=-40 vdd=1.7 vin_shift=-0.125
+     - met
+   * - settle_diff_ff_hot
+     - at most 100 ns
+     - 
+     - 39.82 ns
+     - ff_cold temp=125 vdd=1.7
+     - met
+   * - line_share_ff_hot
+     - at least 0.9 share
+     - 
+     - 0.7629 share
+     - ff_cold temp=125 vdd=1.7
+     - missed, pending
+   * - cm_error_ff_hot
+     - -50 to 50 mV
+     - 
+     - 12.19 mV
+     - ff_cold temp=125 vdd=1.9
+     - met
+   * - settle_cm_ff_hot
+     - at most 100 ns
+     - 
+     - 25.91 ns
+     - ff_cold temp=125 vdd=1.7
+     - met
+   * - gain_ff_hot
+     - 11.8 to 12.2 dB
+     - 
+     - 11.99 dB
+     - ff_cold temp=125 vdd=1.7
+     - met
+   * - pm_main_ff_hot
+     - at least 55 deg
+     - 
+     - 93.85 deg
+     - ff_cold temp=125 vdd=1.7
+     - met
+   * - pm_cmfb_ff_hot
+     - at least 55 deg
+     - 
+     - 68.82 deg
+     - ff_cold temp=125 vdd=1.9
+     - met
+   * - thd_ff_hot
+     - at most -40 dBc
+     - 
+     - -62.00 dBc
+     - ff_cold temp=125 vdd=1.7
+     - met
+   * - dc_operating_point
+     - at most 1 mV
+     - 0.00005644 mV
+     - 0.02280 mV
+     - ss_cold
+     - met
+   * - headroom
+     - at least 100 mV
+     - 
+     - 6.600 mV
+     - ss_lowrc_hot temp=125 vin_shift=0.125
+     - missed, pending
+
 .. end generated: rows
 
 Open items
@@ -241,5 +1058,22 @@ Open items
 signoff/pending lists what is not met or not built yet.
 
 .. begin generated: open (doc/datasheet.py)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Item
+     - Reason
+   * - ``robia:spec:headroom``
+     - not met: 6.6 mV at ss_lowrc_hot (125 C, input common mode 0.125 V high; signoff run of commit c1aabae) at the floating PMOS, and 16.3 mV at ss_lowrc_hot (-40 C) at the out_pbias sinks, where out_pbias sits 0.06 V above vss; 12 of 30 points under 100 mV; the two-diode class-AB stacks do not fit in 1.7 V there, and the attempts on sources, sinks, wells and cascodes are in doc/failures.rst
+   * - ``robia:spec:line_share_at_release``
+     - not met: 0.782 at ss_lowrc_hot (signoff run of commit c1aabae), where out_pbias lags its replica and the reference is still rising when hold falls; 0.95 or more at the other corners; a tighter out_pbias trip stalls at ss_cold (doc/failures.rst)
+   * - ``robia:spec:line_share_ff_hot``
+     - not met: 0.763 at ff, 1.7 V, 125 C and 0.864 at 1.9 V, low resistors and capacitors (signoff run of commit c1aabae); out_pbias lags its replica there as at ss_lowrc_hot
+   * - ``top_stack_ff_hot``
+     - at ff, 1.7 V, 125 C with high resistors and capacitors the top folding cascodes keep 55.6 to 62.7 mV against the 100 mV rule (schematic sweep of the folding-stage retune); the output PMOS gate must sit lower there
+   * - ``noise_stretch``
+     - the stretch row noise prints 26 to 35 nV/rtHz against 15 nV/rtHz; flicker noise of the NMOS bottom folding sources dominates at 1 MHz, three recorded attempts in doc/failures.rst
 
 .. end generated: open

@@ -193,7 +193,7 @@ The Verilog-A model, the production-trim procedure and the planted faults were r
      - The Miller capacitors are unchanged. The fault is aimed at pm_cmfb.
      - planted fault miller_capacitors_half_area (row pm_cmfb at every corner). Rows pm_cmfb, pm_cmfb_trimmed and pm_cmfb_cm_range.
    * - T1
-     - The trim procedure took its measurements through callbacks inside one ngspice session, so it could not run on tester data, and the re-measurements of its searches had no place in a production flow.
+     - The trim procedure took its measurements through callbacks inside one ngspice process, so it could not run on tester data, and the re-measurements of its searches had no place in a production flow.
      - moderate
      - robia-trim reads the tester's bias and offset files and names the codes for the tester's next pass. The trim and trimmed benches write the same files and call the same function (robia_trim.trim_files).
      - tests/test_trim_files.py and tests/test_trim_command.py (known answers, both orders, garbled, missing and inconsistent files), rows offset_trimmed, bias_trimmed and the trimmed rows.

@@ -60,6 +60,14 @@ def test_spread_takes_tt_as_typical():
     assert datasheet.spread(values["cm_error"]) == (-7.3, 0.91, 5.5)
 
 
+def test_spread_takes_the_one_tt_point_of_a_row_with_its_own_conditions():
+    records = [("ss_cold temp=27 vdd=1.8", 1.41, "%"), ("tt temp=27 vdd=1.8", -0.43, "%"),
+               ("ff_cold temp=27 vdd=1.8", -1.3, "%")]
+    assert datasheet.spread(records) == (-1.3, -0.43, 1.41)
+    samples = [("tt sample 1", 0.2, "mV"), ("tt sample 2", -0.1, "mV")]
+    assert datasheet.spread(samples) == (-0.1, None, 0.2)
+
+
 def test_worst_names_the_corner_of_the_figure():
     values = datasheet.read_values(CASES / "values.csv")
     row = {"name": "cm_error", "min": -50, "max": 50}
@@ -70,6 +78,11 @@ def test_worst_names_the_corner_of_the_figure():
 def test_worst_of_a_statistic_names_its_samples():
     records = [("tt sample 1", 2.0, "mV"), ("tt sample 2", -3.0, "mV")]
     assert datasheet.worst({"statistic": "sigma"}, records, 3.54) == (3.54, "tt, sigma of 2 samples")
+
+
+def test_statistic_as_one_value_keeps_its_where():
+    records = [("tt temp=27 vdd=1.8, sigma of 20 samples", 2.92, "mV")]
+    assert datasheet.worst({"statistic": "sigma"}, records, 2.92) == (2.92, records[0][0])
 
 
 def test_garbled_value_fails():
