@@ -472,7 +472,7 @@ Closed-loop response
 
    Spectrum of the differential output at 2 Vpp and 1 MHz at ss_cold (1.7 V, -40 C), from four whole periods of the thd bench after 2 us of start-up (doc/plots.py).
 
-The response has a shelf near 100 MHz, 5 dB under the pass band, where the Miller capacitors and Rf carry the input forward around the output stage. It lies far above the detector's band.
+The response has a shelf near 100 MHz, 5 to 8 dB under the pass band, before it falls off. It lies far above the IF band.
 
 Offset and bias trim
 --------------------

@@ -139,7 +139,7 @@ in_nbias share at tt down to 0.90 with the detectors' load on vtp
    Fix: a larger vtp kick capacitor (17.85 um) and a smaller psense reference.
 
 in_nbias and in_ptail late at hold release
-   Cause: neither line had a kick or a detector, and in_nbias carries about 0.6 pF of the replica source while hold is high, so the least line share was 0.765 at ss_lowrc_hot, 0.795 at ff_cold and 0.873 at tt (settle bench, extracted core). Attempts: MIM kicks of 14 um from kick and kick_b onto both lines slowed the shared kick inverters, so the other kicked lines came late. Kicks of 10 and 14 um on inverters of their own brought both lines to 0.98, but cm_ns rose from 28 to 49 ns at tt and from 44 to 65 ns at ss_cold, because the input stage biased early under hold recovers its common mode more slowly. A kick or a gated boost on in_nbias alone gave cm_ns of 59 to 64 ns at ss_cold. Fix: replica detectors of both lines (half-size copies of their diodes, tripping at a half and a quarter of the final current) in hold's release. The in_ lines now reach 0.96 or more at every corner, and out_pbias is the least line (0.749 at ss_lowrc_hot).
+   Cause: neither line had a kick or a detector, and in_nbias carries about 0.6 pF of the replica source while hold is high, so the least line share was 0.765 at ss_lowrc_hot, 0.795 at ff_cold and 0.873 at tt (settle bench, extracted core). Attempts: MIM kicks of 14 um from kick and kick_b onto both lines slowed the shared kick inverters, so the other kicked lines came late. Kicks of 10 and 14 um on inverters of their own brought both lines to 0.98, but cm_ns rose from 28 to 49 ns at tt and from 44 to 65 ns at ss_cold, because the input stage biased early under hold recovers its common mode more slowly. A kick or a gated boost on in_nbias alone gave cm_ns of 59 to 64 ns at ss_cold. Fix: replica detectors of both lines (half-size copies of their diodes, tripping at a half and a quarter of the final current) in hold's release. The in_nbias and in_ptail lines now reach 0.96 or more at every corner, and out_pbias is the least line (0.749 at ss_lowrc_hot).
 
 in_ptail detector driving the hold gate directly
    Cause: ptsense charged about 50 fF on one unit of net current, so hold fell 29.6 ns after pd at ss_cold and settle_diff rose to 78.1 ns. Fix: a small inverter and a buffer on ptsense, and a trip ratio of a quarter.
