@@ -533,7 +533,7 @@ robia_ref, robia_osdac and the gain resistors are not drawn yet. The macro there
 Verilog-A model
 ---------------
 
-model/robia.va is a behavioural model of the macro with the same pins, for system simulation of the receiver. pd is a continuous input. doc/model.rst gives its equations and where each parameter comes from. The model bench of signoff/robia.toml takes the parameters from block simulations of the transistors at each corner and compares the model's settling time with the transistors' (row model_settle). doc/model_records.rst holds the records that are too long for the sign-off run (settling against amplitude, on-time and input common mode, THD against amplitude and frequency, and a train of 1000 pulses), run on the model. The records below are copied from it. Their parameters come from the model bench at tt, and doc/model_records.rst names that run.
+model/robia.va is a behavioural model of the macro with the same pins, for system simulation of the receiver. pd is a continuous input. doc/model.rst gives its equations and where each parameter comes from. The model bench of signoff/robia.toml takes the parameters from block simulations of the transistors at each corner and compares the model's settling time with the transistors' (row model_settle). The model follows the differential settling. It does not reproduce the dip of the output common mode at hold's release, nor mismatch, noise or the input common mode (doc/model.rst, Limits). doc/model_records.rst holds the records that are too long for the sign-off run (settling against amplitude, on-time and input common mode, THD against amplitude and frequency, and a train of 1000 pulses), run on the model. The records below are copied from it. Their parameters come from the model bench at tt, and doc/model_records.rst names that run.
 
 .. begin generated: records (doc/datasheet.py)
 
