@@ -90,6 +90,13 @@ def figures(log, wanted, source):
     return found
 
 
+# inputs at the common mode through the source resistance
+HELD_INPUTS = ["vinp inp_src 0 {vcm}", "vinn inn_src 0 {vcm}", "rinp inp_src inp 50", "rinn inn_src inn 50"]
+
+# one scale column, vector names, and digits enough for the fits
+WRDATA_FORMAT = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+
+
 class Decks:
     def __init__(self, root, header, netlist):
         self.root = root
@@ -114,18 +121,13 @@ class Decks:
             f"xdut {PINS} robia",
             f"vpd pd_src 0 pwl(0 {{vdd}} {PD_FALL} {{vdd}} {PD_FALL + 0.5e-9} 0)",
             "rpd pd_src pd 50",
-            "vinp inp_src 0 {vcm}",
-            "vinn inn_src 0 {vcm}",
-            "rinp inp_src inp 50",
-            "rinn inn_src inn 50",
+            *HELD_INPUTS,
             ".control",
             "save v(pd) v(xdut.hold) i(vsupply) i(vmon) "
             + " ".join(f"v(xdut.{line})" for line in model_fit.CORE_LINES),
             "option trtol=0.25 method=gear",
             f"tran 0.1n {POWER_STOP} 0 2n",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=12",
+            *WRDATA_FORMAT,
             "wrdata model_power.txt v(pd) v(xdut.hold) i(vsupply) i(vmon) "
             + " ".join(f"v(xdut.{line})" for line in model_fit.CORE_LINES),
             ".endc",
@@ -143,9 +145,7 @@ class Decks:
             "rpd pd_src pd 50",
             *held_stimulus(),
             ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=12",
+            *WRDATA_FORMAT,
             "save v(outp) v(outn) v(inp) v(inn) v(vdd) v(xdut.vg_p) v(xdut.vg_n) i(vinp) i(vinn)",
             "ac dec 40 1k 1g",
             "wrdata model_open.txt v(outp) v(outn) v(inp) v(inn) v(xdut.vg_p) v(xdut.vg_n) i(vinp) i(vinn)",
@@ -177,14 +177,9 @@ class Decks:
             "iinj_n 0 outn dc 0 ac 0",
             "vpd pd_src 0 0",
             "rpd pd_src pd 50",
-            "vinp inp_src 0 {vcm}",
-            "vinn inn_src 0 {vcm}",
-            "rinp inp_src inp 50",
-            "rinn inn_src inn 50",
+            *HELD_INPUTS,
             ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=12",
+            *WRDATA_FORMAT,
             "save v(outp) v(outn) v(drive_p) v(drive_n) i(vinj_p) i(vinj_n)",
             "alter @vinj_p[acmag] = 0.5",
             "alter @vinj_n[acmag] = 0.5",
