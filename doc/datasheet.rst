@@ -526,7 +526,7 @@ robia_core (robia_input, robia_output and robia_cmfb) is drawn in Magic from Tcl
 
 .. figure:: robia_core_layout.png
 
-   robia_core, 244.8 um by 187.5 um (make picture).
+   robia_core, 244.8 um by 187.5 um, the area of the table above (make picture).
 
 robia_ref, robia_osdac and the gain resistors are not drawn yet. The macro therefore has no layout, pin placement or LEF abstract of its own, and the figures of this datasheet take those three blocks from their schematics.
 
@@ -722,7 +722,7 @@ ibias_mon is for production trim only. In the application it is tied to vss, whe
 
 pd must be driven at vdd logic levels. The settling figures assume edges of 0.5 ns from a 50 ohm source, 200 ns on in every 1 us, and an input that is steady from the falling edge of pd. The output is valid from the time given by settle_diff after pd falls through its 50% level, and it should be sampled before pd rises.
 
-Each output is specified for a 1 pF capacitive load, the detector input. The closed-loop gain is set by the ratio of Rf to Rin, and the source that drives inp and inn adds its own impedance to Rin, so a source of 50 ohm lowers the gain by 0.14 dB. The input common mode must stay within vdd/2 plus or minus 0.125 V.
+Each output is specified for a 1 pF capacitive load, the detector input. The closed-loop gain is set by the ratio of Rf to Rin, and the source that drives inp and inn adds its own impedance to Rin, so a source of 50 ohm lowers the gain by 20 log(3000/3050), 0.14 dB. The input common mode must stay within vdd/2 plus or minus 0.125 V.
 
 The trim pins are static levels. They are read only through transistor gates, so they may be tied to a fuse block or a register that holds its value through the off time.
 

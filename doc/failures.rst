@@ -363,3 +363,16 @@ Bias search left open at exactly 10 uA
 
 Operating point of the trimmed settle deck at ff_cold, mismatch sample 1
    ``signoff sim signoff/robia.toml trimmed`` over all five corners with their mismatch samples (commit b6ae69c) stopped at ff_cold sample 1, where the trim picks bias code 8: the held-on transient's operating point failed after gmin and source stepping ("Transient solution failed"). The same deck at bias code 16, run by hand with that run's start-up file, converges. The trimmed mismatch rows run at tt and ss_cold only, where all 20 samples converged, so no row misses. Cause not found, and not fixed.
+
+Datasheet
+---------
+
+Spectrum data not found by the plot script
+   Cause: doc/plots.py looked for the thd run in a folder named by the corner alone, but the thd row carries its own temperature and supply, and signoff names that run's folder ``ss_cold_temp_-40_vdd_1.7``, so the script stopped with no data. Fix: the script takes the one folder named by the corner or by the corner and its point, and stops when there is not exactly one.
+
+Stretch rows printed as not run
+   Cause: the first tables from the run of 81cfee2 gave offset_untrimmed, offset_drift and noise the status "not run" and the first two "sigma of 1 samples", because the run's report lists stretch rows only as notes and values.csv gives a statistic as one value whose place names its samples. Fix: doc/datasheet.py prints a stretch row as printed only, and missed where its figure is outside its limit, and keeps the place of a statistic as the run gives it (tests/test_datasheet.py).
+
+No typical value for rows with their own conditions
+   Cause: bias_trimmed, thd and idd_off run at their own temperature or supply, so no value of theirs was at the plain tt corner and the typical column was empty. Fix: the typical value is the one point of such a row at the tt process, and rows over mismatch samples keep none.
+
