@@ -146,7 +146,7 @@ The tables are written by doc/datasheet.py from the values of one sign-off run, 
 
 .. begin generated: runs (doc/datasheet.py)
 
-The figures come from ``signoff run signoff/robia.toml`` on commit 81cfee2 (2026-12-21), which ended in SIGNOFF OPEN, and from ``signoff run signoff/robia_core.toml`` on commit 81cfee2 (2026-12-21), which ended in SIGNOFF PASS.
+The figures come from ``signoff run signoff/robia.toml`` on commit 4a0f0c1 (2026-12-21), which ended in SIGNOFF OPEN, and from ``signoff run signoff/robia_core.toml`` on commit 4a0f0c1 (2026-12-21), which ended in SIGNOFF PASS.
 
 .. end generated: runs
 
@@ -1066,14 +1066,14 @@ signoff/pending lists what is not met or not built yet.
    * - Item
      - Reason
    * - ``robia:spec:headroom``
-     - not met: 6.6 mV at ss_lowrc_hot (125 C, input common mode 0.125 V high; signoff run of commit c1aabae) at the floating PMOS, and 16.3 mV at ss_lowrc_hot (-40 C) at the out_pbias sinks, where out_pbias sits 0.06 V above vss; 12 of 30 points under 100 mV; the two-diode class-AB stacks do not fit in 1.7 V there, and the attempts on sources, sinks, wells and cascodes are in doc/failures.rst
+     - not met: 6.6 mV at ss_lowrc_hot (125 C, input common mode 0.125 V high; signoff run of commit 4a0f0c1, unchanged since c1aabae) at the floating PMOS, and 16.3 mV at ss_lowrc_hot (-40 C) at the out_pbias sinks, where out_pbias sits 0.06 V above vss; 12 of 30 points under 100 mV; the two-diode class-AB stacks do not fit in 1.7 V there, and the attempts on sources, sinks, wells and cascodes are in doc/failures.rst
    * - ``robia:spec:line_share_at_release``
-     - not met: 0.782 at ss_lowrc_hot (signoff run of commit c1aabae), where out_pbias lags its replica and the reference is still rising when hold falls; 0.95 or more at the other corners; a tighter out_pbias trip stalls at ss_cold (doc/failures.rst)
+     - not met: 0.782 at ss_lowrc_hot (signoff run of commit 4a0f0c1, unchanged since c1aabae), where out_pbias lags its replica and the reference is still rising when hold falls; 0.95 or more at the other corners; a tighter out_pbias trip stalls at ss_cold (doc/failures.rst)
    * - ``robia:spec:line_share_ff_hot``
-     - not met: 0.763 at ff, 1.7 V, 125 C and 0.864 at 1.9 V, low resistors and capacitors (signoff run of commit c1aabae); out_pbias lags its replica there as at ss_lowrc_hot
+     - not met: 0.763 at ff, 1.7 V, 125 C and 0.864 at 1.9 V, low resistors and capacitors (signoff run of commit 4a0f0c1, unchanged since c1aabae); out_pbias lags its replica there as at ss_lowrc_hot
    * - ``top_stack_ff_hot``
-     - at ff, 1.7 V, 125 C with high resistors and capacitors the top folding cascodes keep 55.6 to 62.7 mV against the 100 mV rule (schematic sweep of the folding-stage retune); the output PMOS gate must sit lower there
+     - at ff, 1.7 V, 125 C with high resistors and capacitors the least headroom is 43.3 to 48.8 mV against the 100 mV rule over the input common-mode range (make crossings on commit c1aabae, doc/crossings.rst, whose record names no device); an earlier schematic sweep of the folding-stage retune put the top folding cascodes at 55.6 to 62.7 mV there; the output PMOS gate must sit lower there
    * - ``noise_stretch``
-     - the stretch row noise prints 26 to 35 nV/rtHz against 15 nV/rtHz; flicker noise of the NMOS bottom folding sources dominates at 1 MHz, three recorded attempts in doc/failures.rst
+     - the stretch row noise prints 23.9 to 30.5 nV/rtHz against 15 nV/rtHz (signoff run of commit 4a0f0c1, worst at ss_hot); flicker noise of the NMOS bottom folding sources dominates at 1 MHz, three recorded attempts in doc/failures.rst
 
 .. end generated: open

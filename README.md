@@ -60,7 +60,7 @@ The tables below are written by doc/datasheet.py from the sign-off run held in d
 
 <!-- begin generated: runs (doc/datasheet.py) -->
 
-The figures come from `signoff run signoff/robia.toml` on commit 81cfee2 (2026-12-21), which ended in SIGNOFF OPEN, and from `signoff run signoff/robia_core.toml` on commit 81cfee2 (2026-12-21), which ended in SIGNOFF PASS.
+The figures come from `signoff run signoff/robia.toml` on commit 4a0f0c1 (2026-12-21), which ended in SIGNOFF OPEN, and from `signoff run signoff/robia_core.toml` on commit 4a0f0c1 (2026-12-21), which ended in SIGNOFF PASS.
 
 <!-- end generated: runs -->
 
@@ -124,7 +124,7 @@ The figures come from `signoff run signoff/robia.toml` on commit 81cfee2 (2026-1
 
 <!-- begin generated: core (doc/datasheet.py) -->
 
-robia_core alone (`signoff run signoff/robia_core.toml` on commit 81cfee2 (2026-12-21), extracted layout, biased by robia_ref): open-loop gain 62.61 dB and unity-gain frequency 172.8 MHz at the worst of its corners. DRC passed, LVS passed, and the planted layout fault was caught.
+robia_core alone (`signoff run signoff/robia_core.toml` on commit 4a0f0c1 (2026-12-21), extracted layout, biased by robia_ref): open-loop gain 62.61 dB and unity-gain frequency 172.8 MHz at the worst of its corners. DRC passed, LVS passed, and the planted layout fault was caught.
 
 <!-- end generated: core -->
 
@@ -163,7 +163,7 @@ make datasheet    # after make signoff on a committed tree: the run into doc/run
 
 signoff/robia.toml simulates robia_ref and robia_osdac from their schematics' netlists and robia_core from Magic's extraction of its layout (`signoff extract`, capacitance only), each passed through bench/merge_parallel.py, which merges parallel identical transistors (same nodes, model and sizes, drain and source exchanged where their areas go with them) into one instance with m=N and mult=N. The schematics and the layout keep every copy as its own instance, as the plan asks (doc/design_review.rst, row SIM). The kit scales its threshold mismatch by 1/sqrt(l*w*mult), so a merged instance spreads as the mean of its N units; the merge removes 500 of 849 transistor instances, and with exchanged drains and sources left apart it already took one settle run at tt from 144 to 65 s (doc/failures.rst, bench runs). doc/failures.rst (bench runs) gives the checks of this and of the benches' step settings.
 
-`make signoff` took 15 minutes 40 seconds on eight cores on commit 81cfee2, the run behind the tables above: about 90 s for signoff/robia_core.toml and 14 minutes for signoff/robia.toml, its two planted circuit faults (54 s) and the model bench included. Before the merge of parallel transistors and the benches' step settings, `make test` took 92 minutes (clean clone of 4ec5544). .ci/run installs the Python packages and the trim package and runs `make test`.
+`make signoff` took 10 minutes 15 seconds on eight cores on commit 4a0f0c1, the run behind the tables above, its two planted circuit faults (36 s) and the model bench included. Before the merge of parallel transistors and the benches' step settings, `make test` took 92 minutes (clean clone of 4ec5544). .ci/run installs the Python packages and the trim package and runs `make test`.
 
 ## Layout of the repository
 
