@@ -376,3 +376,17 @@ Stretch rows printed as not run
 No typical value for rows with their own conditions
    Cause: bias_trimmed, thd and idd_off run at their own temperature or supply, so no value of theirs was at the plain tt corner and the typical column was empty. Fix: the typical value is the one point of such a row at the tt process, and rows over mismatch samples keep none.
 
+
+Trimmed parts and the output stage current
+------------------------------------------
+
+The figures in this section come from ``signoff sim signoff/robia.toml BENCH --samples 0 -j 2`` on commit 5cffd1f, run at tt and ss_lowrc_hot and then at ss_hot, ss_cold and ff_cold, for the benches op, trimmed_op, trimmed_supply and stab.
+
+Output stage current under its class-AB design value
+   The op bench compares the held-on current of each output device with its design value, the current of its class-AB stack device (XM8 for the output PMOS, XM11 for the output NMOS) times their W/L ratio, and the floating pair of robia_input with its replicas XM9 and XM10 in the same way. At nominal codes the output PMOS carries 0.751 of its design value at tt (212.1 uA for both halves against 282.3 uA), 0.701 at ss_lowrc_hot and 0.557 at ss_cold. The trimmed parts read 0.556 to 0.779 at the corners' own temperatures and down to 0.506 at ss_lowrc_hot, -40 C. The floating NMOS carries 1.45 times its design current at tt and the floating PMOS 0.93. Cause: the replica XM9 is drawn at L = 0.35 um, and the floating PMOS that it copies at 0.42 um, so equal current densities do not give equal gate-source voltages and the PMOS translinear loop closes at a lower output current. In a scratch run at tt, with XM9's fingers set to 0.42 um in a copy of the extracted netlist (W scaled to keep W/L), the output PMOS read 0.908 and the output NMOS 1.008. With XM10 also at 0.42 um they read 0.877 and 0.973, so the NMOS replica's length is not a cause. The two stacks also carry unequal currents (23.5 uA in the PMOS stack and 21.0 uA in the NMOS stack at tt), so the PMOS and NMOS design values differ by 12% and one output current cannot meet both. Not fixed on this commit. The stretch rows output_stage_ratio and output_stage_ratio_trimmed print the ratio.
+
+Supply current of the trimmed part over 1200 uA at ss_lowrc_hot
+   idd_on_trimmed reads 1222.5 uA at ss_lowrc_hot, where the trim picks bias code 3, and 1195.8 uA at ss_hot (code 17). The trim sets the bias current at 27 C and 1.8 V, and at 125 C the trimmed part's currents rise above their value at the trim. The other corners read 680.0 to 961.8 uA, and the untrimmed part at code 16 reads 1931.5 uA at ss_lowrc_hot (supply bench, same commit). Not fixed. The specification bounds idd_on at tt only, so idd_on_trimmed is a stretch row.
+
+Headroom of the trimmed part under 100 mV
+   headroom_trimmed reads 79.0 mV at ff_cold, 125 C with the input common mode 0.125 V high, at the top folding cascode of the outn half (trim code 7), 94.8 mV at ss_hot and ss_cold, -40 C, at the NMOS input tail and the top folding sources (code 17), and 96.2 mV at ss_lowrc_hot, -40 C, at the top folding sources (code 3). tt reads 120.5 mV or more. At ss_lowrc_hot, 125 C the trimmed part reads 102.7 mV against the 6.6 mV of the headroom row at code 16, because the trim picks a lower code there. Not fixed.
