@@ -343,27 +343,23 @@ def replace_block(path, name, lines, markdown=False):
     path.write_text(pattern.sub(lambda _: block, text))
 
 
-MEASURE = re.compile(r"^(tp|th)(\d+)\s*=\s*(\S+)")
+HOLD = re.compile(r"^hold_ns = (\S+)$")
 ECHO = re.compile(r"^(line_ns_[a-z_]+) = (\S+)$")
 
 
 def hold_delay_ns(log):
-    """Latest fall of hold after pd's 50% point over the pulses of one settle run, in ns."""
-    times = {}
-    for line in log.splitlines():
-        match = MEASURE.match(line.strip())
-        if match:
-            times[(match.group(1), int(match.group(2)))] = float(match.group(3))
-    pulses = sorted(index for kind, index in times if kind == "tp")
-    if not pulses:
-        raise DatasheetError("settle log has no pd crossing (tp0)")
-    delays = []
-    for index in pulses:
-        hold = times.get(("th", index))
-        if hold is None or hold <= 0:
-            raise DatasheetError(f"settle log has no hold fall for pulse {index}")
-        delays.append(1e9 * (hold - times[("tp", index)]))
-    return max(delays)
+    """Latest fall of hold after pd's 50% point over the pulses of one settle run, in ns, as the bench prints it."""
+    lines = [line.strip() for line in log.splitlines()]
+    stuck = next((line for line in lines if line.startswith("hold never fell")), None)
+    if stuck:
+        raise DatasheetError(f"settle log says {stuck}")
+    printed = [match.group(1) for match in map(HOLD.match, lines) if match]
+    if len(printed) != 1:
+        raise DatasheetError(f"settle log has {len(printed) or 'no'} hold_ns lines, not one")
+    try:
+        return float(printed[0])
+    except ValueError:
+        raise DatasheetError(f"settle log has an unreadable hold_ns of {printed[0]}")
 
 
 def latest_line_ns(log):

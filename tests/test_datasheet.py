@@ -15,7 +15,7 @@ def case(name):
     return (CASES / name).read_text()
 
 
-# hold delay: latest of the three pulses, whichever comes first
+# hold delay: the latest of the three pulses, as the settle bench prints it
 
 def test_hold_delay_first_pulse_latest():
     assert datasheet.hold_delay_ns(case("settle_first_late.log")) == pytest.approx(27.3573, abs=1e-3)
@@ -26,13 +26,24 @@ def test_hold_delay_last_pulse_latest():
 
 
 def test_hold_that_never_falls_fails():
-    with pytest.raises(datasheet.DatasheetError, match="no hold fall for pulse 1"):
+    with pytest.raises(datasheet.DatasheetError, match="hold never fell in pulse 1"):
         datasheet.hold_delay_ns(case("settle_hold_stuck.log"))
 
 
-def test_settle_log_without_pd_fails():
-    with pytest.raises(datasheet.DatasheetError, match="no pd crossing"):
+def test_settle_log_without_hold_delay_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no hold_ns"):
         datasheet.hold_delay_ns(case("startup_lines.log"))
+
+
+def test_garbled_hold_delay_fails():
+    with pytest.raises(datasheet.DatasheetError, match="unreadable hold_ns"):
+        datasheet.hold_delay_ns(case("settle_hold_garbled.log"))
+
+
+def test_two_hold_delays_fail():
+    log = case("settle_first_late.log") + case("settle_last_late.log")
+    with pytest.raises(datasheet.DatasheetError, match="2 hold_ns lines"):
+        datasheet.hold_delay_ns(log)
 
 
 # bias lines: latest of every line, not the skew or the reference

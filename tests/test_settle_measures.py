@@ -20,6 +20,7 @@ TOLERANCE = {
     "cm_peak_mv": 0.1,
     "cm_error_mv": 0.1,
     "vod_hold_mv": 0.1,
+    "hold_ns": 0.1,
     "line_share": 0.005,
     "gain_db": 0.01,
 }
@@ -53,6 +54,9 @@ def test_hold_that_never_falls_fails_both_hold_rows():
     assert "out of interval" in log
     assert figures["line_share"] == [0.0]
     assert abs(figures["vod_hold_mv"][0]) > 10
+    # window end, 199 ns after pd's edge starts, less half of its 1 ns edge
+    assert "hold never fell in pulse 0" in log
+    assert figures["hold_ns"] == pytest.approx([198.5], abs=0.1)
 
 
 def test_deck_loaded_pulsed_stops_the_bench(tmp_path):

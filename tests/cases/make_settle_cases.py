@@ -16,7 +16,8 @@ VDD = 1.8
 VID = 0.25
 OFFSET = 0.05
 EDGE_NS = 1.0
-HOLD_NS = 12.0
+# hold's fall per pulse, latest in the last pulse of order 0 and in the first of order 1
+HOLD_NS = {0: (12.0, 11.0, 12.6), 1: (12.6, 12.0, 11.0)}
 CM_START = 0.85
 CM_FINAL = (0.905, 0.890, 0.905)
 BLIP = (0.004, 0.008, 0.002)
@@ -114,7 +115,7 @@ def vod_wave(order):
     pulsed = [(0.0, 0.0)]
     for k, name in enumerate(ORDERS[order]):
         mid = pd_mid(k)
-        pulsed += [(mid + 10.0, 0.0), (mid + HOLD_NS, BLIP[k] * final[k]), (mid + 13.0, 0.0)]
+        pulsed += [(mid + 10.0, 0.0), (mid + HOLD_NS[order][k], BLIP[k] * final[k]), (mid + 13.0, 0.0)]
         pulsed += [(mid + t, share * final[k]) for t, share in SHAPES[name][1:]]
         pulsed += [(falls(k) + 200.0, final[k]), (falls(k) + 210.0, 0.0)]
     return merge(held_steps(final), pulsed)
@@ -137,11 +138,12 @@ def pd_wave():
     return merge([(0.0, 0.0)], pulsed)
 
 
-def hold_wave(stuck=False):
+def hold_wave(order, stuck=False):
     pulsed = [(0.0, VDD)]
     for k in range(0 if stuck else 3):
         mid = pd_mid(k)
-        pulsed += [(mid + HOLD_NS - 0.5, VDD), (mid + HOLD_NS + 0.5, 0.0),
+        fall = HOLD_NS[order][k]
+        pulsed += [(mid + fall - 0.5, VDD), (mid + fall + 0.5, 0.0),
                    (falls(k) + 200.0, 0.0), (falls(k) + 201.0, VDD)]
     return merge([(0.0, 0.0)], pulsed)
 
@@ -180,8 +182,9 @@ def answers(order):
     arrive = {}
     for line in LINES:
         clamp, level, rise = line_rise(order, line)
-        at_hold = clamp + (level - clamp) * min(1.0, (HOLD_NS - LINE_START_NS) / (rise - LINE_START_NS))
-        shares.append(1 - abs(at_hold - level) / abs(level - clamp))
+        for fall in HOLD_NS[order]:
+            at_hold = clamp + (level - clamp) * min(1.0, (fall - LINE_START_NS) / (rise - LINE_START_NS))
+            shares.append(1 - abs(at_hold - level) / abs(level - clamp))
         share_1pct = 1 - 0.01 * abs(level) / abs(level - clamp)
         arrive[line] = LINE_START_NS + (rise - LINE_START_NS) * share_1pct
     errors = [c - VDD / 2 for c in CM_FINAL]
@@ -194,6 +197,7 @@ def answers(order):
         "cm_peak_mv": 1e3 * max(c - CM_START for c in CM_FINAL),
         "cm_error_mv": 1e3 * max(errors, key=abs),
         "vod_hold_mv": 1e3 * max(blips, key=abs),
+        "hold_ns": max(HOLD_NS[order]),
         "line_share": min(shares),
         "line_skew_ns": arrive["in_pbias"] - arrive["in_nbias"],
         "gain_db": gains,
@@ -214,7 +218,7 @@ def deck(order, stuck=False):
         "bn outn 0 v=v(vcm)-v(vod)/2",
         "xdut vdd stub",
         ".subckt stub vdd",
-        "vhold hold 0 %s" % pwl(hold_wave(stuck)),
+        "vhold hold 0 %s" % pwl(hold_wave(order, stuck)),
     ]
     lines += ["v%s %s 0 %s" % (line, line, pwl(line_wave(order, line))) for line in LINES]
     lines += [".ends", ".include ../../bench/settle.control", ".end", ""]
@@ -227,7 +231,7 @@ def main():
         (HERE / ("settle_known_%d.sp" % order)).write_text(deck(order))
         expected[str(order)] = answers(order)
 
-    # hold never released: the measures must fail rather than print a figure
+    # hold never released: both hold rows fail and its delay reads the whole window
     (HERE / "settle_stuck_hold.sp").write_text(deck(0, stuck=True).replace("order 0", "hold never released"))
     (HERE / "settle_known.json").write_text(json.dumps(expected, indent=2) + "\n")
 
