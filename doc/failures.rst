@@ -376,3 +376,18 @@ Stretch rows printed as not run
 No typical value for rows with their own conditions
    Cause: bias_trimmed, thd and idd_off run at their own temperature or supply, so no value of theirs was at the plain tt corner and the typical column was empty. Fix: the typical value is the one point of such a row at the tt process, and rows over mismatch samples keep none.
 
+
+Hold release
+------------
+
+Input lines slewing on their own currents
+   Cause: in_ptail and in_nbias slew 1.17 V and 0.73 V from their clamps on the line currents alone, about 0.06 and 0.04 V/ns at ss_cold, so they reached 90% of their swing 22 and 20 ns after pd, their detectors tripped at 27 and 24 ns, and hold fell at 27.6 ns (settle bench, extracted core, commit ebe7e2c). Fix: a follower on each line from its own detector node, an LVT PMOS from in_ptail to vss with its gate on ptsense and a weak NMOS from vdd to in_nbias with its gate on nbsense. Each fades as its line nears the detector threshold and is cut once the detector trips, and each has a series device cut while off. With them alone hold fell at 24.1 ns at ss_cold, 14.0 ns at tt and 12.6 ns at ff_cold, and settle_diff at ss_cold fell from 76.9 to 73.1 ns (commit fa0f6eb).
+
+in_nbias up well before the release
+   Cause: settle_cm follows how early in_nbias arrives under hold more than the release time. In the first pulse of the settle deck at ss_cold, run by hand, the in_ptail follower alone released hold at 24.0 ns and left settle_cm at 46.3 ns, but settle_diff only moved from 76.7 to 75.3 ns. A strong in_nbias follower (4/0.15) brought in_nbias to 90% at 9.6 ns, hold fell at 21.8 ns and settle_diff came to 70.9 ns, but settle_cm rose to 55.4 ns, because the common mode dips to about 0.4 V at the release and climbs back at about 15 mV/ns. Fix: the in_nbias follower is kept weak (0.42/1). It still costs common-mode settling at ss_cold (46.6 to 51.3 ns, and 46.9 to 57.7 ns at -0.125 V of input shift), less than it gains in settle_diff there.
+
+out_pbias share at tt below 0.9 over mismatch
+   Cause: with hold at 13.8 ns at tt, line_share_mismatch read 0.894 at sample 4 (commit fa0f6eb). out_pbias sits above its final value under hold, and the release edge couples a further 35 mV into it just as hold crosses its midpoint (first pulse at tt: 0.575 V before the edge and 0.614 V at hold's midpoint, against 0.541 V held on). Fix: while hold is high, an extra quarter of the sink current (Mpsink_hold, in series with a switch on hold) holds out_pbias lower. A half was too much, and out_pbias then ended below its final value (0.934 at tt, first pulse run by hand). With the quarter, line_share_mismatch reads at least 0.913 at tt and 0.975 at ss_cold, line_share_at_release 0.802 at ss_lowrc_hot (0.782 before) and line_share_ff_hot 0.768 at ff, 1.7 V, 125 C (0.763 before), but the same row fell at three of its other points, to 0.862 at ff and 1.9 V (0.864), 0.865 at ss_cold and 1.9 V (0.894) and 0.831 at tt and 1.7 V (0.835), where out_pbias now ends below its final value (commit 4003add).
+
+out_nbias detector slower after a pulse than after a long sleep
+   Cause: the follower that presets ndet leaves it at 1.10 V after the long off time before the first pulse but at 0.98 V after 800 ns at ss_cold, so osense starts higher, the out_nbias boost is weaker, and osense trips 2.5 ns later. Once the input lines came early, this set hold at ss_cold, 22.0 ns in the first pulse against 24.1 ns in the second and third. An LVT preset follower gave 21.8 and 22.2 ns (first and second pulse, run by hand), but it also released hold 0.4 ns earlier at ff, 1.7 V, 125 C, where the out_pbias share then fell to 0.749. Not kept, and open.

@@ -49,7 +49,7 @@ def test_settle_measures_give_the_known_answers(order, name):
     assert figures.get(name) == pytest.approx(expected, abs=TOLERANCE[name]), log[-2000:]
 
 
-def test_hold_that_never_falls_fails_both_hold_rows():
+def test_hold_that_never_falls_fails_the_hold_figures():
     figures, log = run("settle_stuck_hold.sp")
     assert "out of interval" in log
     assert figures["line_share"] == [0.0]
@@ -57,6 +57,20 @@ def test_hold_that_never_falls_fails_both_hold_rows():
     # window end, 199 ns after pd's edge starts, less half of its 1 ns edge
     assert "hold never fell in pulse 0" in log
     assert figures["hold_ns"] == pytest.approx([198.5], abs=0.1)
+
+
+def test_missing_hold_node_reads_as_never_released(tmp_path):
+    text = (CASES / "settle_known_0.sp").read_text()
+    lines = [line for line in text.splitlines() if not line.startswith("vhold ")]
+    assert len(lines) == len(text.splitlines()) - 1
+    deck = tmp_path / "no_hold.sp"
+    deck.write_text("\n".join(lines).replace("../../bench/settle.control",
+                                             str(CASES.parents[1] / "bench" / "settle.control")) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    hold = [float(match.group(2)) for match in map(FIGURE.match, result.stdout.splitlines())
+            if match and match.group(1) == "hold_ns"]
+    assert "hold never fell in pulse 0" in result.stdout
+    assert hold == [pytest.approx(198.5, abs=0.1)], result.stdout[-2000:]
 
 
 def test_deck_loaded_pulsed_stops_the_bench(tmp_path):
