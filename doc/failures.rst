@@ -387,7 +387,7 @@ in_nbias up well before the release
    Cause: settle_cm follows how early in_nbias arrives under hold more than the release time. In the first pulse of the settle deck at ss_cold, run by hand, the in_ptail follower alone released hold at 24.0 ns and left settle_cm at 46.3 ns, but settle_diff only moved from 76.7 to 75.3 ns. A strong in_nbias follower (4/0.15) brought in_nbias to 90% at 9.6 ns, hold fell at 21.8 ns and settle_diff came to 70.9 ns, but settle_cm rose to 55.4 ns, because the common mode dips to about 0.4 V at the release and climbs back at about 15 mV/ns. Fix: the in_nbias follower is kept weak (0.42/1). It still costs common-mode settling at ss_cold (46.6 to 51.3 ns, and 46.9 to 57.7 ns at -0.125 V of input shift), less than it gains in settle_diff there.
 
 out_pbias share at tt below 0.9 over mismatch
-   Cause: with hold at 13.8 ns at tt, line_share_mismatch read 0.894 at sample 4 (commit fa0f6eb). out_pbias sits above its final value under hold, and the release edge couples a further 35 mV into it just as hold crosses its midpoint (first pulse at tt: 0.575 V before the edge and 0.614 V at hold's midpoint, against 0.541 V held on). Fix: while hold is high, an extra quarter of the sink current (Mpsink_hold, in series with a switch on hold) holds out_pbias lower. A half was too much, and out_pbias then ended below its final value (0.934 at tt, first pulse run by hand). With the quarter, line_share_mismatch reads at least 0.913 at tt and 0.975 at ss_cold, line_share_at_release 0.802 at ss_lowrc_hot (0.782 before) and line_share_ff_hot 0.768 at ff, 1.7 V, 125 C (0.763 before), but the same row fell at three of its other points, to 0.862 at ff and 1.9 V (0.864), 0.865 at ss_cold and 1.9 V (0.894) and 0.831 at tt and 1.7 V (0.835), where out_pbias now ends below its final value (commit 4003add).
+   Cause: with hold at 13.8 ns at tt, line_share_mismatch read 0.894 at sample 4 (commit fa0f6eb). out_pbias sits above its final value under hold, and the release edge couples a further 35 mV into it just as hold crosses its midpoint (first pulse at tt: 0.575 V before the edge and 0.614 V at hold's midpoint, against 0.541 V held on). Fix: while hold is high, an extra quarter of the sink current (Mpsink_hold, in series with a switch on hold) holds out_pbias lower. A half was too much, and out_pbias then ended below its final value (0.934 at tt, first pulse run by hand). With the quarter, line_share_mismatch reads at least 0.913 at tt and 0.975 at ss_cold, line_share_at_release 0.802 at ss_lowrc_hot (0.782 before) and line_share_ff_hot 0.768 at ff, 1.7 V, 125 C (0.763 before), but the same row fell at three of its other points, to 0.862 at ff and 1.9 V (0.864), 0.865 at ss_cold and 1.9 V (0.894) and 0.831 at tt and 1.7 V (0.835). At ss_cold and 1.9 V out_pbias now sits 0.16 V below its final value at the release, and at the other two hold falls 1.0 and 1.5 ns earlier than before (commit 4003add).
 
 out_nbias detector slower after a pulse than after a long sleep
    Cause: the follower that presets ndet leaves it at 1.10 V after the long off time before the first pulse but at 0.98 V after 800 ns at ss_cold, so osense starts higher, the out_nbias boost is weaker, and osense trips 2.5 ns later. Once the input lines came early, this set hold at ss_cold, 22.0 ns in the first pulse against 24.1 ns in the second and third. An LVT preset follower gave 21.8 and 22.2 ns (first and second pulse, run by hand), but it also released hold 0.4 ns earlier at ff, 1.7 V, 125 C, where the out_pbias share then fell to 0.749. Not kept, and open.
