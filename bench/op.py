@@ -299,9 +299,15 @@ def main():
     except KeyError as error:
         sys.exit("op: %s is not set" % error)
     shift = float(os.environ.get("SIGNOFF_VIN_SHIFT", "0"))
+    code = os.environ.get("SIGNOFF_BIAS_CODE")
+    if code is not None:
+        try:
+            code = int(float(code))
+        except ValueError:
+            sys.exit("op: bias code %r is not a number" % code)
 
     try:
-        margins, figures = measure(directory, header, netlist, shift)
+        margins, figures = measure(directory, header, netlist, shift, code)
     except MeasureError as error:
         sys.exit("op: %s" % error)
     report(margins, figures)

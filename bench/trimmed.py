@@ -29,7 +29,7 @@ FAILED_MEASURE = re.compile(r"^Error: measure\s+(\S+)\s")
 # measures that may find no crossing, as the settle bench lists them
 MAY_FAIL = {"last", "lastc", "entry", "tzero", "tturn", "errext", "larrive_in_nbias", "larrive_in_pbias"}
 TRIM_VDD, TRIM_TEMP = 1.8, 27.0
-SETTLE = ("diff_ns", "cm_ns", "ring_ratio", "cm_error_mv", "vod_hold_mv", "line_share")
+SETTLE = ("diff_ns", "cm_ns", "ring_ratio", "cm_error_mv", "vod_hold_mv", "line_share", "hold_ns")
 STAB = ("pm_main_deg", "pm_cmfb_deg", "fc_main_mhz", "fc_cmfb_mhz")
 SUPPLY = ("idd_on_ua", "idd_off_ua")
 

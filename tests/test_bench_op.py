@@ -117,3 +117,32 @@ def test_inputs_at_the_runs_common_mode_pass_and_others_fail():
         op.parse_inputs(log, 0.0)
     with pytest.raises(op.MeasureError):
         op.parse_inputs("v(vdd) = 1.7\nv(inp) = 0.975\n", 0.125)
+
+
+def test_bias_code_of_the_run_reaches_the_deck(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_measure(directory, header, netlist, shift, code=None):
+        seen["code"] = code
+        return [(0.2, "xdut.xcore.xm1")], {}
+
+    monkeypatch.setattr(op, "measure", fake_measure)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_BIAS_CODE", "31")
+    op.main()
+    assert seen["code"] == 31
+    monkeypatch.delenv("SIGNOFF_BIAS_CODE")
+    op.main()
+    assert seen["code"] is None
+
+
+def test_garbled_bias_code_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_BIAS_CODE", "thirty")
+    with pytest.raises(SystemExit) as stop:
+        op.main()
+    assert "not a number" in str(stop.value)
