@@ -89,6 +89,16 @@ def verdict(row, number, where):
     return "met" if met else "MISSED"
 
 
+def worst_device(where, runs=None):
+    """The device that the op bench names for its least margin at one point of the run."""
+    folder = (runs or OUT / "spec" / "op") / where.replace(" ", "_").replace("=", "_")
+    log = folder / "command.log"
+    if not log.exists():
+        return "no op log"
+    found = re.findall(r"^worst device: (.+?)\s*$", log.read_text(), re.MULTILINE)
+    return found[-1] if len(found) == 1 else "not named in the op log"
+
+
 def run_benches():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
@@ -132,7 +142,7 @@ def main():
     for name, process, _, temp, passives, words in CROSSINGS:
         out += [f"   * - x_{name}", f"     - {process}", f"     - {temp} C", f"     - {passives}", f"     - {words}"]
     out += ["", "Results", "-------", "", ".. list-table::", "   :header-rows: 1", "",
-            "   * - Row", "     - Where", "     - Value", "     - Limit", "     - Verdict"]
+            "   * - Row", "     - Where", "     - Value", "     - Limit", "     - Verdict", "     - Worst device"]
     missed = 0
     for name in sorted(table):
         row = rows.get(name, {})
@@ -140,8 +150,9 @@ def main():
             number = float(record["value"])
             result = verdict(row, number, record["where"])
             missed += result == "MISSED"
+            device = worst_device(record["where"]) if row.get("figure", "").startswith("op.margin") else ""
             out += [f"   * - {name}", f"     - {record['where']}", f"     - {number:.4g} {record['unit']}",
-                    f"     - {limit_text(row)}", f"     - {result}"]
+                    f"     - {limit_text(row)}", f"     - {result}", f"     - {device}"]
     out += ["", f"{missed} values missed their limits."]
     if failures:
         out += ["", "Runs that failed or reported errors:", ""] + [f"- ``{line.strip()}``" for line in failures]

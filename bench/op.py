@@ -280,7 +280,19 @@ def measure(directory, header, netlist, shift, code=None):
 
     parse_hold(run.stdout)
     parse_inputs(run.stdout, shift)
-    return parse_values(run.stdout, devices), quiescent(parse_currents(run.stdout, groups))
+    margins = with_nets(parse_values(run.stdout, devices), subckts)
+    return margins, quiescent(parse_currents(run.stdout, groups))
+
+
+def with_nets(margins, subckts):
+    """Each device path with its drain, gate and source nets, which name an extracted device."""
+    nets = {path: terminals for path, _, terminals in mos_devices(subckts, "robia", "xdut")}
+
+    def short(net):
+        return net[len("xdut."):] if net.startswith("xdut.") else net
+
+    return [(margin, "%s (d %s, g %s, s %s)" % (path, *(short(nets[path][pin]) for pin in "dgs")))
+            for margin, path in margins]
 
 
 def report(margins, figures):

@@ -146,3 +146,9 @@ def test_garbled_bias_code_fails(monkeypatch, tmp_path):
     with pytest.raises(SystemExit) as stop:
         op.main()
     assert "not a number" in str(stop.value)
+
+
+def test_margins_carry_the_nets_of_their_devices():
+    margins = op.with_nets([(0.1, "xdut.xcore.x1.xm1"), (0.3, "xdut.xm9")], two_level())
+    assert margins[0] == (0.1, "xdut.xcore.x1.xm1 (d outp, g inp, s xcore.x1.tail)")
+    assert margins[1][1].startswith("xdut.xm9 (d ")
