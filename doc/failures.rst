@@ -376,3 +376,17 @@ Stretch rows printed as not run
 No typical value for rows with their own conditions
    Cause: bias_trimmed, thd and idd_off run at their own temperature or supply, so no value of theirs was at the plain tt corner and the typical column was empty. Fix: the typical value is the one point of such a row at the tt process, and rows over mismatch samples keep none.
 
+
+Compensation and class-AB replicas
+----------------------------------
+
+Figures in these entries come from ``signoff sim`` on signoff/robia.toml with the extracted core, nominal codes and no mismatch samples, or, where an entry says so, from scratch configurations that ran the same benches on the extracted netlist with its Miller network edited (not kept in the repository).
+
+Class-AB replicas at another length than the devices they copy
+   Cause: the floating-pair replicas XM9 and XM10 in the class-AB stacks were drawn at L = 0.35 um against 0.42 um for the floating pair XM29 to XM32, so the output stage carried 106 uA at tt, 48.8 uA at ss_cold and 186 uA at ss_lowrc_hot with the p stack at 23.5, 14.6 and 44.2 uA, 0.75, 0.56 and 0.70 of the six stack currents that its replica ratio asks for. Attempts: the replicas at 0.42 um raised the output current to 132, 62 and 213 uA, but the floating PMOS fell to -74.5 mV of headroom at ss_lowrc_hot, 125 C, and the out_pbias sinks to -10.7 mV at -40 C (op bench, against 6.6 and 16.3 mV before); at 0.42 um with replicas of 1:1 and 4/3 of the floating pair it was -31 and -4.1 mV. The floating pair at 0.35 um, the length of both its replicas and of the replicas in robia_ref, gave -53.9 mV with replicas of 2/3, -31.2 mV with 5/6 and -13.3 mV with 1:1. Fix: the floating pair at 0.35 um and XM9 and XM10 as 4/3 of it (eight 7 um and eight 3 um fingers). The output stage carries 106 uA at tt, 49.2 uA at ss_cold and 178 uA at ss_lowrc_hot, and the least headroom at ss_lowrc_hot is 13.6 mV at 125 C and 40.3 mV at -40 C.
+
+Miller capacitors with a series resistor to the output gates
+   Cause: the 0.54 pF and 6 kohm were set for bias code 26 at ss, -40 C with low resistors and capacitors, which no trimmed part reaches, and left pm_main at 92.6 to 102.1 deg with the replicas above, settle_diff at 49.6 ns at tt and 77.1 ns at ss_cold. With plain Miller compensation the common-mode loop crosses over above the differential one, through the same capacitors, so smaller capacitors cost pm_cmfb first (0.6 of the area, 32 to 49 deg at half area).
+
+Cascoded Miller compensation, scratch configurations on the extracted netlist
+   Each capacitor was moved from its output gate to the folding node that feeds that gate through its cascode (fold_p and fold_n for the PMOS gates, foldb_p and foldb_n for the NMOS gates), with its series resistor kept in the path. With about 1.0 kohm in series and full area, pm_main was 77 to 83 deg and pm_cmfb 59 to 67 deg, with settle_diff 42.0 ns at tt and 68.9 ns at ss_cold and no ring. At 0.6 of the area pm_cmfb fell to 38 to 51 deg. Only the PMOS-gate capacitors cascoded, with the NMOS-gate ones left on their gates through 6 kohm, gave pm_cmfb 67 to 76 deg at full area but 0.60 of a band of ring at ss_lowrc_hot with the cascoded capacitors at 0.6 of their area. The series resistor raises both margins: 1.7 kohm at 0.85 of the area gave pm_cmfb 57.6 deg at ss_lowrc_hot, and 1.0 kohm at 0.85 gave 53.0 deg with settle_diff 62.4 ns at ss_cold. 3.3 kohm at 0.75 of the area was fast (37.9 ns at tt, 62.0 ns at ss_cold) but rang at 10.9 bands at ss_lowrc_hot and 0.68 to 1.33 at the other corners, and 4.3 kohm at 0.65 left pm_cmfb at 46 deg. Kept: 0.49 pF (15.65 um square) in series with 2.3 kohm (W = 1 um, L = 6 um), which left pm_cmfb at 64 deg or more at every corner.

@@ -118,22 +118,22 @@ C {sky130_fd_pr/res_high_po.sym} 1440 660 0 0 {name=R1 W=1 L=6 model=res_high_po
 C {lab_pin.sym} 1440 630 0 1 {name=l105 lab=fold_p}
 C {lab_pin.sym} 1440 690 0 1 {name=l106 lab=miller_pgate_p}
 C {lab_pin.sym} 1420 660 0 0 {name=l107 lab=vss}
-T {2.1 kohm} 1490 640 0 0 0.2 0.2 {}
+T {2.3 kohm} 1490 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 660 0 0 {name=R2 W=1 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 630 0 1 {name=l108 lab=foldb_p}
 C {lab_pin.sym} 1800 690 0 1 {name=l109 lab=miller_ngate_p}
 C {lab_pin.sym} 1780 660 0 0 {name=l110 lab=vss}
-T {2.1 kohm} 1850 640 0 0 0.2 0.2 {}
+T {2.3 kohm} 1850 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2160 660 0 0 {name=R3 W=1 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2160 630 0 1 {name=l111 lab=fold_n}
 C {lab_pin.sym} 2160 690 0 1 {name=l112 lab=miller_pgate_n}
 C {lab_pin.sym} 2140 660 0 0 {name=l113 lab=vss}
-T {2.1 kohm} 2210 640 0 0 0.2 0.2 {}
+T {2.3 kohm} 2210 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 660 0 0 {name=R4 W=1 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2520 630 0 1 {name=l114 lab=foldb_n}
 C {lab_pin.sym} 2520 690 0 1 {name=l115 lab=miller_ngate_n}
 C {lab_pin.sym} 2500 660 0 0 {name=l116 lab=vss}
-T {2.1 kohm} 2570 640 0 0 0.2 0.2 {}
+T {2.3 kohm} 2570 640 0 0 0.2 0.2 {}
 T {class-AB bias stacks} -40 780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M7 L=0.25 W=16.7 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
