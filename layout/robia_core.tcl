@@ -30,10 +30,6 @@ set columns {
     pgate_n   right {xinput nlow xoutput upper}
     ngate_p   left  {xinput nlow xoutput upper}
     ngate_n   right {xinput nlow xoutput upper}
-    fold_p    left  {xinput nlow xoutput upper}
-    fold_n    right {xinput nlow xoutput upper}
-    foldb_p   left  {xinput nlow xoutput upper}
-    foldb_n   right {xinput nlow xoutput upper}
     out_nbias left  {xinput nhigh xoutput upper}
     out_nbias right {xinput nhigh xoutput upper}
     out_pbias left  {xinput phigh xoutput upper}

@@ -2,7 +2,7 @@ source layout/draw.tcl
 
 start_cell robia_input {
     vdd vss vg_p vg_n fold_p fold_n in_nbias in_pbias in_ptail out_nbias out_pbias cm_ctrl
-    pgate_p ngate_p pgate_n ngate_n off on hold_b foldb_p foldb_n
+    pgate_p ngate_p pgate_n ngate_n off on hold_b
 }
 
 # name, type, total w, l, instances, fingers per instance, source, gate, drain
@@ -228,7 +228,7 @@ foreach channel {nlow nhigh plow phigh} {
 foreach {net channel} {
     vdd plow vss nlow vg_p nhigh vg_n nhigh fold_p nlow fold_n nlow in_nbias nlow in_pbias plow
     in_ptail plow out_nbias nhigh out_pbias phigh cm_ctrl nhigh pgate_p nlow ngate_p nlow
-    pgate_n nlow ngate_n nlow off nhigh on phigh hold_b nhigh foldb_p nlow foldb_n nlow
+    pgate_n nlow ngate_n nlow off nhigh on phigh hold_b nhigh
 } {
     set x [lindex [lsort -real [dict get [set ${channel}_pins] $net]] 0]
     port_label $net metal2 $x [dict get [set $channel] $net]

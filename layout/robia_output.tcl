@@ -1,9 +1,6 @@
 source layout/draw.tcl
 
-start_cell robia_output {
-    vdd vss outp outn pgate_p ngate_p pgate_n ngate_n out_nbias out_pbias off on hold hold_b
-    fold_p fold_n foldb_p foldb_n
-}
+start_cell robia_output {vdd vss outp outn pgate_p ngate_p pgate_n ngate_n out_nbias out_pbias off on hold hold_b}
 
 # name, type, w, l, fingers, source, gate, drain, in one row from the left
 # the outp half mirrors the outn half, and the shared bias stacks and switches sit between them
@@ -41,7 +38,7 @@ set lower_nets {
 }
 set upper_nets {
     hold hold_b on off header_gate stack_n out_nbias stack_p out_pbias
-    pgate_p pgate_n ngate_p ngate_n fold_p fold_n foldb_p foldb_n outp outn vss
+    pgate_p pgate_n ngate_p ngate_n outp outn vss
 }
 
 # generator width is nf pitches plus the guard ring
@@ -79,17 +76,17 @@ foreach {net device} {
 }
 
 # miller capacitors and their series resistors over the upper channel, mirror images about the axis
-# name, resistor, centre, folding node, output net, the resistor beside the capacitor on its outer side
+# name, centre, node, gate net, output net, and the resistor beside the capacitor on its outer side
 set miller_bottom [expr {[dict get $upper vss] + 1.8}]
 set millers {
-    XC1 XR1 -33.2  fold_p  outp
-    XC2 XR2 -9.78  foldb_p outp
-    XC4 XR4  9.78  foldb_n outn
-    XC3 XR3  33.2  fold_n  outn
+    XC1 XR1 -33.2  pgate_p outp
+    XC2 XR2 -9.78  ngate_p outp
+    XC4 XR4  9.78  ngate_n outn
+    XC3 XR3  33.2  pgate_n outn
 }
-foreach {cap resistor x fold_net out_net} $millers {
+foreach {cap resistor x gate_net out_net} $millers {
     set side [expr {$x < 0 ? -1 : 1}]
-    device $cap sky130_fd_pr__cap_mim_m3_1 $x $miller_bottom w 15.65 l 15.65 mirror [expr {$side < 0}]
+    device $cap sky130_fd_pr__cap_mim_m3_1 $x $miller_bottom w 14.76 l 14.76 mirror [expr {$side < 0}]
     set bottom_x [expr {$x + $side * 3.0}]
     wire metal3 0.4 $bottom_x [expr {$miller_bottom + 0.5}] $bottom_x [dict get $upper $out_net]
     via2 $bottom_x [dict get $upper $out_net]
@@ -98,20 +95,20 @@ foreach {cap resistor x fold_net out_net} $millers {
     # the kit has no generator for a 1 um high-po resistor, so the 0.69 um one is drawn wider
     set resistor_x [expr {$x + $side * 11.71}]
     set info [device $resistor sky130_fd_pr__res_high_po_0p69 $resistor_x $miller_bottom \
-        w 1 l 6 wmin 1 wmax 1 guard 1 viagl 100 mirror [expr {$side > 0}]]
+        w 1 l 13 wmin 1 wmax 1 guard 1 viagl 100 mirror [expr {$side > 0}]]
     pin upper vss [dict get $info tie] [expr {$miller_bottom + 0.4}]
-    pin upper $fold_net $resistor_x [expr {$miller_bottom + 1.9}]
+    pin upper $gate_net $resistor_x [expr {$miller_bottom + 1.9}]
 
     # node end up beside the capacitor, over it and down onto its top plate
     set node_y [expr {[dict get $info top] - 1.9}]
-    set over_y [expr {$miller_bottom + 19.0}]
+    set over_y [expr {$miller_bottom + 17.5}]
     set plate_x [expr {$x + $side * 6.0}]
     via1 $resistor_x $node_y
     via2 $resistor_x $node_y
     via3 $resistor_x $node_y
     wire metal4 0.6 $resistor_x [expr {$node_y - 0.3}] $resistor_x [expr {$over_y + 0.3}]
     wire metal4 0.6 $resistor_x $over_y $plate_x $over_y
-    wire metal4 0.6 $plate_x [expr {$over_y + 0.3}] $plate_x [expr {$miller_bottom + 14.0}]
+    wire metal4 0.6 $plate_x [expr {$over_y + 0.3}] $plate_x [expr {$miller_bottom + 12.25}]
 }
 
 tracks lower
@@ -120,7 +117,6 @@ tracks upper
 foreach {net channel} {
     vdd lower vss lower outp lower outn lower out_nbias lower out_pbias lower
     pgate_p upper ngate_p upper pgate_n upper ngate_n upper off upper on upper hold upper hold_b upper
-    fold_p upper fold_n upper foldb_p upper foldb_n upper
 } {
     set x [lindex [lsort -real [dict get [set ${channel}_pins] $net]] 0]
     port_label $net metal2 $x [dict get [set $channel] $net]

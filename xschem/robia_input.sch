@@ -23,8 +23,6 @@ C {iopin.sym} -400 600 0 0 {name=p16 lab=ngate_n}
 C {ipin.sym} -400 640 0 0 {name=p17 lab=off}
 C {ipin.sym} -400 680 0 0 {name=p18 lab=on}
 C {ipin.sym} -400 720 0 0 {name=p19 lab=hold_b}
-C {iopin.sym} -400 760 0 0 {name=p20 lab=foldb_p}
-C {iopin.sym} -400 800 0 0 {name=p21 lab=foldb_n}
 T {bias diodes and their off clamps} -40 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=22.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

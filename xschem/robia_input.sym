@@ -72,9 +72,3 @@ T {on} -115 76 0 0 0.2 0.2 {}
 B 5 -142.5 97.5 -137.5 102.5 {name=hold_b dir=in}
 L 4 -140 100 -120 100 {}
 T {hold_b} -115 96 0 0 0.2 0.2 {}
-B 5 137.5 17.5 142.5 22.5 {name=foldb_p dir=inout}
-L 4 120 20 140 20 {}
-T {foldb_p} 115 16 0 1 0.2 0.2 {}
-B 5 137.5 37.5 142.5 42.5 {name=foldb_n dir=inout}
-L 4 120 40 140 40 {}
-T {foldb_n} 115 36 0 1 0.2 0.2 {}

@@ -18,10 +18,6 @@ C {ipin.sym} -400 400 0 0 {name=p11 lab=off}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=on}
 C {ipin.sym} -400 480 0 0 {name=p13 lab=hold}
 C {ipin.sym} -400 520 0 0 {name=p14 lab=hold_b}
-C {iopin.sym} -400 560 0 0 {name=p15 lab=fold_p}
-C {iopin.sym} -400 600 0 0 {name=p16 lab=fold_n}
-C {iopin.sym} -400 640 0 0 {name=p17 lab=foldb_p}
-C {iopin.sym} -400 680 0 0 {name=p18 lab=foldb_n}
 T {output pairs with headers} -40 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.25 W=100.2 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -98,42 +94,42 @@ C {lab_pin.sym} 340 440 0 0 {name=l31 lab=on}
 C {lab_pin.sym} 380 440 0 1 {name=l32 lab=vss}
 T {header driver} 430 420 0 0 0.2 0.2 {}
 T {miller capacitors} -40 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=C1 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=C1 model=cap_mim_m3_1 W=14.76 L=14.76 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 630 0 1 {name=l33 lab=miller_pgate_p}
 C {lab_pin.sym} 0 690 0 1 {name=l34 lab=outp}
-T {0.49 pF, into the folding node} 50 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 660 0 0 {name=C2 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+T {0.44 pF} 50 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 660 0 0 {name=C2 model=cap_mim_m3_1 W=14.76 L=14.76 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 630 0 1 {name=l35 lab=miller_ngate_p}
 C {lab_pin.sym} 360 690 0 1 {name=l36 lab=outp}
-T {0.49 pF, into the folding node} 410 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 660 0 0 {name=C3 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+T {0.44 pF} 410 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 660 0 0 {name=C3 model=cap_mim_m3_1 W=14.76 L=14.76 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 630 0 1 {name=l37 lab=miller_pgate_n}
 C {lab_pin.sym} 720 690 0 1 {name=l38 lab=outn}
-T {0.49 pF, into the folding node} 770 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 660 0 0 {name=C4 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+T {0.44 pF} 770 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 660 0 0 {name=C4 model=cap_mim_m3_1 W=14.76 L=14.76 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1080 630 0 1 {name=l39 lab=miller_ngate_n}
 C {lab_pin.sym} 1080 690 0 1 {name=l40 lab=outn}
-T {0.49 pF, into the folding node} 1130 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 660 0 0 {name=R1 W=1 L=6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1440 630 0 1 {name=l105 lab=fold_p}
+T {0.44 pF} 1130 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 660 0 0 {name=R1 W=1 L=13 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1440 630 0 1 {name=l105 lab=pgate_p}
 C {lab_pin.sym} 1440 690 0 1 {name=l106 lab=miller_pgate_p}
 C {lab_pin.sym} 1420 660 0 0 {name=l107 lab=vss}
-T {2.3 kohm} 1490 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 660 0 0 {name=R2 W=1 L=6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 630 0 1 {name=l108 lab=foldb_p}
+T {4.6 kohm, zero tracks gm} 1490 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 660 0 0 {name=R2 W=1 L=13 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 630 0 1 {name=l108 lab=ngate_p}
 C {lab_pin.sym} 1800 690 0 1 {name=l109 lab=miller_ngate_p}
 C {lab_pin.sym} 1780 660 0 0 {name=l110 lab=vss}
-T {2.3 kohm} 1850 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2160 660 0 0 {name=R3 W=1 L=6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2160 630 0 1 {name=l111 lab=fold_n}
+T {4.6 kohm, zero tracks gm} 1850 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2160 660 0 0 {name=R3 W=1 L=13 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2160 630 0 1 {name=l111 lab=pgate_n}
 C {lab_pin.sym} 2160 690 0 1 {name=l112 lab=miller_pgate_n}
 C {lab_pin.sym} 2140 660 0 0 {name=l113 lab=vss}
-T {2.3 kohm} 2210 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 660 0 0 {name=R4 W=1 L=6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2520 630 0 1 {name=l114 lab=foldb_n}
+T {4.6 kohm, zero tracks gm} 2210 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2520 660 0 0 {name=R4 W=1 L=13 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2520 630 0 1 {name=l114 lab=ngate_n}
 C {lab_pin.sym} 2520 690 0 1 {name=l115 lab=miller_ngate_n}
 C {lab_pin.sym} 2500 660 0 0 {name=l116 lab=vss}
-T {2.3 kohm} 2570 640 0 0 0.2 0.2 {}
+T {4.6 kohm, zero tracks gm} 2570 640 0 0 0.2 0.2 {}
 T {class-AB bias stacks} -40 780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M7 L=0.25 W=16.7 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
