@@ -86,7 +86,7 @@ set millers {
 }
 foreach {cap resistor x gate_net out_net} $millers {
     set side [expr {$x < 0 ? -1 : 1}]
-    device $cap sky130_fd_pr__cap_mim_m3_1 $x $miller_bottom w 14.76 l 14.76 mirror [expr {$side < 0}]
+    device $cap sky130_fd_pr__cap_mim_m3_1 $x $miller_bottom w 15.2 l 15.2 mirror [expr {$side < 0}]
     set bottom_x [expr {$x + $side * 3.0}]
     wire metal3 0.4 $bottom_x [expr {$miller_bottom + 0.5}] $bottom_x [dict get $upper $out_net]
     via2 $bottom_x [dict get $upper $out_net]

@@ -94,22 +94,22 @@ C {lab_pin.sym} 340 440 0 0 {name=l31 lab=on}
 C {lab_pin.sym} 380 440 0 1 {name=l32 lab=vss}
 T {header driver} 430 420 0 0 0.2 0.2 {}
 T {miller capacitors} -40 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=C1 model=cap_mim_m3_1 W=14.76 L=14.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=C1 model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 630 0 1 {name=l33 lab=miller_pgate_p}
 C {lab_pin.sym} 0 690 0 1 {name=l34 lab=outp}
-T {0.44 pF} 50 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 660 0 0 {name=C2 model=cap_mim_m3_1 W=14.76 L=14.76 MF=1 spiceprefix=X}
+T {0.46 pF} 50 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 660 0 0 {name=C2 model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 630 0 1 {name=l35 lab=miller_ngate_p}
 C {lab_pin.sym} 360 690 0 1 {name=l36 lab=outp}
-T {0.44 pF} 410 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 660 0 0 {name=C3 model=cap_mim_m3_1 W=14.76 L=14.76 MF=1 spiceprefix=X}
+T {0.46 pF} 410 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 660 0 0 {name=C3 model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 630 0 1 {name=l37 lab=miller_pgate_n}
 C {lab_pin.sym} 720 690 0 1 {name=l38 lab=outn}
-T {0.44 pF} 770 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 660 0 0 {name=C4 model=cap_mim_m3_1 W=14.76 L=14.76 MF=1 spiceprefix=X}
+T {0.46 pF} 770 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 660 0 0 {name=C4 model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1080 630 0 1 {name=l39 lab=miller_ngate_n}
 C {lab_pin.sym} 1080 690 0 1 {name=l40 lab=outn}
-T {0.44 pF} 1130 640 0 0 0.2 0.2 {}
+T {0.46 pF} 1130 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 660 0 0 {name=R1 W=1 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 630 0 1 {name=l105 lab=pgate_p}
 C {lab_pin.sym} 1440 690 0 1 {name=l106 lab=miller_pgate_p}
