@@ -19,8 +19,8 @@ set sizes {
     XM26 nfet_01v8     16.8  0.5  2 4 vss            cm_ctrl   foldb_n
     XM27 nfet_01v8     24    0.15 2 2 foldb_p        ncas      ngate_p
     XM28 nfet_01v8     24    0.15 2 2 foldb_n        ncas      ngate_n
-    XM30 nfet_01v8_lvt 18    0.35 2 3 float_source_p out_nbias pgate_p
-    XM32 nfet_01v8_lvt 18    0.35 2 3 float_source_n out_nbias pgate_n
+    XM30 nfet_01v8_lvt 18    0.42 2 3 float_source_p out_nbias pgate_p
+    XM32 nfet_01v8_lvt 18    0.42 2 3 float_source_n out_nbias pgate_n
     XM33 nfet_01v8     16    0.15 1 4 ngate_p        hold_b    float_drain_p
     XM34 nfet_01v8     16    0.15 1 4 ngate_p        hold_b    float_source_p
     XM35 nfet_01v8     16    0.15 1 4 ngate_n        hold_b    float_drain_n
@@ -44,8 +44,8 @@ set sizes {
     XM20 pfet_01v8     48    0.3  2 20 vdd            in_pbias  fold_n
     XM21 pfet_01v8     60    0.15 2 4 fold_p         pcas      pgate_p
     XM22 pfet_01v8     60    0.15 2 4 fold_n         pcas      pgate_n
-    XM29 pfet_01v8_lvt 42    0.35 2 3 pgate_p        out_pbias float_drain_p
-    XM31 pfet_01v8_lvt 42    0.35 2 3 pgate_n        out_pbias float_drain_n
+    XM29 pfet_01v8_lvt 42    0.42 2 3 pgate_p        out_pbias float_drain_p
+    XM31 pfet_01v8_lvt 42    0.42 2 3 pgate_n        out_pbias float_drain_n
     XM2  pfet_01v8     21.6  0.3  1 18 vdd            in_pbias  pdiode_foot
     XM3  pfet_01v8     40    0.5  1 10 vdd            in_ptail  in_ptail
     XM5  pfet_01v8     1     0.15 1 1 vdd            on        in_pbias

@@ -11,14 +11,14 @@ set transistors {
     XM3  pfet_01v8_lvt 21.6  0.5  6  head_p     pgate_p     outp
     XM5  nfet_01v8_lvt 18    0.35 6  vss        ngate_p     outp
     XM11 nfet_01v8_lvt 3     0.35 1  vss        stack_n     stack_n
-    XM10 nfet_01v8_lvt 24    0.35 8  stack_n    out_nbias   out_nbias
+    XM10 nfet_01v8_lvt 12    0.35 4  stack_n    out_nbias   out_nbias
     XM13 nfet_01v8     1     0.15 1  vss        off         out_nbias
     XM21 nfet_01v8     4     0.15 1  vss        on          header_gate
     XM18 nfet_01v8_lvt 16    0.15 4  outp       hold        outn
     XM19 pfet_01v8_lvt 32    0.35 4  outp       hold_b      outn
     XM20 pfet_01v8     8     0.15 1  vdd        on          header_gate
     XM12 pfet_01v8     1     0.15 1  vdd        on          out_pbias
-    XM9  pfet_01v8_lvt 56    0.35 8  stack_p    out_pbias   out_pbias
+    XM9  pfet_01v8_lvt 28    0.35 4  stack_p    out_pbias   out_pbias
     XM8  pfet_01v8_lvt 3.6   0.5  1  stack_head stack_p     stack_p
     XM7  pfet_01v8     16.7  0.25 2  vdd        header_gate stack_head
     XM6  nfet_01v8_lvt 18    0.35 6  vss        ngate_n     outn

@@ -289,7 +289,7 @@ C {lab_pin.sym} 1780 1540 0 0 {name=l114 lab=ncas}
 C {lab_pin.sym} 1820 1540 0 1 {name=l115 lab=vss}
 T {short l, low vdsat} 1870 1520 0 0 0.2 0.2 {}
 T {floating class-AB control} -40 1660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=M29 L=0.35 W=42 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=M29 L=0.42 W=42 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -297,8 +297,8 @@ C {lab_pin.sym} 20 1790 0 1 {name=l116 lab=float_drain_p}
 C {lab_pin.sym} 20 1730 0 1 {name=l117 lab=pgate_p}
 C {lab_pin.sym} -20 1760 0 0 {name=l118 lab=out_pbias}
 C {lab_pin.sym} 20 1760 0 1 {name=l119 lab=vdd}
-T {l 0.35, as its replicas} 70 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 1760 0 0 {name=M30 L=0.35 W=18 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {l 0.42 for hot margin} 70 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 1760 0 0 {name=M30 L=0.42 W=18 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -306,8 +306,8 @@ C {lab_pin.sym} 380 1730 0 1 {name=l120 lab=pgate_p}
 C {lab_pin.sym} 380 1790 0 1 {name=l121 lab=float_source_p}
 C {lab_pin.sym} 340 1760 0 0 {name=l122 lab=out_nbias}
 C {lab_pin.sym} 380 1760 0 1 {name=l123 lab=vss}
-T {l 0.35, as its replicas} 430 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1760 0 0 {name=M31 L=0.35 W=42 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {l 0.42 for hot margin} 430 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1760 0 0 {name=M31 L=0.42 W=42 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -315,8 +315,8 @@ C {lab_pin.sym} 740 1790 0 1 {name=l124 lab=float_drain_n}
 C {lab_pin.sym} 740 1730 0 1 {name=l125 lab=pgate_n}
 C {lab_pin.sym} 700 1760 0 0 {name=l126 lab=out_pbias}
 C {lab_pin.sym} 740 1760 0 1 {name=l127 lab=vdd}
-T {l 0.35, as its replicas} 790 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 1760 0 0 {name=M32 L=0.35 W=18 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {l 0.42 for hot margin} 790 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 1760 0 0 {name=M32 L=0.42 W=18 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -324,7 +324,7 @@ C {lab_pin.sym} 1100 1730 0 1 {name=l128 lab=pgate_n}
 C {lab_pin.sym} 1100 1790 0 1 {name=l129 lab=float_source_n}
 C {lab_pin.sym} 1060 1760 0 0 {name=l130 lab=out_nbias}
 C {lab_pin.sym} 1100 1760 0 1 {name=l131 lab=vss}
-T {l 0.35, as its replicas} 1150 1740 0 0 0.2 0.2 {}
+T {l 0.42 for hot margin} 1150 1740 0 0 0.2 0.2 {}
 T {the floating pair is opened while hold is high, because the gate clamps would otherwise
 drive current through it, and its lvt pmos leaks at 125 C while off} -40 1910 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M33 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X

@@ -149,7 +149,7 @@ C {lab_pin.sym} 380 850 0 1 {name=l46 lab=stack_head}
 C {lab_pin.sym} 340 880 0 0 {name=l47 lab=stack_p}
 C {lab_pin.sym} 380 880 0 1 {name=l48 lab=vdd}
 T {output pmos replica, 1/6} 430 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 880 0 0 {name=M9 L=0.35 W=56 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 880 0 0 {name=M9 L=0.35 W=28 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -157,8 +157,8 @@ C {lab_pin.sym} 740 910 0 1 {name=l49 lab=out_pbias}
 C {lab_pin.sym} 740 850 0 1 {name=l50 lab=stack_p}
 C {lab_pin.sym} 700 880 0 0 {name=l51 lab=out_pbias}
 C {lab_pin.sym} 740 880 0 1 {name=l52 lab=vdd}
-T {floating pmos replica, 4/3, 7 um fingers} 790 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 880 0 0 {name=M10 L=0.35 W=24 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {floating pmos replica, 2/3, 7 um fingers} 790 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 880 0 0 {name=M10 L=0.35 W=12 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 1100 850 0 1 {name=l53 lab=out_nbias}
 C {lab_pin.sym} 1100 910 0 1 {name=l54 lab=stack_n}
 C {lab_pin.sym} 1060 880 0 0 {name=l55 lab=out_nbias}
 C {lab_pin.sym} 1100 880 0 1 {name=l56 lab=vss}
-T {floating nmos replica, 4/3, 3 um fingers} 1150 860 0 0 0.2 0.2 {}
+T {floating nmos replica, 2/3, 3 um fingers} 1150 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 880 0 0 {name=M11 L=0.35 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
