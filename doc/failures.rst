@@ -380,17 +380,18 @@ No typical value for rows with their own conditions
 Compensation and class-AB replicas
 ----------------------------------
 
-Figures in these entries come from ``signoff sim`` on signoff/robia.toml with the extracted core, nominal codes and no mismatch samples, or, where an entry says so, from scratch configurations that ran the same benches on the extracted netlist with its Miller network edited (not kept in the repository).
+Figures in these entries come from ``signoff sim`` on signoff/robia.toml with the extracted core, nominal codes and no mismatch samples, or, where an entry says so, from scratch configurations that ran the same benches on the extracted netlist with its Miller network edited (not kept in the repository). The compensation entries were simulated with the 4/3 class-AB replicas of the first entry, except where a figure names commit a96e3d5.
 
 Class-AB replicas at another length than the devices they copy
-   Cause: the floating-pair replicas XM9 and XM10 in the class-AB stacks were drawn at L = 0.35 um against 0.42 um for the floating pair XM29 to XM32, so the output stage carried 106 uA at tt, 48.8 uA at ss_cold and 186 uA at ss_lowrc_hot (held-on operating point of the stab deck, run as a scratch deck) with the p stack at 23.5, 14.6 and 44.2 uA, 0.75, 0.56 and 0.70 of the six stack currents that its replica ratio asks for. Attempts: the replicas at 0.42 um raised the output current to 132, 62 and 213 uA, but the floating PMOS fell to -74.5 mV of headroom at ss_lowrc_hot, 125 C, and the out_pbias sinks to -10.7 mV at -40 C (op bench, against 6.6 and 16.3 mV before); at 0.42 um with replicas of 1:1 and 4/3 of the floating pair it was -31 and -4.1 mV. The floating pair at 0.35 um, the length of both its replicas and of the replicas in robia_ref, gave -53.9 mV with replicas of 2/3, -31.2 mV with 5/6 and -13.3 mV with 1:1. Fix: the floating pair at 0.35 um and XM9 and XM10 as 4/3 of it (eight 7 um and eight 3 um fingers). The output stage carries 106 uA at tt, 49.2 uA at ss_cold and 178 uA at ss_lowrc_hot, and the least headroom at ss_lowrc_hot is 13.6 mV at 125 C and 40.3 mV at -40 C.
+   Cause: the floating-pair replicas XM9 and XM10 in the class-AB stacks were drawn at L = 0.35 um against 0.42 um for the floating pair XM29 to XM32, so the output stage carried 106 uA at tt, 48.8 uA at ss_cold and 186 uA at ss_lowrc_hot (held-on operating point of the stab deck, run as a scratch deck) with the p stack at 23.5, 14.6 and 44.2 uA, 0.75, 0.56 and 0.70 of the six stack currents that its replica ratio asks for. Attempts: the replicas at 0.42 um raised the output current to 132, 62 and 213 uA, but the floating PMOS fell to -74.5 mV of headroom at ss_lowrc_hot, 125 C, and the out_pbias sinks to -10.7 mV at -40 C (op bench, against 6.6 and 16.3 mV before); at 0.42 um with replicas of 1:1 and 4/3 of the floating pair it was -31 and -4.1 mV. The floating pair at 0.35 um, the length of both its replicas and of the replicas in robia_ref, gave -53.9 mV with replicas of 2/3, -31.2 mV with 5/6 and -13.3 mV with 1:1. The floating pair at 0.35 um with XM9 and XM10 as 4/3 of it (eight 7 um and eight 3 um fingers) gave 106 uA at tt, 49.2 uA at ss_cold and 178 uA at ss_lowrc_hot, and the least headroom at ss_lowrc_hot rose to 13.6 mV at 125 C and 40.3 mV at -40 C, with no other point more than 0.6 mV lower except ff_cold at 125 C (105.1 mV against 112.2 to 117.4 mV).
+   Not kept: the bias-ready detectors of robia_ref compare out_pbias and out_nbias with their own replicas of XM9 (XMprep_bot, 14 um at 0.35 um, half of the old XM9) and of XM10 (XMnrep_top, 12 um at 0.35 um), so with the new sizes the lines settled away from those replicas. hold fell 31.6 ns after pd at ss_lowrc_hot against 21.3 ns with the former sizes, and over the settle bench's mismatch samples at ss_cold hold fell 0.3 ns after pd on sample 3 (settle_diff 198.75 ns) and sample 5 had no held-on output (vod of 3 mV). XM9, XM10 and the floating pair are back at their former sizes, which must change together with the replicas in robia_ref.
 
 Miller capacitors with a series resistor to the output gates
-   Cause: the 0.54 pF and 6 kohm were set for bias code 26 at ss, -40 C with low resistors and capacitors, which no trimmed part reaches, and left pm_main at 92.6 to 102.1 deg with the replicas above, settle_diff at 49.6 ns at tt and 77.1 ns at ss_cold. With plain Miller compensation the common-mode loop crosses over above the differential one, through the same capacitors, so smaller capacitors cost pm_cmfb first (0.6 of the area, 32 to 49 deg at half area).
+   Cause: the 0.54 pF and 6 kohm were set for bias code 26 at ss, -40 C with low resistors and capacitors, which no trimmed part reaches, and left pm_main at 91.6 to 100.8 deg, settle_diff at 49.6 ns at tt and 76.9 ns at ss_cold. With plain Miller compensation the common-mode loop crosses over above the differential one, through the same capacitors, so smaller capacitors cost pm_cmfb first (0.6 of the area, 32 to 49 deg at half area).
 
 Cascoded Miller compensation
    Each capacitor was moved from its output gate to the folding node that feeds that gate through its cascode (fold_p and fold_n for the PMOS gates, foldb_p and foldb_n for the NMOS gates), with its series resistor kept in the path. Scratch configurations on the extracted netlist: with about 1.0 kohm in series and full area, pm_main was 77 to 83 deg and pm_cmfb 59 to 67 deg, with settle_diff 42.0 ns at tt and 68.9 ns at ss_cold. At 0.6 of the area pm_cmfb fell to 38 to 51 deg. The series resistor raises both margins: 1.7 kohm at 0.85 of the area gave pm_cmfb 57.6 deg at ss_lowrc_hot, and 1.0 kohm at 0.85 gave 53.0 deg. 3.3 kohm at 0.75 of the area was fast (37.9 ns at tt, 62.0 ns at ss_cold) but rang at 10.9 bands at ss_lowrc_hot and 0.68 to 1.33 at the other corners, and 4.3 kohm at 0.65 left pm_cmfb at 46 deg. Drawn with 0.49 pF and 2.3 kohm, it gave pm_main 82.5 to 90.3 deg, pm_cmfb 64.0 to 75.6 deg and settle_diff 35.8 to 67.5 ns with no ring, but vod_at_release read -15.9 mV at tt, -25.7 mV at ss_hot and -18.2 mV at ss_cold against the 10 mV row.
    Likely cause, not traced in the waveforms: the equalizing switch opens before the gate clamps let go, so the outputs float for a moment while the gates are still held, and the folding nodes, which are not clamped and settle from their state under hold, pull the outputs through the capacitors. With the capacitors on the gates the outputs stay put until the gates move. Cascoding only the PMOS-gate capacitors left -7.3 mV at tt but -15.1 mV at ss_hot, and only the NMOS-gate ones -11.3 and -16.1 mV. Dropped.
 
 Smaller Miller capacitors on the output gates
-   Scratch configurations on the extracted netlist, at 0.8 of the area: with the 5.9 kohm resistor, settle_diff was 67.7 ns at ss_cold and 46.4 ns at ss_lowrc_hot, but ring_ratio reached 0.43 at ss_lowrc_hot. 7.3 kohm rang at 1.61 there and at 0.85 at ff_cold, and 3.3 kohm rang at 0.78 at ss_lowrc_hot with pm_cmfb at 54.5 deg. Drawn at 0.44 pF (14.76 um square) with 4.6 kohm (W = 1 um, L = 13 um), it rang at 0.57 of a band at ss_lowrc_hot, from a small turn of the output 2 ns after band entry in two of the three pulses, where the scratch run had read 0.04. On that extraction, 3.9 and 5.3 kohm read 0.17 and 0.15, and 0.85 and 0.9 of the full area with 4.6 kohm read 0.002 and 0.0001. Kept: 0.46 pF (15.2 um square, 0.85 of the old area) with 4.6 kohm. At nominal code (commit 36d0377) pm_main is 80.9 to 90.9 deg, pm_cmfb 62.1 to 75.8 deg, settle_diff 36.2 to 67.0 ns against 42.2 ns (ff_cold) to 77.1 ns (ss_cold) with the old capacitors and the new replicas, and ring_ratio at most 0.003. The target of 60 ns is missed at ss_cold (67.0 ns, of which 38.6 ns after hold falls), and pm_main stays above 75 deg, because every smaller capacitor tried either rang at ss_lowrc_hot or ff_cold or took pm_cmfb toward 55 deg first.
+   Scratch configurations on the extracted netlist, at 0.8 of the area: with the 5.9 kohm resistor, settle_diff was 67.7 ns at ss_cold and 46.4 ns at ss_lowrc_hot, but ring_ratio reached 0.43 at ss_lowrc_hot. 7.3 kohm rang at 1.61 there and at 0.85 at ff_cold, and 3.3 kohm rang at 0.78 at ss_lowrc_hot with pm_cmfb at 54.5 deg. Drawn at 0.44 pF (14.76 um square) with 4.6 kohm (W = 1 um, L = 13 um), it rang at 0.57 of a band at ss_lowrc_hot, from a small turn of the output 2 ns after band entry in two of the three pulses, where the scratch run had read 0.04. On that extraction, 3.9 and 5.3 kohm read 0.17 and 0.15, and 0.85 and 0.9 of the full area with 4.6 kohm read 0.002 and 0.0001. Kept: 0.46 pF (15.2 um square, 0.85 of the old area) with 4.6 kohm. With the former class-AB replicas (commit a96e3d5, nominal code) pm_main is 80.2 to 89.7 deg, pm_cmfb 61.4 to 75.3 deg, settle_diff 35.6 to 66.8 ns against 49.6 to 76.9 ns before, ring_ratio at most 0.009 and settle_diff at most 71.1 ns over the ss_cold mismatch samples. The target of 60 ns is missed at ss_cold (66.8 ns, of which 39.2 ns after hold falls), and pm_main stays above 75 deg, because every smaller capacitor tried either rang at ss_lowrc_hot or ff_cold or took pm_cmfb toward 55 deg first.
