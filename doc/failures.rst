@@ -394,4 +394,4 @@ Cascoded Miller compensation
    Likely cause, not traced in the waveforms: the equalizing switch opens before the gate clamps let go, so the outputs float for a moment while the gates are still held, and the folding nodes, which are not clamped and settle from their state under hold, pull the outputs through the capacitors. With the capacitors on the gates the outputs stay put until the gates move. Cascoding only the PMOS-gate capacitors left -7.3 mV at tt but -15.1 mV at ss_hot, and only the NMOS-gate ones -11.3 and -16.1 mV. Dropped.
 
 Smaller Miller capacitors on the output gates
-   Scratch configurations on the extracted netlist, at 0.8 of the area: with the 5.9 kohm resistor, settle_diff was 67.7 ns at ss_cold and 46.4 ns at ss_lowrc_hot, but ring_ratio reached 0.43 at ss_lowrc_hot. 7.3 kohm rang at 1.61 there and at 0.85 at ff_cold, and 3.3 kohm rang at 0.78 at ss_lowrc_hot with pm_cmfb at 54.5 deg. Drawn at 0.44 pF (14.76 um square) with 4.6 kohm (W = 1 um, L = 13 um), it rang at 0.57 of a band at ss_lowrc_hot, from a small turn of the output 2 ns after band entry in two of the three pulses, where the scratch run had read 0.04. On that extraction, 3.9 and 5.3 kohm read 0.17 and 0.15, and 0.85 and 0.9 of the full area with 4.6 kohm read 0.002 and 0.0001. Kept: 0.46 pF (15.2 um square, 0.85 of the old area) with 4.6 kohm. With the former class-AB replicas (commit a96e3d5, nominal code) pm_main is 80.2 to 89.7 deg, pm_cmfb 61.4 to 75.3 deg, settle_diff 35.6 to 66.8 ns against 49.6 to 76.9 ns before, ring_ratio at most 0.009 and settle_diff at most 71.1 ns over the ss_cold mismatch samples. The target of 60 ns is missed at ss_cold (66.8 ns, of which 39.2 ns after hold falls), and pm_main stays above 75 deg, because every smaller capacitor tried either rang at ss_lowrc_hot or ff_cold or took pm_cmfb toward 55 deg first.
+   Scratch configurations on the extracted netlist, at 0.8 of the area: with the 5.9 kohm resistor, settle_diff was 67.7 ns at ss_cold and 46.4 ns at ss_lowrc_hot, but ring_ratio reached 0.43 at ss_lowrc_hot. 7.3 kohm rang at 1.61 there and at 0.85 at ff_cold, and 3.3 kohm rang at 0.78 at ss_lowrc_hot with pm_cmfb at 54.5 deg. Drawn at 0.44 pF (14.76 um square) with 4.6 kohm (W = 1 um, L = 13 um), it rang at 0.57 of a band at ss_lowrc_hot, from a small turn of the output 2 ns after band entry in two of the three pulses, where the scratch run had read 0.04. On that extraction, 3.9 and 5.3 kohm read 0.17 and 0.15, and 0.85 and 0.9 of the full area with 4.6 kohm read 0.002 and 0.0001. Kept: 0.46 pF (15.2 um square, 0.85 of the old area) with 4.6 kohm. With the former class-AB replicas (commit a96e3d5, nominal code) pm_main is 80.2 to 89.7 deg, pm_cmfb 61.4 to 75.3 deg, settle_diff 35.6 to 66.8 ns against 42.0 to 76.9 ns before (commit ebe7e2c), ring_ratio at most 0.009 and settle_diff at most 71.1 ns over the ss_cold mismatch samples. The target of 60 ns is missed at ss_cold (66.8 ns, of which 39.2 ns after hold falls), and pm_main stays above 75 deg, because every smaller capacitor tried either rang at ss_lowrc_hot or ff_cold or took pm_cmfb toward 55 deg first.
