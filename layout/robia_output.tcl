@@ -86,7 +86,7 @@ set millers {
 }
 foreach {cap resistor x gate_net out_net} $millers {
     set side [expr {$x < 0 ? -1 : 1}]
-    device $cap sky130_fd_pr__cap_mim_m3_1 $x $miller_bottom w 16.5 l 16.5 mirror [expr {$side < 0}]
+    device $cap sky130_fd_pr__cap_mim_m3_1 $x $miller_bottom w 15.2 l 15.2 mirror [expr {$side < 0}]
     set bottom_x [expr {$x + $side * 3.0}]
     wire metal3 0.4 $bottom_x [expr {$miller_bottom + 0.5}] $bottom_x [dict get $upper $out_net]
     via2 $bottom_x [dict get $upper $out_net]
@@ -95,18 +95,20 @@ foreach {cap resistor x gate_net out_net} $millers {
     # the kit has no generator for a 1 um high-po resistor, so the 0.69 um one is drawn wider
     set resistor_x [expr {$x + $side * 11.71}]
     set info [device $resistor sky130_fd_pr__res_high_po_0p69 $resistor_x $miller_bottom \
-        w 1 l 17 wmin 1 wmax 1 guard 1 viagl 100 mirror [expr {$side > 0}]]
+        w 1 l 13 wmin 1 wmax 1 guard 1 viagl 100 mirror [expr {$side > 0}]]
     pin upper vss [dict get $info tie] [expr {$miller_bottom + 0.4}]
     pin upper $gate_net $resistor_x [expr {$miller_bottom + 1.9}]
 
-    # node end over the capacitor and down onto its top plate
+    # node end up beside the capacitor, over it and down onto its top plate
     set node_y [expr {[dict get $info top] - 1.9}]
+    set over_y [expr {$miller_bottom + 17.5}]
     set plate_x [expr {$x + $side * 6.0}]
     via1 $resistor_x $node_y
     via2 $resistor_x $node_y
     via3 $resistor_x $node_y
-    wire metal4 0.6 $resistor_x $node_y $plate_x $node_y
-    wire metal4 0.6 $plate_x [expr {$node_y + 0.3}] $plate_x [expr {$miller_bottom + 14.0}]
+    wire metal4 0.6 $resistor_x [expr {$node_y - 0.3}] $resistor_x [expr {$over_y + 0.3}]
+    wire metal4 0.6 $resistor_x $over_y $plate_x $over_y
+    wire metal4 0.6 $plate_x [expr {$over_y + 0.3}] $plate_x [expr {$miller_bottom + 12.25}]
 }
 
 tracks lower
