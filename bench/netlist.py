@@ -25,7 +25,7 @@ def logical_lines(text):
 
 
 def parse_subckts(text):
-    """Map each subcircuit name to (ports, instances), instances as (name, nets, cell)."""
+    """Map each subcircuit name to (ports, instances), instances as (name, nets, cell, parameters)."""
     subckts = {}
     current = None
     for line in logical_lines(text):
@@ -50,27 +50,32 @@ def parse_subckts(text):
             nodes = [w for w in words[1:] if "=" not in w]
             if len(nodes) < 2:
                 raise NetlistError("instance without nets or cell: %r" % line)
-            subckts[current][1].append((head, nodes[:-1], nodes[-1]))
+            parameters = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            subckts[current][1].append((head, nodes[:-1], nodes[-1], parameters))
     if current is not None:
         raise NetlistError("subcircuit %s is never closed" % current)
     return subckts
 
 
-def mos_devices(subckts, top, path):
-    """Every kit MOS below top, as (ngspice path, model, {terminal: top-level net})."""
+def mos_devices(subckts, top, path, parameters=False):
+    """Every kit MOS below top, as (ngspice path, model, {terminal: top-level net}).
+
+    With parameters, each also carries its instance parameters, as written.
+    """
     found = []
 
     def walk(cell, prefix, netmap):
         if cell not in subckts:
             raise NetlistError("cell %s is not defined" % cell)
         ports, instances = subckts[cell]
-        for name, nets, child in instances:
+        for name, nets, child, values in instances:
             resolved = [netmap.get(net, prefix + "." + net) for net in nets]
             if child.startswith(MOS_PREFIX):
                 if len(resolved) != 4:
                     raise NetlistError("%s.%s has %d terminals" % (prefix, name, len(resolved)))
                 terminals = dict(zip(("d", "g", "s", "b"), resolved))
-                found.append(("%s.%s" % (prefix, name), child, terminals))
+                device = ("%s.%s" % (prefix, name), child, terminals)
+                found.append(device + (values,) if parameters else device)
             elif child.startswith("sky130_fd_pr__"):
                 continue
             else:
@@ -84,6 +89,21 @@ def mos_devices(subckts, top, path):
 
     walk(top, path, {})
     return found
+
+
+def mos_size(parameters):
+    """W/L times the instance multiplier m; W is the total over the fingers, as the kit takes it."""
+    try:
+        width = float(parameters["w"])
+        length = float(parameters["l"])
+        multiplier = float(parameters.get("m", "1"))
+    except KeyError as error:
+        raise NetlistError("transistor without %s" % error)
+    except ValueError as error:
+        raise NetlistError("size that is not a plain number: %s" % error)
+    if width <= 0 or length <= 0 or multiplier <= 0:
+        raise NetlistError("size that is not positive: w=%g l=%g m=%g" % (width, length, multiplier))
+    return width / length * multiplier
 
 
 def levels_needed(netlist_text, levels, root):

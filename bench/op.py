@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Least saturation margin of the devices that carry the amplifier core's currents, held on."""
+"""Least saturation margin of the devices that carry the amplifier core's currents, held on, and the
+output stage's quiescent current against the class-AB stacks that set it."""
 
 import os
 import pathlib
@@ -8,13 +9,14 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from netlist import levels_needed as netlist_levels, mos_devices, parse_subckts  # noqa: E402
+from netlist import NetlistError, levels_needed as netlist_levels, mos_devices, mos_size, parse_subckts  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 LEVELS = ("spice/robia_core.spice", "spice/robia.spice")
 CONTROL = ("off", "on", "hold", "hold_b")
 CORE_LINES = ("in_nbias", "in_pbias", "in_ptail", "out_nbias", "out_pbias", "cm_nbias")
 VALUE = re.compile(r"^\s*(@\S+)\s*=\s*(\S+)\s*$")
+HALVES = ("p", "n")
 
 
 class MeasureError(RuntimeError):
@@ -57,6 +59,49 @@ def stack_devices(subckts):
     return chosen
 
 
+def class_ab_groups(subckts):
+    """The output devices of both halves, their class-AB stacks and floating pairs, by connection.
+
+    An extraction splits a device into fingers and renumbers them, so each role is the group of
+    instances with its gate and one channel net, as (path, model, W/L times m).
+    """
+    core, top = "xdut.xcore.", "xdut."
+    devices = [device for device in mos_devices(subckts, "robia", "xdut", parameters=True)
+               if device[0].startswith(core)]
+
+    def group(kind, gate, channel):
+        return [(path, model, mos_size(values)) for path, model, nets, values in devices
+                if kind in model and nets["g"] == gate and channel in (nets["d"], nets["s"])]
+
+    def diode_below(kind, line):
+        """The diode under the diode on a line, and the net between them."""
+        upper = [nets for _, model, nets, _ in devices
+                 if kind in model and nets["g"] == line and line in (nets["d"], nets["s"])]
+        between = {nets["s"] if nets["d"] == line else nets["d"] for nets in upper}
+        if len(between) != 1:
+            raise MeasureError("the %s diode on %s has %d nets below it, not one" % (kind, line, len(between)))
+        middle = between.pop()
+        return group(kind, line, line), group(kind, middle, middle)
+
+    groups = {}
+    groups["stack_upper_pmos"], groups["stack_pmos"] = diode_below("pfet", top + "out_pbias")
+    groups["stack_upper_nmos"], groups["stack_nmos"] = diode_below("nfet", top + "out_nbias")
+    for half in HALVES:
+        groups["output_pmos_" + half] = group("pfet", core + "pgate_" + half, top + "out" + half)
+        groups["output_nmos_" + half] = group("nfet", core + "ngate_" + half, top + "out" + half)
+        groups["float_pmos_" + half] = group("pfet", top + "out_pbias", core + "pgate_" + half)
+        groups["float_nmos_" + half] = group("nfet", top + "out_nbias", core + "pgate_" + half)
+    empty = sorted(role for role, members in groups.items() if not members)
+    if empty:
+        raise MeasureError("no device found for %s" % ", ".join(empty))
+    return groups
+
+
+# each output device against its stack device, each floating device against its replica
+DESIGN = {"output_pmos": "stack_pmos", "output_nmos": "stack_nmos",
+          "float_pmos": "stack_upper_pmos", "float_nmos": "stack_upper_nmos"}
+
+
 def device_vector(path, model, quantity):
     return "@m.%s.m%s[%s]" % (path, model, quantity)
 
@@ -65,10 +110,14 @@ def levels_needed(netlist_text):
     return netlist_levels(netlist_text, LEVELS, ROOT)
 
 
-def write_deck(directory, devices, header, netlist, shift, levels):
+def write_deck(directory, devices, groups, header, netlist, shift, levels, code=None):
     includes = "\n".join(".include %s" % (ROOT / level) for level in levels)
     prints = "\n".join("print %s %s" % (device_vector(p, m, "vds"), device_vector(p, m, "vdsat"))
                        for p, m in devices)
+    currents = sorted({(p, m) for members in groups.values() for p, m, _ in members})
+    prints += "\n" + "\n".join("print %s" % device_vector(p, m, "id") for p, m in currents)
+    # the bias code of a trimmed part, set after the fixture's default like the common mode
+    coded = "" if code is None else "\n.param bias_code=%d" % code
     deck = f"""robia op: saturation margin held on
 .include {header}
 .include {netlist}
@@ -78,7 +127,7 @@ def write_deck(directory, devices, header, netlist, shift, levels):
 
 * the input common mode of this run, set after the fixture's defaults so that no reset is needed
 .param vin_shift={shift}
-.param vcm={{vdd/2+vin_shift}}
+.param vcm={{vdd/2+vin_shift}}{coded}
 
 xdut vdd 0 inp inn outp outn pd bias_trim4 bias_trim3 bias_trim2 bias_trim1 bias_trim0
 + os_trim6 os_trim5 os_trim4 os_trim3 os_trim2 os_trim1 os_trim0 ibias_mon robia
@@ -137,7 +186,7 @@ def parse_inputs(log, shift, tolerance=5e-3):
     return wanted
 
 
-def parse_values(log, devices):
+def vector_values(log):
     values = {}
     for line in log.splitlines():
         match = VALUE.match(line)
@@ -146,6 +195,11 @@ def parse_values(log, devices):
                 values[match.group(1).lower()] = float(match.group(2))
             except ValueError:
                 raise MeasureError("unreadable value in %r" % line)
+    return values
+
+
+def parse_values(log, devices):
+    values = vector_values(log)
     margins = []
     for path, model in devices:
         try:
@@ -157,6 +211,86 @@ def parse_values(log, devices):
     return margins
 
 
+def parse_currents(log, groups):
+    """Each role's current, summed over its instances, and its summed W/L, as {role: (amperes, size)}."""
+    values = vector_values(log)
+    found = {}
+    for role, members in groups.items():
+        current = 0.0
+        for path, model, _ in members:
+            try:
+                current += abs(values[device_vector(path, model, "id")])
+            except KeyError:
+                raise MeasureError("no drain current printed for %s" % path)
+        found[role] = (current, sum(size for _, _, size in members))
+    return found
+
+
+def quiescent(currents):
+    """The output stage's current against its design value, as figures.
+
+    A device's design value is the current of its stack or replica device times their W/L ratio.
+    iq_ratio is the output device ratio farthest from 1, over both halves and both types.
+    """
+    missing = sorted({*DESIGN.values(), *("%s_%s" % (kind, half) for kind in DESIGN for half in HALVES)} - set(currents))
+    if missing:
+        raise MeasureError("no current for %s" % ", ".join(missing))
+
+    def with_design(role):
+        current, size = currents[role]
+        reference = DESIGN[role.rsplit("_", 1)[0]]
+        reference_current, reference_size = currents[reference]
+        if reference_current <= 0:
+            raise MeasureError("%s carries no current" % reference)
+        return current, reference_current * size / reference_size
+
+    figures = {}
+    for half in HALVES:
+        current, design = with_design("output_pmos_" + half)
+        figures["iq_out%s_ua" % half] = current * 1e6
+        figures["iq_design_out%s_ua" % half] = design * 1e6
+        for kind in ("output_pmos", "output_nmos", "float_pmos", "float_nmos"):
+            current, design = with_design("%s_%s" % (kind, half))
+            figures["%s_ratio_out%s" % (kind, half)] = current / design
+    figures["iq_out_ua"] = sum(figures["iq_out%s_ua" % half] for half in HALVES)
+    figures["iq_design_ua"] = sum(figures["iq_design_out%s_ua" % half] for half in HALVES)
+    ratios = [figures["%s_ratio_out%s" % (kind, half)] for half in HALVES for kind in ("output_pmos", "output_nmos")]
+    figures["iq_ratio"] = max(ratios, key=lambda value: abs(value - 1))
+    return figures
+
+
+def measure(directory, header, netlist, shift, code=None):
+    """Runs the operating point; the margins as (volts, device path) and the quiescent figures."""
+    text = pathlib.Path(netlist).read_text()
+    levels = levels_needed(text)
+    for level in levels:
+        text += "\n" + (ROOT / level).read_text()
+    try:
+        subckts = parse_subckts(text)
+        devices = stack_devices(subckts)
+        groups = class_ab_groups(subckts)
+    except NetlistError as error:
+        raise MeasureError(str(error))
+
+    deck = write_deck(directory, devices, groups, header, netlist, shift, levels, code)
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=directory)
+    (directory / "op.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "error" in run.stderr.lower():
+        raise MeasureError("ngspice failed, see %s" % (directory / "op.log"))
+
+    parse_hold(run.stdout)
+    parse_inputs(run.stdout, shift)
+    return parse_values(run.stdout, devices), quiescent(parse_currents(run.stdout, groups))
+
+
+def report(margins, figures):
+    worst, where = min(margins)
+    print("margin_mv = %.1f" % (worst * 1e3))
+    print("worst device: %s" % where)
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -166,27 +300,11 @@ def main():
         sys.exit("op: %s is not set" % error)
     shift = float(os.environ.get("SIGNOFF_VIN_SHIFT", "0"))
 
-    text = pathlib.Path(netlist).read_text()
-    levels = levels_needed(text)
-    for level in levels:
-        text += "\n" + (ROOT / level).read_text()
-    devices = stack_devices(parse_subckts(text))
-
-    deck = write_deck(directory, devices, header, netlist, shift, levels)
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=directory)
-    (directory / "op.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "error" in run.stderr.lower():
-        sys.exit("op: ngspice failed, see %s" % (directory / "op.log"))
-
     try:
-        parse_hold(run.stdout)
-        parse_inputs(run.stdout, shift)
-        margins = parse_values(run.stdout, devices)
+        margins, figures = measure(directory, header, netlist, shift)
     except MeasureError as error:
         sys.exit("op: %s" % error)
-    worst, where = min(margins)
-    print("margin_mv = %.1f" % (worst * 1e3))
-    print("worst device: %s" % where)
+    report(margins, figures)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Settling or loop margins of a part trimmed as production trims it.
+"""Settling, loop margins, operating point or supply current of a part trimmed as production trims it.
 
 python3 bench/trimmed.py settle   the settle deck at the picked bias code
 python3 bench/trimmed.py stab     the stab deck at the picked bias code
+python3 bench/trimmed.py op       the op bench's margins and output stage current at the picked bias code
+python3 bench/trimmed.py supply   the supply deck at the picked bias code
 
-The two are separate benches, so that the loop margins run only where their rows ask for them
-(the corners) and the settling runs over the mismatch samples too.
+Each is a bench of its own, so that every one runs only where its rows ask for it (the corners, the
+points of the headroom row, the mismatch samples of the settling rows).
 """
 
 import os
@@ -15,6 +17,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import op  # noqa: E402
 import trim  # noqa: E402
 from netlist import levels_needed  # noqa: E402
 from trim import SimulationError, robia_trim  # noqa: E402
@@ -28,6 +31,7 @@ MAY_FAIL = {"last", "lastc", "entry", "tzero", "tturn", "errext", "larrive_in_nb
 TRIM_VDD, TRIM_TEMP = 1.8, 27.0
 SETTLE = ("diff_ns", "cm_ns", "ring_ratio", "cm_error_mv", "vod_hold_mv", "line_share")
 STAB = ("pm_main_deg", "pm_cmfb_deg", "fc_main_mhz", "fc_cmfb_mhz")
+SUPPLY = ("idd_on_ua", "idd_off_ua")
 
 
 def pick_bias_code(folder, root, header, netlist):
@@ -97,14 +101,19 @@ def run_deck(folder, name, text, wanted):
     for line in log.splitlines():
         match = FIGURE.match(line.strip())
         if match and match.group(1) in wanted:
-            figures[match.group(1)] = float(match.group(2))
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"{deck.name}: unreadable {line.strip()!r}")
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise SimulationError(f"{deck.name} printed no {', '.join(missing)}")
     return figures
 
 
-DECKS = {"settle": ("bench/settle.sp", SETTLE), "stab": ("bench/stab.sp", STAB)}
+DECKS = {"settle": ("bench/settle.sp", SETTLE), "stab": ("bench/stab.sp", STAB),
+         "supply": ("bench/supply.sp", SUPPLY)}
+MODES = (*DECKS, "op")
 
 
 def main(which):
@@ -112,23 +121,30 @@ def main(which):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    bench, wanted = DECKS[which]
 
     bias = pick_bias_code(folder, root, header, netlist)
-    figures = run_deck(folder, which, coded_deck(root, bench, header, netlist, bias.code), wanted)
+    if which == "op":
+        shift = float(os.environ.get("SIGNOFF_VIN_SHIFT", "0"))
+        margins, figures = op.measure(folder, header, netlist, shift, bias.code)
+    else:
+        bench, wanted = DECKS[which]
+        figures = run_deck(folder, which, coded_deck(root, bench, header, netlist, bias.code), wanted)
 
     print(f"bias_code = {bias.code}")
     print(f"ibias_error_pct = {bias.error_pct:.3f}")
+    if which == "op":
+        op.report(margins, figures)
+        return
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in DECKS:
-        print(f"usage: trimmed.py {' | '.join(DECKS)}", file=sys.stderr)
+    if len(sys.argv) != 2 or sys.argv[1] not in MODES:
+        print(f"usage: trimmed.py {' | '.join(MODES)}", file=sys.stderr)
         sys.exit(2)
     try:
         main(sys.argv[1])
-    except (SimulationError, robia_trim.TrimError, OSError, KeyError) as failure:
+    except (SimulationError, op.MeasureError, robia_trim.TrimError, OSError, KeyError) as failure:
         print(f"trimmed bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
