@@ -12,7 +12,7 @@ set sizes {
     XM16 nfet_01v8_lvt 50    0.35 2 4 ntail          vg_n      fold_p
     XD1  nfet_01v8_lvt 6.25  0.35 1 1 vss            vss       vss
     XD2  nfet_01v8_lvt 6.25  0.35 1 1 vss            vss       vss
-    XM13 nfet_01v8     54    0.5  2 8 vss            in_nbias  ntail
+    XM13 nfet_01v8     36    0.5  2 8 vss            in_nbias  ntail
     XM23 nfet_01v8     32.8  0.75 2 4 vss            rep_gate  foldb_p
     XM24 nfet_01v8     32.8  0.75 2 4 vss            rep_gate  foldb_n
     XM25 nfet_01v8     16.8  0.5  2 4 vss            cm_ctrl   foldb_p
@@ -25,10 +25,10 @@ set sizes {
     XM34 nfet_01v8     16    0.15 1 4 ngate_p        hold_b    float_source_p
     XM35 nfet_01v8     16    0.15 1 4 ngate_n        hold_b    float_drain_n
     XM36 nfet_01v8     16    0.15 1 4 ngate_n        hold_b    float_source_n
-    XM1  nfet_01v8     33.75 0.5  1 10 vss            in_nbias  in_nbias
+    XM1  nfet_01v8     22.5  0.5  1 10 vss            in_nbias  in_nbias
     XM4  nfet_01v8     1     0.15 1 1 vss            off       in_nbias
     XM8  nfet_01v8     0.5   0.15 1 1 ncas_foot      ncas      ncas
-    XM9  nfet_01v8     16.875 0.5 1 5 vss            in_nbias  pcas
+    XM9  nfet_01v8     11.25 0.5  1 5 vss            in_nbias  pcas
     XM11 nfet_01v8     1     0.15 1 1 vss            off       ncas
     XM39 nfet_01v8     28.7  0.75 1 7 vss            rep_gate  rep_gate
     XM40 nfet_01v8     1     0.15 1 1 vss            off       rep_gate
@@ -40,21 +40,21 @@ set sizes {
     XD3  pfet_01v8_lvt 7.5   0.35 1 1 ptail          ptail     ptail
     XD4  pfet_01v8_lvt 7.5   0.35 1 1 ptail          ptail     ptail
     XM14 pfet_01v8     64    0.5  2 8 vdd            in_ptail  ptail
-    XM19 pfet_01v8     72    0.3  2 30 vdd            in_pbias  fold_p
-    XM20 pfet_01v8     72    0.3  2 30 vdd            in_pbias  fold_n
+    XM19 pfet_01v8     48    0.3  2 20 vdd            in_pbias  fold_p
+    XM20 pfet_01v8     48    0.3  2 20 vdd            in_pbias  fold_n
     XM21 pfet_01v8     60    0.15 2 4 fold_p         pcas      pgate_p
     XM22 pfet_01v8     60    0.15 2 4 fold_n         pcas      pgate_n
     XM29 pfet_01v8_lvt 42    0.35 2 3 pgate_p        out_pbias float_drain_p
     XM31 pfet_01v8_lvt 42    0.35 2 3 pgate_n        out_pbias float_drain_n
-    XM2  pfet_01v8     32.4  0.3  1 27 vdd            in_pbias  pdiode_foot
+    XM2  pfet_01v8     21.6  0.3  1 18 vdd            in_pbias  pdiode_foot
     XM3  pfet_01v8     40    0.5  1 10 vdd            in_ptail  in_ptail
     XM5  pfet_01v8     1     0.15 1 1 vdd            on        in_pbias
     XM6  pfet_01v8     1     0.15 1 1 vdd            on        in_ptail
-    XM7  pfet_01v8     9     0.3  1 5 vdd            in_pbias  ncas
-    XM10 pfet_01v8     6.2   0.3  1 1 vdd            pcas      pcas
+    XM7  pfet_01v8     6     0.3  1 5 vdd            in_pbias  ncas
+    XM10 pfet_01v8     5     0.3  1 1 vdd            pcas      pcas
     XM12 pfet_01v8     1     0.15 1 1 vdd            on        pcas
     XM43 pfet_01v8     60    0.15 1 8 pdiode_foot    in_ptail  in_pbias
-    XM37 pfet_01v8     36    0.3  1 30 vdd            in_pbias  rep_top
+    XM37 pfet_01v8     24    0.3  1 20 vdd            in_pbias  rep_top
     XM38 pfet_01v8     67.5  0.15 1 9 rep_top        in_ptail  rep_gate
     XM41 pfet_01v8     2     0.25 1 1 vdd            hold_b    hold_local
 }

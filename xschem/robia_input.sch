@@ -26,7 +26,7 @@ C {ipin.sym} -400 720 0 0 {name=p19 lab=hold_b}
 C {iopin.sym} -400 760 0 0 {name=p20 lab=foldb_p}
 C {iopin.sym} -400 800 0 0 {name=p21 lab=foldb_n}
 T {bias diodes and their off clamps} -40 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=33.75 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=22.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=in_nbias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {in_nbias diode, 40 uA, 2.25 um fingers} 70 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=M2 L=0.3 W=32.4 nf=27 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=M2 L=0.3 W=21.6 nf=18 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 1780 0 0 0 {name=l23 lab=on}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=vdd}
 T {clamp while off} 1870 -20 0 0 0.2 0.2 {}
 T {cascode gate bias} -40 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M7 L=0.3 W=9 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M7 L=0.3 W=6 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 720 190 0 1 {name=l33 lab=ncas_foot}
 C {lab_pin.sym} 720 250 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 700 220 0 0 {name=l35 lab=vss}
 T {lifts ncas with the bias current} 770 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 220 0 0 {name=M9 L=0.5 W=16.875 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1080 220 0 0 {name=M9 L=0.5 W=11.25 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 1100 250 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1060 220 0 0 {name=l38 lab=in_nbias}
 C {lab_pin.sym} 1100 220 0 1 {name=l39 lab=vss}
 T {pcas branch, 20 uA} 1150 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 220 0 0 {name=M10 L=0.3 W=6.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1440 220 0 0 {name=M10 L=0.3 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 340 660 0 0 {name=l50 lab=on}
 C {lab_pin.sym} 380 660 0 1 {name=l51 lab=vdd}
 T {clamp while off} 430 640 0 0 0.2 0.2 {}
 T {tails} -40 780 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=M13 L=0.5 W=54 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=M13 L=0.5 W=36 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 1060 1100 0 0 {name=l74 lab=vg_n}
 C {lab_pin.sym} 1100 1100 0 1 {name=l75 lab=ptail}
 T {p pair, well on common source} 1150 1080 0 0 0.2 0.2 {}
 T {top folding sources and cascodes} -40 1220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=M19 L=0.3 W=72 nf=60 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=M19 L=0.3 W=48 nf=40 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 20 1290 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} -20 1320 0 0 {name=l78 lab=in_pbias}
 C {lab_pin.sym} 20 1320 0 1 {name=l79 lab=vdd}
 T {90 uA, 1.5 x tail, 1.2 um fingers} 70 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1320 0 0 {name=M20 L=0.3 W=72 nf=60 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 360 1320 0 0 {name=M20 L=0.3 W=48 nf=40 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -375,7 +375,7 @@ C {lab_pin.sym} 20 2670 0 1 {name=l161 lab=in_pbias}
 C {lab_pin.sym} -20 2640 0 0 {name=l162 lab=in_ptail}
 C {lab_pin.sym} 20 2640 0 1 {name=l163 lab=vdd}
 T {holds m2 drain at fold level} 70 2620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 2640 0 0 {name=M37 L=0.3 W=36 nf=30 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 360 2640 0 0 {name=M37 L=0.3 W=24 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
