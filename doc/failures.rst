@@ -424,3 +424,26 @@ Cascoded Miller compensation
 
 Smaller Miller capacitors on the output gates
    Scratch configurations on the extracted netlist, at 0.8 of the area: with the 5.9 kohm resistor, settle_diff was 67.7 ns at ss_cold and 46.4 ns at ss_lowrc_hot, but ring_ratio reached 0.43 at ss_lowrc_hot. 7.3 kohm rang at 1.61 there and at 0.85 at ff_cold, and 3.3 kohm rang at 0.78 at ss_lowrc_hot with pm_cmfb at 54.5 deg. Drawn at 0.44 pF (14.76 um square) with 4.6 kohm (W = 1 um, L = 13 um), it rang at 0.57 of a band at ss_lowrc_hot, from a small turn of the output 2 ns after band entry in two of the three pulses, where the scratch run had read 0.04. On that extraction, 3.9 and 5.3 kohm read 0.17 and 0.15, and 0.85 and 0.9 of the full area with 4.6 kohm read 0.002 and 0.0001. Kept: 0.46 pF (15.2 um square, 0.85 of the old area) with 4.6 kohm. With the former class-AB replicas (commit a96e3d5, nominal code) pm_main is 80.2 to 89.7 deg, pm_cmfb 61.4 to 75.3 deg, settle_diff 35.6 to 66.8 ns against 42.0 to 76.9 ns before (commit ebe7e2c), ring_ratio at most 0.009 and settle_diff at most 71.1 ns over the ss_cold mismatch samples. The target of 60 ns is missed at ss_cold (66.8 ns, of which 39.2 ns after hold falls), and pm_main stays above 75 deg, because every smaller capacitor tried either rang at ss_lowrc_hot or ff_cold or took pm_cmfb toward 55 deg first.
+
+Folding stage headroom at the trimmed codes
+-------------------------------------------
+
+Figures in these entries come from ``signoff sim signoff/robia.toml trimmed_op op`` at the five corners, ``settle stab`` at tt, ss_cold and ss_lowrc_hot (all with ``--samples 0``), and a scratch configuration in build/ that includes signoff/robia.toml and adds ff at 125 C with 1.7 and 1.9 V and high resistors and capacitors, and 1.7 V with low ones, run with ``--at temp=125``. The starting point is commit cd38f40, where headroom_trimmed reads 83.4 mV at ff_cold, 125 C (the out_pbias stack diode of robia_output, with the top folding cascodes XM21 and XM22 at 85.4 mV), 94.6 mV at ss_cold and ss_hot, -40 C (the top folding sources XM19 and XM20, with the N tail XM13 close behind at the low end of the input common-mode range) and 96.0 mV at ss_lowrc_hot, -40 C. Schematic figures come from the op bench's deck run on the leaf netlists, with scratch sizes.
+
+pcas diode alone
+   The fold level sits at pcas plus the cascode's gate-source voltage, so the margin left to XM19 is the pcas diode's gate-source voltage less the cascode's. At 125 C the schematic needs that difference to be at least 0.288 V at ss and at most 0.259 V at ff, 1.7 V with high resistors and capacitors (bias code 7), so no single value serves both. The pcas diode (XM10, 5/0.3) was tried at L = 0.15 um (1 and 2 um wide), at L = 0.5 and 1 um (5 um wide) and at 10/0.3. Each moved the fold level by nearly the same amount at ss and at ff. At 10/0.3 the top cascodes at ff, 1.7 V, 125 C with high resistors and capacitors (bias code 16) went from 52.9 to 100.0 mV, but XM20 at ss_hot, 125 C fell from 102.8 to 50.7 mV. At L = 0.5 um XM20 there reached 192.5 mV and the cascodes fell to -37.3 mV. Both the diode and the cascode are standard PMOS and move with process together, while the output PMOS gate follows the LVT device and the output current. Dropped. A pcas made from an LVT replica of the output PMOS does not fit at ss, -40 C, where that replica (0.78 V) and the cascode (0.99 V) together need more than 1.7 V.
+
+Top folding sources at 72 um
+   XM19 and XM20 mirror in_pbias, so widening them alone raised the fold current by half and the outputs left their stacks (-404 mV of headroom at ff_cold, 125 C on the schematic). Dropped.
+
+in_pbias family 1.5 and 2 times wider
+   XM2, XM19, XM20, XM37 and XM7 were widened together to keep every ratio and lower the sources' saturation voltage. Twice as wide (schematic, pcas diode 7/0.3) gave XM19 106.1 mV at ss_cold, -40 C, but the CMFB bottom sources fell to 96.3 mV at ff_cold, -40 C and 99.1 mV at tt, -40 C. At 1.5 times (XM2 32.4 um, XM19 and XM20 72 um, XM37 36 um, XM7 9 um) with the pcas diode at 6.2/0.3, and with the in_nbias family also 1.5 times wider for the N tail (XM1 33.75 um, XM13 54 um, XM9 16.875 um), the extracted core (commit 24bc74d) kept every top folding device at 101.3 mV or more at every corner and point of headroom_trimmed, the N tail at 103.0 mV and the top cascodes at 102.4 mV at ff_cold, 125 C. At the ff, 125 C crossings the top cascodes went from 51.0 to 64.3 mV (1.7 V, high), 67.8 to 81.6 mV (1.9 V, high) and 96.9 to 114.2 mV (1.7 V, low) at code 16, and from 64.9 to 79.4 mV, 81.8 to 96.8 mV and 67.4 to 82.0 mV at the picked codes. The row stayed open at 83.4 mV at ff_cold, 125 C, on the out_pbias stack diode. The settling got worse, so the change was dropped. At ss_cold the ring ratio went from 0.00002 to 3.23 band widths, settle_cm from 47.3 to 75.3 ns (44.2 to 82.6 ns at the low end of the input common-mode range) and vod_at_release from -18.2 to 24.0 mV, and settle_cm at tt went from 28.7 to 38.0 ns. With the in_nbias family back at its old size, ss_cold still rang at 4.20 with settle_cm at 76.1 ns, so the in_pbias family causes it. Its 1.5 times larger gate area on a line fed by a fixed current is the likely cause, which was not confirmed. The sizes are back at those of cd38f40.
+
+N tail at the low end of the input common-mode range
+   With the top folding sources clear, XM13 is the next device at ss_cold, -40 C with the input common mode 0.125 V low (94.6 mV at the picked code with the in_pbias family widened, and 96.4 mV at code 16 on cd38f40, extracted). On the schematic the in_nbias family 1.2 times wider gave 3.9 mV more and 1.5 times wider gave 8.4 mV more. It was tried only together with the in_pbias family above and was dropped with it.
+
+Result
+   The three attempts above leave headroom_trimmed under 100 mV: 83.4 mV at ff_cold, 125 C on the out_pbias stack diode of robia_output, 85.4 mV there on the top folding cascodes, and 94.6 mV at ss_cold and ss_hot, -40 C on XM19 and XM20 (commit cd38f40). Both ends can reach 100 mV together only with a wider in_pbias family, which costs common-mode settling and the ring at ss_cold. It also needs a pcas that follows the output PMOS gate and fits in 1.7 V at ss, -40 C, which has not been found.
+
+Class-AB replicas at exact lengths, with robia_ref's bias-ready replicas
+   The floating pair at 0.35 um with XM9 and XM10 at 4/3 of it, and robia_ref's replicas of them (Mprep_bot, Mnrep_top) scaled with them at 7 um and 3 um fingers, raised line_share_at_release at ss_lowrc_hot to 0.907 and settled in 39.0 ns at tt and 62.7 ns at ss_cold, but two ss_cold mismatch samples failed: in one hold fell 0.3 ns after pd, in the other the output never entered its band (198.75 ns), with out_pbias held at 0.13 and 0.16 V. XM9 and XM10 at 4/3 of the floating pair at its own 0.42 um, with the same replicas in robia_ref, settled in 38.9 and 62.7 ns, but ss_cold sample 4 held no output at all (vod 2.8 mV held on), because out_pbias sat at 0.064 V and starved the stack. The op bench read the output stage at 0.54 of its design value at ss_cold and the floating PMOS at 2.37 times its replica's density, and -1.9 mV of headroom at ss_lowrc_hot (settle with 10 samples at tt and ss_cold, op at ss_cold and ss_lowrc_hot, on the tree of commit fd82989 with these sizes). The output stage is low mostly because the summing stage drives more current through the floating pair than its replica's share, so a replica of the right length alone does not restore it, and the denser replica that would needs more voltage than the out_pbias stack has at ss, -40 C and 1.7 V. Reverted to the former sizes. Not fixed.
