@@ -197,3 +197,38 @@ The Verilog-A model, the production-trim procedure and the planted faults were r
      - moderate
      - robia-trim reads the tester's bias and offset files and names the codes for the tester's next pass. The trim and trimmed benches write the same files and call the same function (robia_trim.trim_files).
      - tests/test_trim_files.py and tests/test_trim_command.py (known answers, both orders, garbled, missing and inconsistent files), rows offset_trimmed, bias_trimmed and the trimmed rows.
+
+Review of the drawn core's speed
+--------------------------------
+
+The drawn core was reviewed for speed against the states that ship: the nominal codes at every corner, the code that the trim picks on each part, and the mismatch samples. Each case below was shown by a run, and doc/failures.rst keeps the attempts behind each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The main loop was damped far beyond need, with pm_main of 88 to 96 deg and a ring ratio of at most 0.0003, because its Miller capacitors (0.54 pF with 6 kohm) were set against bias code 26 at ss, -40 C with low resistors and capacitors, a state that no trimmed part is in.
+     - serious
+     - Miller capacitors of 0.46 pF with 4.6 kohm on the output gates. Cascoded Miller capacitors into the folding nodes were tried and dropped, because they moved the outputs by up to 26 mV before hold fell. Smaller capacitors rang at ss_lowrc_hot and ff_cold or took pm_cmfb toward 55 deg first, so pm_main stays above 75 deg (doc/failures.rst, Compensation and class-AB replicas).
+     - goals on settle_diff and settle_diff_trimmed (60 ns). Rows ring, ring_trimmed, ring_mismatch, pm_main, pm_main_trimmed, pm_cmfb, pm_cmfb_trimmed and pm_main_end_codes (45 deg at bias codes 0 and 31). make cc_sweep (doc/cc_sweep.rst) and make crossings (doc/crossings.rst).
+   * - R21
+     - The replica of the floating PMOS in robia_output (XM9) is at L 0.35 um against 0.42 um for the device it copies, and the output stage's quiescent current is low.
+     - moderate
+     - Not fixed. Replicas at exact lengths left ss_cold mismatch samples with out_pbias at 0.06 to 0.16 V and no output, and the output stage is low mostly because the floating pair carries more than its replica's share of current (doc/failures.rst). The op bench now prints the output stage's current against its design value.
+     - rows output_stage_current, output_stage_ratio and their trimmed forms (printed). signoff/pending, class_ab_replicas.
+   * - R22
+     - idd_on and headroom were judged at the nominal code only, though every part ships trimmed.
+     - moderate
+     - The trimmed bench runs the op and supply benches at the picked code.
+     - rows headroom_trimmed (100 mV, every corner, both temperature ends and three input common modes) and idd_on_trimmed (printed, 1200 uA).
+   * - R23
+     - hold fell 15 to 28 ns after pd, a third of the budget at ss_cold, and the settle bench did not print it.
+     - moderate
+     - Followers on in_ptail and in_nbias driven by their own detectors, which fade as the lines near their thresholds, and a quarter more out_pbias sink current while hold is high.
+     - settle bench figure hold_ns at every corner and mismatch sample, with its known-answer cases in tests/test_settle_measures.py. Rows line_share_at_release and line_share_mismatch. The datasheet's power-up table.
