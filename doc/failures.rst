@@ -419,3 +419,23 @@ Miller capacitors with a series resistor to the output gates
 
 Cascoded Miller compensation, scratch configurations on the extracted netlist
    Each capacitor was moved from its output gate to the folding node that feeds that gate through its cascode (fold_p and fold_n for the PMOS gates, foldb_p and foldb_n for the NMOS gates), with its series resistor kept in the path. With about 1.0 kohm in series and full area, pm_main was 77 to 83 deg and pm_cmfb 59 to 67 deg, with settle_diff 42.0 ns at tt and 68.9 ns at ss_cold and no ring. At 0.6 of the area pm_cmfb fell to 38 to 51 deg. Only the PMOS-gate capacitors cascoded, with the NMOS-gate ones left on their gates through 6 kohm, gave pm_cmfb 67 to 76 deg at full area but 0.60 of a band of ring at ss_lowrc_hot with the cascoded capacitors at 0.6 of their area. The series resistor raises both margins: 1.7 kohm at 0.85 of the area gave pm_cmfb 57.6 deg at ss_lowrc_hot, and 1.0 kohm at 0.85 gave 53.0 deg with settle_diff 62.4 ns at ss_cold. 3.3 kohm at 0.75 of the area was fast (37.9 ns at tt, 62.0 ns at ss_cold) but rang at 10.9 bands at ss_lowrc_hot and 0.68 to 1.33 at the other corners, and 4.3 kohm at 0.65 left pm_cmfb at 46 deg. Kept: 0.49 pF (15.65 um square) in series with 2.3 kohm (W = 1 um, L = 6 um), which left pm_cmfb at 64 deg or more at every corner.
+
+Class-AB line sinks and sources
+-------------------------------
+
+Figures in this section come from ``signoff sim signoff/robia.toml op --samples 0 --at bias_code=0,16,31`` and ``signoff sim signoff/robia.toml settle --corner tt,ss_cold --samples 0``. A sink or source margin is Vds - Vdsat of Mout_pbias or Mout_nbias, the least over the three input common-mode points of the op bench. The op bench sets the temperature itself, so ss_hot and ss_cold read the same there.
+
+out_pbias sinks in triode at high bias codes
+   At code 31 at ss_lowrc_hot, 125 C, the sinks sat at -202 mV and the floating PMOS at -317 mV (commit ec9e538). A run of the bench's deck by hand showed the sinks carrying 90.5 uA against 29.0 uA in Mpsink_ref, three times its current where twice is designed, with out_pbias at 21 mV. Cause: the 3/0.5 cascode Mpsink_cas needs about 0.7 V of gate-source voltage at that current, so it held the drain of Mpsink_ref near 13 mV instead of at the replica line (0.185 V at prep_bot). Mpsink_ref then ran in triode and drove psink_gate high. Fix: Mpsink_cas at 6/0.25, four times the W/L at the same gate area (commit beb70b9). At code 31 at ss_lowrc_hot, 125 C the sinks now keep 97 mV and carry 64.3 uA in the stack against 90.7 uA before, and the floating PMOS reads -156 mV. At nominal code the floating PMOS at ss_lowrc_hot, 125 C rises from 13.6 to 29.7 mV, the least margin at ff_cold, 125 C falls from 105.1 to 104.4 mV at XM9, and tt and ss are unchanged within 0.1 mV. At the other codes and corners the sinks gain 0 to 16 mV and the sources do not move, settle_diff, settle_cm and hold_ns at tt and ss_cold move by less than 0.07 ns at every point of the settle bench, and line_share_at_release reads 0.974 at tt against 0.976.
+
+Shorter sinks, and shorter sources on a cascoded diode
+   The sinks and their mirror at L = 0.35 um, with the sources and their diode at 16/0.35 and a 6/0.5 LVT cascode from nrep_mid holding the diode's drain at the out_nbias replica level (scratch change on commit ec9e538, op bench at ss_cold and ss_lowrc_hot). The sinks gained only 2 to 4 mV at -40 C, where they run in weak inversion at a Vdsat of 40 to 50 mV, and still read -159 mV at code 31 at ss_lowrc_hot, 125 C. The cascode removed the drain-voltage error of the source mirror, so the out_nbias stack carried 15.2 uA instead of 13.0 uA at ss, -40 C, but at code 31 at ss_lowrc_hot it left the diode in triode as Mpsink_cas did, and the stack carried 59.4 uA (29.7 uA before) at -40 C and 74.2 uA (52.3 uA) at 125 C, with the sources at -5 and -11 mV. The floating PMOS at nominal code fell to 3 mV. Dropped.
+
+Sink cascode at 12/0.5 and 24/0.5
+   At 12/0.5 (commit 8383e75) the sinks kept 127 mV and the floating PMOS -128 mV at code 31 at ss_lowrc_hot, 125 C, and the floating PMOS read 37.6 mV at nominal code there. 24/0.5 added only 2 to 9 mV, and 6/0.15 left the sinks at 95 mV against 97 mV at 6/0.25. With 12/0.5, out_pbias arrived late, at 0.650 to 0.663 V at hold's release in the three pulses at tt against 0.606 to 0.614 V before, with final values of 0.589 and 0.584 V. line_share_at_release fell from 0.976 to 0.939 at tt. The cause was not isolated. The 12/0.5 device puts four times the earlier gate area on prep_mid, which 6/0.25 does not, and 6/0.25 left out_pbias on time. Not kept.
+
+Fixed and code-scaled parts of the sink current
+   Not simulated. A part of the sink current taken from vn, the untrimmed reference, would lower the stack current at high codes. The untrimmed reference carries about 1.7 times nominal at ss_lowrc_hot, where the trim picks code 3, so with half of the sink current from vn the trimmed part there would run its out_pbias stack a third above the floating pair's current, where headroom_trimmed reads 102.7 mV. Not built.
+
+Lines at code 31 at ss_lowrc_hot and sinks at -40 C
+   Not fixed. At code 31 at ss_lowrc_hot, 125 C the out_nbias stack carries 52.3 uA against 27.9 uA at tt and code 16, and the two-diode stacks of robia_output do not fit in 1.7 V at that current. At 125 C the floating PMOS reads -156 mV and the floating NMOS 16 mV at mid common mode, and the out_nbias sources keep 56 mV at a Vdsat of 0.21 V. At -40 C the sinks read -6 mV at code 31 and 44 mV at code 16, and at ss, -40 C 64 mV at code 31. At -40 C the sinks run in weak inversion, so a wider or shorter sink gains little, and out_pbias itself sits only 40 to 110 mV above vss. The margin could only come from a lower stack current or a smaller stack.
