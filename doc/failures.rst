@@ -426,7 +426,7 @@ Class-AB line sinks and sources
 Figures in this section come from ``signoff sim signoff/robia.toml op --samples 0 --at bias_code=0,16,31`` and ``signoff sim signoff/robia.toml settle --corner tt,ss_cold --samples 0``. A sink or source margin is Vds - Vdsat of Mout_pbias or Mout_nbias, the least over the three input common-mode points of the op bench. The op bench sets the temperature itself, so ss_hot and ss_cold read the same there.
 
 out_pbias sinks in triode at high bias codes
-   At code 31 at ss_lowrc_hot, 125 C, the sinks sat at -202 mV and the floating PMOS at -317 mV (commit ec9e538). A run of the bench's deck by hand showed the sinks carrying 90.5 uA against 29.0 uA in Mpsink_ref, three times its current where twice is designed, with out_pbias at 21 mV. Cause: the 3/0.5 cascode Mpsink_cas needs about 0.7 V of gate-source voltage at that current, so it held the drain of Mpsink_ref near 13 mV instead of at the replica line (0.185 V at prep_bot). Mpsink_ref then ran in triode and drove psink_gate high. Fix: Mpsink_cas at 6/0.25, four times the W/L at the same gate area (commit beb70b9). At code 31 at ss_lowrc_hot, 125 C the sinks now keep 97 mV and carry 64.3 uA in the stack against 90.7 uA before, and the floating PMOS reads -156 mV. At nominal code the floating PMOS at ss_lowrc_hot, 125 C rises from 13.6 to 29.7 mV, the least margin at ff_cold, 125 C falls from 105.1 to 104.4 mV at XM9, and tt and ss are unchanged within 0.1 mV. At the other codes and corners the sinks gain 0 to 16 mV and the sources do not move, settle_diff, settle_cm and hold_ns at tt and ss_cold move by less than 0.07 ns at every point of the settle bench, and line_share_at_release reads 0.974 at tt against 0.976.
+   At code 31 at ss_lowrc_hot, 125 C, the sinks sat at -202 mV and the floating PMOS at -317 mV (commit ec9e538). A run of the bench's deck by hand showed the sinks carrying 90.5 uA against 29.0 uA in Mpsink_ref, three times its current where twice is designed, with out_pbias at 21 mV. Cause: the 3/0.5 cascode Mpsink_cas needs about 0.7 V of gate-source voltage at that current, so it held the drain of Mpsink_ref near 13 mV instead of at the replica line (0.185 V at prep_bot). Mpsink_ref then ran in triode and drove psink_gate high. Fix: Mpsink_cas at 6/0.25, four times the W/L at the same gate area (commit beb70b9). At code 31 at ss_lowrc_hot, 125 C the sinks now keep 97 mV and carry 64.3 uA in the stack against 90.7 uA before, and the floating PMOS reads -156 mV. At nominal code the floating PMOS at ss_lowrc_hot, 125 C rises from 13.6 to 29.7 mV, the least margin at ff_cold, 125 C falls from 105.1 to 104.4 mV at XM9, and tt and ss are unchanged within 0.1 mV. At the other codes and corners the sinks gain 0 to 16 mV and the sources do not move, settle_diff, settle_cm and hold_ns at tt and ss_cold move by less than 0.07 ns at every point of the settle bench, and line_share_at_release reads 0.974 at tt against 0.976. The trimmed part at ss_lowrc_hot (code 3) reads 95.9 mV in headroom_trimmed against 96.0 mV, at the top folding sources, and its output stage carries 224.0 uA against 226.5 uA (``signoff sim signoff/robia.toml trimmed_op --corner ss_lowrc_hot --samples 0``).
 
 Shorter sinks, and shorter sources on a cascoded diode
    The sinks and their mirror at L = 0.35 um, with the sources and their diode at 16/0.35 and a 6/0.5 LVT cascode from nrep_mid holding the diode's drain at the out_nbias replica level (scratch change on commit ec9e538, op bench at ss_cold and ss_lowrc_hot). The sinks gained only 2 to 4 mV at -40 C, where they run in weak inversion at a Vdsat of 40 to 50 mV, and still read -159 mV at code 31 at ss_lowrc_hot, 125 C. The cascode removed the drain-voltage error of the source mirror, so the out_nbias stack carried 15.2 uA instead of 13.0 uA at ss, -40 C, but at code 31 at ss_lowrc_hot it left the diode in triode as Mpsink_cas did, and the stack carried 59.4 uA (29.7 uA before) at -40 C and 74.2 uA (52.3 uA) at 125 C, with the sources at -5 and -11 mV. The floating PMOS at nominal code fell to 3 mV. Dropped.
