@@ -425,6 +425,9 @@ Cascoded Miller compensation
 Smaller Miller capacitors on the output gates
    Scratch configurations on the extracted netlist, at 0.8 of the area: with the 5.9 kohm resistor, settle_diff was 67.7 ns at ss_cold and 46.4 ns at ss_lowrc_hot, but ring_ratio reached 0.43 at ss_lowrc_hot. 7.3 kohm rang at 1.61 there and at 0.85 at ff_cold, and 3.3 kohm rang at 0.78 at ss_lowrc_hot with pm_cmfb at 54.5 deg. Drawn at 0.44 pF (14.76 um square) with 4.6 kohm (W = 1 um, L = 13 um), it rang at 0.57 of a band at ss_lowrc_hot, from a small turn of the output 2 ns after band entry in two of the three pulses, where the scratch run had read 0.04. On that extraction, 3.9 and 5.3 kohm read 0.17 and 0.15, and 0.85 and 0.9 of the full area with 4.6 kohm read 0.002 and 0.0001. Kept: 0.46 pF (15.2 um square, 0.85 of the old area) with 4.6 kohm. With the former class-AB replicas (commit a96e3d5, nominal code) pm_main is 80.2 to 89.7 deg, pm_cmfb 61.4 to 75.3 deg, settle_diff 35.6 to 66.8 ns against 42.0 to 76.9 ns before (commit ebe7e2c), ring_ratio at most 0.009 and settle_diff at most 71.1 ns over the ss_cold mismatch samples. The target of 60 ns is missed at ss_cold (66.8 ns, of which 39.2 ns after hold falls), and pm_main stays above 75 deg, because every smaller capacitor tried either rang at ss_lowrc_hot or ff_cold or took pm_cmfb toward 55 deg first.
 
+Class-AB replicas at exact lengths, with robia_ref's bias-ready replicas
+   The floating pair at 0.35 um with XM9 and XM10 at 4/3 of it, and robia_ref's replicas of them (Mprep_bot, Mnrep_top) scaled with them at 7 um and 3 um fingers, raised line_share_at_release at ss_lowrc_hot to 0.907 and settled in 39.0 ns at tt and 62.7 ns at ss_cold, but two ss_cold mismatch samples failed: in one hold fell 0.3 ns after pd, in the other the output never entered its band (198.75 ns), with out_pbias held at 0.13 and 0.16 V. XM9 and XM10 at 4/3 of the floating pair at its own 0.42 um, with the same replicas in robia_ref, settled in 38.9 and 62.7 ns, but ss_cold sample 4 held no output at all (vod 2.8 mV held on), because out_pbias sat at 0.064 V and starved the stack. The op bench read the output stage at 0.54 of its design value at ss_cold and the floating PMOS at 2.37 times its replica's density, and -1.9 mV of headroom at ss_lowrc_hot (settle with 10 samples at tt and ss_cold, op at ss_cold and ss_lowrc_hot, on the tree of commit fd82989 with these sizes). The output stage is low mostly because the summing stage drives more current through the floating pair than its replica's share, so a replica of the right length alone does not restore it, and the denser replica that would needs more voltage than the out_pbias stack has at ss, -40 C and 1.7 V. Reverted to the former sizes. Not fixed.
+
 Folding stage headroom at the trimmed codes
 -------------------------------------------
 
@@ -445,5 +448,22 @@ N tail at the low end of the input common-mode range
 Result
    The three attempts above leave headroom_trimmed under 100 mV: 83.4 mV at ff_cold, 125 C on the out_pbias stack diode of robia_output, 85.4 mV there on the top folding cascodes, and 94.6 mV at ss_cold and ss_hot, -40 C on XM19 and XM20 (commit cd38f40). Both ends can reach 100 mV together only with a wider in_pbias family, which costs common-mode settling and the ring at ss_cold. It also needs a pcas that follows the output PMOS gate and fits in 1.7 V at ss, -40 C, which has not been found.
 
-Class-AB replicas at exact lengths, with robia_ref's bias-ready replicas
-   The floating pair at 0.35 um with XM9 and XM10 at 4/3 of it, and robia_ref's replicas of them (Mprep_bot, Mnrep_top) scaled with them at 7 um and 3 um fingers, raised line_share_at_release at ss_lowrc_hot to 0.907 and settled in 39.0 ns at tt and 62.7 ns at ss_cold, but two ss_cold mismatch samples failed: in one hold fell 0.3 ns after pd, in the other the output never entered its band (198.75 ns), with out_pbias held at 0.13 and 0.16 V. XM9 and XM10 at 4/3 of the floating pair at its own 0.42 um, with the same replicas in robia_ref, settled in 38.9 and 62.7 ns, but ss_cold sample 4 held no output at all (vod 2.8 mV held on), because out_pbias sat at 0.064 V and starved the stack. The op bench read the output stage at 0.54 of its design value at ss_cold and the floating PMOS at 2.37 times its replica's density, and -1.9 mV of headroom at ss_lowrc_hot (settle with 10 samples at tt and ss_cold, op at ss_cold and ss_lowrc_hot, on the tree of commit fd82989 with these sizes). The output stage is low mostly because the summing stage drives more current through the floating pair than its replica's share, so a replica of the right length alone does not restore it, and the denser replica that would needs more voltage than the out_pbias stack has at ss, -40 C and 1.7 V. Reverted to the former sizes. Not fixed.
+Class-AB line sinks and sources
+-------------------------------
+
+Figures in this section come from ``signoff sim signoff/robia.toml op --samples 0 --at bias_code=0,16,31`` and ``signoff sim signoff/robia.toml settle --corner tt,ss_cold --samples 0``. A sink or source margin is Vds - Vdsat of Mout_pbias or Mout_nbias, the least over the three input common-mode points of the op bench. The op bench sets the temperature itself, so ss_hot and ss_cold read the same there.
+
+out_pbias sinks in triode at high bias codes
+   At code 31 at ss_lowrc_hot, 125 C, the sinks sat at -202 mV and the floating PMOS at -317 mV (commit ec9e538). A run of the bench's deck by hand showed the sinks carrying 90.5 uA against 29.0 uA in Mpsink_ref, three times its current where twice is designed, with out_pbias at 21 mV. Cause: the 3/0.5 cascode Mpsink_cas needs about 0.7 V of gate-source voltage at that current, so it held the drain of Mpsink_ref near 13 mV instead of at the replica line (0.185 V at prep_bot). Mpsink_ref then ran in triode and drove psink_gate high. Fix: Mpsink_cas at 6/0.25, four times the W/L at the same gate area (commit beb70b9). At code 31 at ss_lowrc_hot, 125 C the sinks now keep 97 mV and carry 64.3 uA in the stack against 90.7 uA before, and the floating PMOS reads -156 mV. At nominal code the floating PMOS at ss_lowrc_hot, 125 C rises from 13.6 to 29.7 mV, the least margin at ff_cold, 125 C falls from 105.1 to 104.4 mV at XM9, and tt and ss are unchanged within 0.1 mV. At the other codes and corners the sinks gain 0 to 16 mV and the sources do not move, settle_diff, settle_cm and hold_ns at tt and ss_cold move by less than 0.07 ns at every point of the settle bench, and line_share_at_release reads 0.974 at tt against 0.976. The trimmed part at ss_lowrc_hot (code 3) reads 95.9 mV in headroom_trimmed against 96.0 mV, at the top folding sources, and its output stage carries 224.0 uA against 226.5 uA (``signoff sim signoff/robia.toml trimmed_op --corner ss_lowrc_hot --samples 0``).
+
+Shorter sinks, and shorter sources on a cascoded diode
+   The sinks and their mirror at L = 0.35 um, with the sources and their diode at 16/0.35 and a 6/0.5 LVT cascode from nrep_mid holding the diode's drain at the out_nbias replica level (scratch change on commit ec9e538, op bench at ss_cold and ss_lowrc_hot). The sinks gained only 2 to 4 mV at -40 C, where they run in weak inversion at a Vdsat of 40 to 50 mV, and still read -159 mV at code 31 at ss_lowrc_hot, 125 C. The cascode removed the drain-voltage error of the source mirror, so the out_nbias stack carried 15.2 uA instead of 13.0 uA at ss, -40 C, but at code 31 at ss_lowrc_hot it left the diode in triode as Mpsink_cas did, and the stack carried 59.4 uA (29.7 uA before) at -40 C and 74.2 uA (52.3 uA) at 125 C, with the sources at -5 and -11 mV. The floating PMOS at nominal code fell to 3 mV. Dropped.
+
+Sink cascode at 12/0.5 and 24/0.5
+   At 12/0.5 (commit 8383e75) the sinks kept 127 mV and the floating PMOS -128 mV at code 31 at ss_lowrc_hot, 125 C, and the floating PMOS read 37.6 mV at nominal code there. 24/0.5 added only 2 to 9 mV, and 6/0.15 left the sinks at 95 mV against 97 mV at 6/0.25. With 12/0.5, out_pbias arrived late, at 0.650 to 0.663 V at hold's release in the three pulses at tt against 0.606 to 0.614 V before, with final values of 0.589 and 0.584 V. line_share_at_release fell from 0.976 to 0.939 at tt. The cause was not isolated. The 12/0.5 device puts four times the earlier gate area on prep_mid, which 6/0.25 does not, and 6/0.25 left out_pbias on time. Not kept.
+
+Fixed and code-scaled parts of the sink current
+   Not simulated. A part of the sink current taken from vn, the untrimmed reference, would lower the stack current at high codes. The untrimmed reference carries about 1.7 times nominal at ss_lowrc_hot, where the trim picks code 3, so with half of the sink current from vn the trimmed part there would run its out_pbias stack a third above the floating pair's current, where headroom_trimmed reads 102.7 mV. Not built.
+
+Lines at code 31 at ss_lowrc_hot and sinks at -40 C
+   Not fixed. At code 31 at ss_lowrc_hot, 125 C the out_nbias stack carries 52.3 uA against 27.9 uA at tt and code 16, and the two-diode stacks of robia_output do not fit in 1.7 V at that current. At 125 C the floating PMOS reads -156 mV and the floating NMOS 16 mV at mid common mode, and the out_nbias sources keep 56 mV at a Vdsat of 0.21 V. At -40 C the sinks read -6 mV at code 31 and 44 mV at code 16, and at ss, -40 C 64 mV at code 31. At -40 C the sinks run in weak inversion, so a wider or shorter sink gains little, and out_pbias itself sits only 40 to 110 mV above vss. The margin could only come from a lower stack current or a smaller stack.
