@@ -94,14 +94,14 @@ Every mirror family is built from equal fingers: 2.25 um for in_nbias (XM1, XM9,
 
 The 2/3 replica ratios hold against the floating pair of robia_input, whose PMOS is drawn as six 7 um fingers and its NMOS as six 3 um fingers, each in two instances of three. The outn half is the mirror image of the outp half. The bias stacks, the header inverter and the output equalizing switches sit between the two halves. The output PMOS has six 3.6 um fingers like its replica XM8, and the headers twelve 8.35 um fingers like the two of XM7.
 
-The four Miller capacitors (16.5 x 16.5 um) stand above the upper channel, mirror images about the axis, each with its series resistor (XR1 to XR4, 1 x 17 um) on its outer side. A resistor joins its output gate track at its lower end, and its upper end reaches the top plate of its capacitor on metal4. The kit's generators draw high-po resistors only in the five standard widths, so the 1 um units are drawn by the 0.69 um generator with its width limits set to 1 um. Magic extracts them as res_high_po of W = 1 um. The device table at the top of layout/robia_output.tcl sets every size, so the cell follows the schematic when its sizes change.
+The four Miller capacitors (15.2 x 15.2 um) stand above the upper channel, mirror images about the axis, each with its series resistor (XR1 to XR4, 1 x 13 um) on its outer side. A resistor joins its output gate track at its lower end, and its upper end reaches the top plate of its capacitor on metal4. The kit's generators draw high-po resistors only in the five standard widths, so the 1 um units are drawn by the 0.69 um generator with its width limits set to 1 um. Magic extracts them as res_high_po of W = 1 um. The device table at the top of layout/robia_output.tcl sets every size, so the cell follows the schematic when its sizes change.
 
 ## Results
 
 | Cell | Size (um) | Area (um²) | DRC | LVS | Wiring capacitance |
 |---|---|---|---|---|---|
 | robia_cmfb | 76.8 x 53.7 | 4126 | no errors | match | |
-| robia_output | 109.2 x 61.7 | 6736 | no errors | match | |
+| robia_output | 109.2 x 57.8 | 6306 | no errors | match | |
 | robia_input | 226.3 x 68.0 | 15398 | no errors | match | |
 | robia_core | 244.8 x 187.5 | 45892 | no errors | match | 2379 fF |
 
@@ -109,15 +109,15 @@ The leaf rows come from `signoff run --only drc,lvs` on a scratch configuration 
 
 | Net | Wiring capacitance (fF) |
 |---|---|
-| pgate_p, pgate_n | 122.3, 121.5 |
-| ngate_p, ngate_n | 74.7, 76.5 |
-| miller_pgate_p, miller_pgate_n | 28.1, 28.1 |
-| miller_ngate_p, miller_ngate_n | 28.3, 28.3 |
+| pgate_p, pgate_n | 121.6, 120.8 |
+| ngate_p, ngate_n | 73.8, 75.6 |
+| miller_pgate_p, miller_pgate_n | 24.3, 24.3 |
+| miller_ngate_p, miller_ngate_n | 24.3, 24.3 |
 | fold_p, fold_n | 76.1, 83.7 |
 | foldb_p, foldb_n | 59.8, 64.4 |
-| outp, outn | 96.6, 94.6 |
+| outp, outn | 87.4, 85.4 |
 | vg_p, vg_n | 20.0, 20.6 |
-| out_nbias, out_pbias | 103.6, 122.9 |
+| out_nbias, out_pbias | 101.8, 121.2 |
 | rep_gate | 99.8 |
 | cm_ctrl | 67.4 |
 
