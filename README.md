@@ -50,7 +50,7 @@ The input common-mode range is vdd/2 - 0.125 V to vdd/2 + 0.125 V. Over it the v
 
 ## Layout
 
-robia_core is drawn by Magic Tcl scripts in layout/, one for each leaf and layout/robia_core.tcl, which places the three leaves on a common vertical axis and wires them. Every device comes from the kit's generators in Magic's sky130 Tcl, and the wiring is plain paint. The N and P input pairs are common-centroid (ABBA, with dummies at the row ends), the folding sources, cascodes and floating pairs are interdigitated per side, and the Miller capacitors, their series resistors and the CMFB sense resistors are mirror images about the axis. A guard ring surrounds each device and the input stage, and the core carries its own substrate and well taps. The schematics give each device the fingers that are drawn. `make layout` writes build/layout/robia_core.gds, and signoff/robia_core.toml checks it (zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against the schematics, capacitance-only extraction). The core measures 244.8 um by 187.5 um (45892 um2).
+robia_core is drawn by Magic Tcl scripts in layout/, one for each leaf and layout/robia_core.tcl, which places the three leaves on a common vertical axis and wires them. Every device comes from the kit's generators in Magic's sky130 Tcl, and the wiring is plain paint. The N and P input pairs are common-centroid (ABBA, with dummies at the row ends), the folding sources, cascodes and floating pairs are interdigitated per side, and the Miller capacitors, their series resistors and the CMFB sense resistors are mirror images about the axis. A guard ring surrounds each device and the input stage, and the core carries its own substrate and well taps. The schematics give each device the fingers that are drawn. `make layout` writes build/layout/robia_core.gds, and signoff/robia_core.toml checks it (zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against the schematics, capacitance-only extraction). The core measures 244.8 um by 183.5 um (44913 um2).
 
 ![robia_core layout](doc/robia_core_layout.png)
 

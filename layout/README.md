@@ -103,9 +103,9 @@ The four Miller capacitors (15.2 x 15.2 um) stand above the upper channel, mirro
 | robia_cmfb | 76.8 x 53.7 | 4126 | no errors | match | |
 | robia_output | 109.2 x 57.8 | 6306 | no errors | match | |
 | robia_input | 226.3 x 68.0 | 15398 | no errors | match | |
-| robia_core | 244.8 x 187.5 | 45892 | no errors | match | 2379 fF |
+| robia_core | 244.8 x 183.5 | 44913 | no errors | match | 2353 fF |
 
-The leaf rows come from `signoff run --only drc,lvs` on a scratch configuration that lists each leaf alone, and the robia_core row from `signoff run signoff/robia_core.toml` and `signoff extract signoff/robia_core.toml robia_core` on the committed scripts and schematics. DRC covers the kit's KLayout deck and Magic's full rules. Density and antenna rules are not run on these cells. The wiring capacitance is the total that `signoff extract` finds in robia_core, coupling included.
+The leaf rows come from `signoff run --only drc,lvs` on a scratch configuration that lists each leaf alone, except the size of robia_output, which is the outline that layout/robia_output.tcl writes with its 0.46 pF Miller capacitors (commit fd82989). The robia_core row and the net table below come from `signoff run signoff/robia_core.toml` and `signoff extract signoff/robia_core.toml robia_core` on the committed scripts and schematics. DRC covers the kit's KLayout deck and Magic's full rules. Density and antenna rules are not run on these cells. The wiring capacitance is the total that `signoff extract` finds in robia_core, coupling included.
 
 | Net | Wiring capacitance (fF) |
 |---|---|
