@@ -69,6 +69,8 @@ unit = "band"
 
 
 def main():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
     results = {}
     for scale in SCALES:
         folder = scaled_netlists(scale)
@@ -89,7 +91,7 @@ def main():
     out = ["Miller capacitor sweep", "======================", "",
            "The Miller capacitors of robia_output were scaled by 0.9, 1.0 and 1.1 in area, and the settle and stab "
            "benches were run at ss_hot and ff_cold on the schematic, once, outside CI, by ``make cc_sweep`` "
-           f"(bench/cc_sweep.py, which writes this file). Run of {datetime.date.today().isoformat()}, "
+           f"(bench/cc_sweep.py, which writes this file). Run of {datetime.date.today().isoformat()} on commit {commit}, "
            "nominal codes, input common mode at mid-supply, no mismatch samples.", "",
            ".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Corner"]
     out += [f"     - Cc x {scale:g}" for scale in SCALES]
