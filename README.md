@@ -128,7 +128,7 @@ robia_core alone (`signoff run signoff/robia_core.toml` on commit 4a0f0c1 (2026-
 
 <!-- end generated: core -->
 
-doc/crossings.rst records one run of `make crossings` on commit c1aabae (5.6 minutes on eight cores). Its 28 misses are line_share_at_release at two crossings (0.763 at ff, 1.7 V, 125 C with low resistors and capacitors, the case of the row line_share_ff_hot, and 0.782 at ss_lowrc_hot) and headroom at 26 of its 36 points, all but the fast transistors at -40 C and one point at 100.1 mV (6.6 mV at worst, at ss with low resistors and capacitors); both rows are pending. The first run, on commit 4a7ce27 before the CMFB retune and the line detectors, had 32, cm_error (-50.7 mV) among them.
+doc/crossings.rst records one run of `make crossings` on commit e7422dc (about 5 minutes on five cores), with the device that sets the least headroom at each point. Its 29 misses are line_share_at_release at two crossings (0.768 at ff, 1.7 V, 125 C with low resistors and capacitors, the case of the row line_share_ff_hot, and 0.808 at ss_lowrc_hot) and headroom at 27 of its 36 points (19.2 mV at worst, at the out_pbias sinks at ss, -40 C with low resistors and capacitors, and 42.2 mV at the top folding cascodes at ff, 125 C with high ones); both rows are pending, with top_stack_ff_hot. doc/cc_sweep.rst records `make cc_sweep` on the same commit.
 
 What is not met or not built yet is listed in signoff/pending, which `make test` prints at its end.
 
