@@ -146,7 +146,7 @@ The tables are written by doc/datasheet.py from the values of one sign-off run, 
 
 .. begin generated: runs (doc/datasheet.py)
 
-The figures come from ``signoff run signoff/robia.toml`` on commit 4a0f0c1 (2026-12-21), which ended in SIGNOFF OPEN, and from ``signoff run signoff/robia_core.toml`` on commit 4a0f0c1 (2026-12-21), which ended in SIGNOFF PASS.
+The figures come from ``signoff run signoff/robia.toml`` on commit f7af989 (2026-12-21), which ended in SIGNOFF OPEN, and from ``signoff run signoff/robia_core.toml`` on commit f7af989 (2026-12-21), which ended in SIGNOFF PASS.
 
 .. end generated: runs
 
@@ -171,49 +171,49 @@ Power-up and settling
      - From
    * - Differential settling to 1%
      - 250 mV input, from pd falling through 50%
-     - 42.03
-     - 49.63
-     - 76.86
+     - 32.75
+     - 39.20
+     - 62.66
      - ns
      - at most 100
      - extracted core
    * - Common-mode settling to 1%
      - 250 mV input, from pd falling through 50%
-     - 27.28
-     - 30.51
-     - 46.62
+     - 28.08
+     - 28.08
+     - 47.57
      - ns
      - at most 100
      - extracted core
    * - Largest error after band entry
      - over the 1% band's half-width
-     - 0.00001675
-     - 0.0001489
-     - 0.0001706
+     - 0.00002208
+     - 0.0001499
+     - 0.008338
      - band
      - at most 0.5
      - extracted core
    * - Differential output at hold release
      - 
-     - -6.062
-     - -2.383
-     - -1.916
+     - -6.547
+     - -2.673
+     - -1.906
      - mV
      - -10 to 10
      - extracted core
    * - Least core bias line share at hold release
      - 
-     - 0.7821
-     - 0.9511
-     - 0.9796
+     - 0.8081
+     - 0.9461
+     - 0.9763
      - share
      - at least 0.9
      - extracted core
    * - Reference current within 1%
      - from pd falling through 50%
-     - 21.11
-     - 21.11
-     - 38.71
+     - 21.93
+     - 21.93
+     - 38.74
      - ns
      - at most 100
      - extracted core
@@ -251,41 +251,41 @@ Amplifier, held on
      - extracted core
    * - Closed-loop -3 dB bandwidth
      - 1 pF on each output
-     - 19.84
-     - 28.98
-     - 51.43
+     - 26.69
+     - 39.54
+     - 78.99
      - MHz
      - at least 10
      - extracted core
    * - Differential loop phase margin
      - 
-     - 91.61
-     - 96.23
-     - 100.8
+     - 79.66
+     - 85.23
+     - 89.52
      - deg
      - at least 55
      - extracted core
    * - Common-mode loop phase margin
      - 
-     - 71.18
-     - 79.30
-     - 85.17
+     - 61.34
+     - 68.29
+     - 75.13
      - deg
      - at least 55
      - extracted core
    * - Total harmonic distortion
      - 2 Vpp differential output, 1 MHz, 1.7 V, -40 C
-     - -84.43
-     - -78.37
-     - -70.99
+     - -85.08
+     - -79.34
+     - -72.13
      - dBc
      - at most -40
      - extracted core
    * - Output common mode less vdd/2
      - 
-     - -7.297
-     - 0.9101
-     - 3.737
+     - -7.293
+     - 0.9181
+     - 3.750
      - mV
      - -50 to 50
      - extracted core
@@ -315,17 +315,17 @@ Supply
      - From
    * - Supply current, on
      - nominal codes, tt only
-     - 1084
-     - 1084
-     - 1084
+     - 1082
+     - 1082
+     - 1082
      - uA
      - at most 1200
      - extracted core
    * - Supply current, off
      - pd high, 125 C
-     - 0.01727
-     - 0.02595
-     - 0.07247
+     - 0.01779
+     - 0.02663
+     - 0.07365
      - uA
      - at most 2
      - extracted core
@@ -347,32 +347,32 @@ Trim
      - From
    * - Bias current after trim
      - 27 C, 1.8 V, against 10 uA
-     - -1.304
-     - -0.4280
-     - 1.410
+     - -1.318
+     - -0.4350
+     - 1.404
      - %
      - -5 to 5
      - extracted core
    * - Input offset before trim, sigma
      - tt, 27 C, 1.8 V, 20 samples
      - 
-     - 2.916
+     - 4.347
      - 
      - mV
      - 
      - extracted core
    * - Input offset after trim
      - tt, 27 C, 1.8 V, 20 samples
-     - -0.2136
+     - -0.2125
      - 
-     - 0.3144
+     - 0.2242
      - mV
      - -1.5 to 1.5
      - extracted core
    * - Drift of the trimmed offset, sigma
      - -40 C to 125 C, 20 samples
      - 
-     - 8.110
+     - 11.55
      - 
      - uV/C
      - 
@@ -395,9 +395,9 @@ Model
      - From
    * - Model against transistors, settling time
      - differential settling
-     - -2.390
-     - -1.366
-     - 2.679
+     - -7.739
+     - -4.210
+     - 4.654
      - %
      - -10 to 10
      - model against extracted core
@@ -425,35 +425,35 @@ When pd falls, the reference starts, the lines charge and the bias-ready detecto
      - ff_cold
      - ss_lowrc_hot
    * - Reference current within 1%
-     - 21.11
-     - 33.24
-     - 38.46
-     - 28.20
-     - 38.71
+     - 21.93
+     - 32.34
+     - 32.10
+     - 28.98
+     - 38.74
    * - Latest bias line within 1% of its final value
-     - 40.23
-     - 37.55
-     - 66.55
-     - 36.09
-     - 52.88
+     - 36.58
+     - 33.69
+     - 60.89
+     - 33.21
+     - 50.00
    * - hold released
-     - 16.42
-     - 14.77
-     - 27.58
-     - 15.77
-     - 21.26
+     - 13.94
+     - 13.15
+     - 24.01
+     - 12.65
+     - 21.25
    * - Common mode within 1%
-     - 30.51
-     - 33.32
-     - 46.62
-     - 27.28
-     - 32.02
+     - 28.08
+     - 30.47
+     - 47.57
+     - 28.99
+     - 30.85
    * - Differential output within 1%
-     - 49.63
-     - 57.75
-     - 76.86
-     - 42.03
-     - 42.15
+     - 39.20
+     - 45.95
+     - 62.66
+     - 32.75
+     - 34.97
 
 .. end generated: powerup
 
@@ -498,26 +498,26 @@ robia_core (robia_input, robia_output and robia_cmfb) is drawn in Magic from Tcl
      - Unit
      - Limit
    * - Differential open-loop gain at 1 khz, bias lines fed from unit mirrors of robia_ref's sizes, 1 pf and the feedback resistors on each output
-     - 62.61
-     - 65.64
-     - 66.42
+     - 62.57
+     - 65.58
+     - 66.35
      - dB
      - at least 60
    * - Frequency at which the open-loop gain falls to 0 db
-     - 172.8
-     - 256.3
-     - 279.2
+     - 143.7
+     - 231.6
+     - 246.9
      - MHz
      - at least 100
    * - Drawn area
      - 
-     - 45892
+     - 44913
      - 
      - um2
      - 
    * - Extracted wiring capacitance
      - 
-     - 2379
+     - 2353
      - 
      - fF
      - 
@@ -547,31 +547,31 @@ Settling against input amplitude
      - Settling
      - Status
    * - vid 0.05 V (vod 0.2 V)
-     - 47.15 ns
+     - 35.21 ns
      - met
    * - vid 0.1 V (vod 0.4 V)
-     - 47.29 ns
+     - 35.55 ns
      - met
    * - vid 0.15 V (vod 0.6 V)
-     - 47.68 ns
+     - 36.06 ns
      - met
    * - vid 0.2 V (vod 0.8 V)
-     - 48.16 ns
+     - 36.69 ns
      - met
    * - vid 0.25 V (vod 1 V)
-     - 48.95 ns
+     - 37.55 ns
      - met
    * - vid 0.3 V (vod 1.2 V)
-     - 49.87 ns
+     - 38.51 ns
      - met
    * - vid 0.35 V (vod 1.4 V)
-     - 50.87 ns
+     - 39.54 ns
      - met
    * - vid 0.4 V (vod 1.6 V)
-     - 52.06 ns
+     - 40.73 ns
      - met
    * - vid 0.45 V (vod 1.8 V)
-     - 50.45 ns
+     - 40.53 ns
      - met
 
 Settling against on-time
@@ -584,31 +584,31 @@ Settling against on-time
      - Settling
      - Status
    * - on for 40 ns in every 1 us
-     - not settled in the window
-     - missed
+     - 37.55 ns
+     - met
    * - on for 50 ns in every 1 us
-     - not settled in the window
-     - missed
+     - 37.55 ns
+     - met
    * - on for 60 ns in every 1 us
-     - 48.95 ns
+     - 37.55 ns
      - met
    * - on for 80 ns in every 1 us
-     - 48.95 ns
+     - 37.55 ns
      - met
    * - on for 100 ns in every 1 us
-     - 48.95 ns
+     - 37.55 ns
      - met
    * - on for 150 ns in every 1 us
-     - 48.95 ns
+     - 37.55 ns
      - met
    * - on for 200 ns in every 1 us
-     - 48.95 ns
+     - 37.55 ns
      - met
    * - on for 300 ns in every 1 us
-     - 48.95 ns
+     - 37.55 ns
      - met
    * - on for 500 ns in every 1 us
-     - 48.95 ns
+     - 37.55 ns
      - met
 
 Settling against input common mode
@@ -621,25 +621,25 @@ Settling against input common mode
      - Settling
      - Status
    * - vdd/2 -0.3 V
-     - 48.92 ns
+     - 37.56 ns
      - met
    * - vdd/2 -0.2 V
-     - 48.97 ns
+     - 37.54 ns
      - met
    * - vdd/2 -0.125 V
-     - 48.95 ns
+     - 37.56 ns
      - met
    * - vdd/2 +0 V
-     - 48.95 ns
+     - 37.55 ns
      - met
    * - vdd/2 +0.125 V
-     - 48.95 ns
+     - 37.55 ns
      - met
    * - vdd/2 +0.2 V
-     - 48.95 ns
+     - 37.55 ns
      - met
    * - vdd/2 +0.3 V
-     - 48.95 ns
+     - 37.55 ns
      - met
 
 Distortion, held on
@@ -654,40 +654,40 @@ Harmonics 2 to 10 over four whole periods, against the specification's -40 dBc.
      - THD
      - Status
    * - vod 0.25 V peak, 1 MHz
-     - -123.0 dBc
+     - -126.7 dBc
      - met
    * - vod 0.5 V peak, 1 MHz
-     - -110.9 dBc
+     - -114.7 dBc
      - met
    * - vod 1 V peak, 1 MHz
-     - -98.9 dBc
+     - -102.6 dBc
      - met
    * - vod 1.4 V peak, 1 MHz
-     - -93.0 dBc
+     - -96.8 dBc
      - met
    * - vod 1.6 V peak, 1 MHz
-     - -90.9 dBc
+     - -93.5 dBc
      - met
    * - vod 1.7 V peak, 1 MHz
-     - -72.5 dBc
+     - -73.4 dBc
      - met
    * - vod 1 V peak, 0.1 MHz
-     - -150.7 dBc
+     - -152.4 dBc
      - met
    * - vod 1 V peak, 0.3 MHz
-     - -129.1 dBc
+     - -132.5 dBc
      - met
    * - vod 1 V peak, 1 MHz
-     - -98.9 dBc
+     - -102.6 dBc
      - met
    * - vod 1 V peak, 3 MHz
-     - -70.7 dBc
+     - -74.3 dBc
      - met
    * - vod 1 V peak, 10 MHz
-     - -42.5 dBc
+     - -44.6 dBc
      - met
    * - vod 1 V peak, 20 MHz
-     - -30.2 dBc
+     - -31.2 dBc
      - missed
 
 Train of 1000 pulses
@@ -701,13 +701,13 @@ Train of 1000 pulses
    * - Figure
      - Value
    * - first pulse
-     - 48.95 ns
+     - 37.55 ns
    * - last pulse
-     - 48.95 ns
+     - 37.55 ns
    * - fastest pulse
-     - 48.95 ns
+     - 37.55 ns
    * - slowest pulse
-     - 48.95 ns
+     - 37.55 ns
    * - spread, slowest less fastest
      - 0.000 ns
    * - pulses over 100 ns or not settled
@@ -745,14 +745,14 @@ Every row of signoff/robia.toml: the specification's rows and the project's own,
      - Status
    * - settle_diff
      - at most 100 ns
-     - 49.63 ns
-     - 76.86 ns
+     - 39.20 ns
+     - 62.66 ns
      - ss_cold
      - met
    * - settle_cm
      - at most 100 ns
-     - 30.51 ns
-     - 46.62 ns
+     - 28.08 ns
+     - 47.57 ns
      - ss_cold
      - met
    * - gain_typical
@@ -769,32 +769,32 @@ Every row of signoff/robia.toml: the specification's rows and the project's own,
      - met
    * - bandwidth
      - at least 10 MHz
-     - 28.98 MHz
-     - 19.84 MHz
+     - 39.54 MHz
+     - 26.69 MHz
      - ss_cold
      - met
    * - thd
      - at most -40 dBc
      - 
-     - -70.99 dBc
+     - -72.13 dBc
      - ss_hot temp=-40 vdd=1.7
      - met
    * - pm_main
      - at least 55 deg
-     - 96.23 deg
-     - 91.61 deg
-     - ff_cold
+     - 85.23 deg
+     - 79.66 deg
+     - ss_lowrc_hot
      - met
    * - pm_cmfb
      - at least 55 deg
-     - 79.30 deg
-     - 71.18 deg
-     - ss_lowrc_hot
+     - 68.29 deg
+     - 61.34 deg
+     - ff_cold
      - met
    * - ref_startup
      - at most 100 ns
-     - 21.11 ns
-     - 38.71 ns
+     - 21.93 ns
+     - 38.74 ns
      - ss_lowrc_hot
      - met
    * - ref_ramp
@@ -806,37 +806,37 @@ Every row of signoff/robia.toml: the specification's rows and the project's own,
    * - offset_trimmed
      - -1.5 to 1.5 mV
      - 
-     - 0.3144 mV
-     - tt temp=27 vdd=1.8 sample 11
+     - 0.2242 mV
+     - tt temp=27 vdd=1.8 sample 4
      - met
    * - offset_untrimmed
      - no limit
      - 
-     - 2.916 mV
+     - 4.347 mV
      - tt temp=27 vdd=1.8, sigma of 20 samples
      - printed only
    * - offset_drift
      - no limit
      - 
-     - 8.110 uV/C
+     - 11.55 uV/C
      - tt temp=27 vdd=1.8, sigma of 20 samples
      - printed only
    * - bias_trimmed
      - -5 to 5 %
      - 
-     - 1.410 %
+     - 1.404 %
      - ss_hot temp=27 vdd=1.8
      - met
    * - idd_on
      - at most 1200 uA
-     - 1084 uA
-     - 1084 uA
+     - 1082 uA
+     - 1082 uA
      - tt
      - met
    * - idd_off
      - at most 2 uA
      - 
-     - 0.07247 uA
+     - 0.07365 uA
      - ff_cold temp=125
      - met
    * - noise
@@ -847,170 +847,194 @@ Every row of signoff/robia.toml: the specification's rows and the project's own,
      - printed only, missed
    * - model_settle
      - -10 to 10 %
-     - -1.366 %
-     - 2.679 %
-     - ss_lowrc_hot
+     - -4.210 %
+     - -7.739 %
+     - ss_cold
      - met
    * - ring
      - at most 0.5 band
-     - 0.0001489 band
-     - 0.0001706 band
+     - 0.0001499 band
+     - 0.008338 band
      - ss_lowrc_hot
      - met
    * - cm_error
      - -50 to 50 mV
-     - 0.9101 mV
-     - -7.297 mV
+     - 0.9181 mV
+     - -7.293 mV
      - ss_cold
      - met
    * - vod_at_release
      - -10 to 10 mV
-     - -2.383 mV
-     - -6.062 mV
+     - -2.673 mV
+     - -6.547 mV
      - ss_lowrc_hot
      - met
    * - line_share_at_release
      - at least 0.9 share
-     - 0.9511 share
-     - 0.7821 share
+     - 0.9461 share
+     - 0.8081 share
      - ss_lowrc_hot
      - missed, pending
    * - settle_diff_mismatch
      - at most 100 ns
      - 
-     - 82.25 ns
+     - 66.43 ns
      - ss_cold sample 9
      - met
    * - settle_cm_mismatch
      - at most 100 ns
      - 
-     - 48.67 ns
+     - 53.62 ns
      - ss_cold sample 9
      - met
    * - ring_mismatch
      - at most 0.5 band
      - 
-     - 0.0002039 band
-     - tt sample 4
+     - 0.0001778 band
+     - tt sample 9
      - met
    * - cm_error_mismatch
      - -50 to 50 mV
      - 
-     - 39.14 mV
-     - tt sample 7
+     - -40.17 mV
+     - ss_cold sample 10
      - met
    * - line_share_mismatch
      - at least 0.9 share
      - 
-     - 0.9107 share
-     - tt sample 4
+     - 0.9019 share
+     - tt sample 10
      - met
    * - settle_diff_trimmed
      - at most 100 ns
-     - 53.80 ns
-     - 75.22 ns
+     - 42.76 ns
+     - 61.20 ns
      - ss_cold
      - met
    * - settle_cm_trimmed
      - at most 100 ns
-     - 31.80 ns
-     - 45.93 ns
+     - 30.35 ns
+     - 46.77 ns
      - ss_cold
      - met
    * - ring_trimmed
      - at most 0.5 band
-     - 0.0001636 band
-     - 0.0002694 band
+     - 0.0001652 band
+     - 0.01750 band
      - ss_lowrc_hot
      - met
    * - pm_main_trimmed
      - at least 55 deg
-     - 94.56 deg
-     - 88.39 deg
-     - ff_cold
+     - 84.44 deg
+     - 79.55 deg
+     - ss_lowrc_hot
      - met
    * - pm_cmfb_trimmed
      - at least 55 deg
-     - 79.20 deg
-     - 71.13 deg
+     - 67.38 deg
+     - 59.09 deg
      - ss_lowrc_hot
      - met
    * - settle_diff_trimmed_mismatch
      - at most 100 ns
      - 
-     - 79.32 ns
+     - 64.97 ns
      - ss_cold sample 3
      - met
    * - ring_trimmed_mismatch
      - at most 0.5 band
      - 
-     - 0.0002079 band
+     - 0.0002154 band
      - tt sample 8
      - met
+   * - headroom_trimmed
+     - at least 100 mV
+     - 
+     - 78.00 mV
+     - ff_cold temp=125 vin_shift=0.125
+     - missed, pending
+   * - idd_on_trimmed
+     - at most 1200 uA
+     - 960.5 uA
+     - 1220 uA
+     - ss_lowrc_hot
+     - printed only, missed
+   * - output_stage_current_trimmed
+     - no limit
+     - 187.1 uA
+     - 187.1 uA
+     - tt
+     - printed only
+   * - output_stage_ratio_trimmed
+     - no limit
+     - 0.7618 ratio
+     - 0.7618 ratio
+     - tt
+     - printed only
    * - settle_diff_offset_trim
      - at most 100 ns
      - 
-     - 78.93 ns
+     - 65.04 ns
      - ss_cold os_code=-63
      - met
    * - settle_cm_offset_trim
      - at most 100 ns
      - 
-     - 47.22 ns
-     - ss_cold os_code=63
+     - 44.97 ns
+     - ss_cold os_code=-63
      - met
    * - settle_diff_cm_range
      - at most 100 ns
      - 
-     - 77.79 ns
+     - 64.52 ns
      - ss_cold vin_shift=-0.125
      - met
    * - settle_cm_cm_range
      - at most 100 ns
      - 
-     - 47.58 ns
-     - ss_cold vin_shift=0.125
+     - 52.88 ns
+     - ss_cold vin_shift=-0.125
      - met
    * - pm_main_cm_range
      - at least 55 deg
      - 
-     - 91.13 deg
-     - ff_cold vin_shift=-0.125
+     - 79.68 deg
+     - ss_lowrc_hot vin_shift=-0.125
      - met
    * - pm_cmfb_cm_range
      - at least 55 deg
      - 
-     - 71.03 deg
-     - ss_lowrc_hot vin_shift=0.125
+     - 61.10 deg
+     - ff_cold vin_shift=-0.125
      - met
    * - thd_cm_range
      - at most -40 dBc
      - 
-     - -69.94 dBc
+     - -71.15 dBc
      - ss_hot temp=-40 vdd=1.7 vin_shift=-0.125
      - met
    * - settle_diff_ff_hot
      - at most 100 ns
      - 
-     - 39.82 ns
+     - 30.94 ns
      - ff_cold temp=125 vdd=1.7
      - met
    * - line_share_ff_hot
      - at least 0.9 share
      - 
-     - 0.7629 share
+     - 0.7681 share
      - ff_cold temp=125 vdd=1.7
      - missed, pending
    * - cm_error_ff_hot
      - -50 to 50 mV
      - 
-     - 12.19 mV
+     - 12.21 mV
      - ff_cold temp=125 vdd=1.9
      - met
    * - settle_cm_ff_hot
      - at most 100 ns
      - 
-     - 25.91 ns
+     - 29.31 ns
      - ff_cold temp=125 vdd=1.7
      - met
    * - gain_ff_hot
@@ -1022,33 +1046,57 @@ Every row of signoff/robia.toml: the specification's rows and the project's own,
    * - pm_main_ff_hot
      - at least 55 deg
      - 
-     - 93.85 deg
+     - 82.27 deg
      - ff_cold temp=125 vdd=1.7
      - met
    * - pm_cmfb_ff_hot
      - at least 55 deg
      - 
-     - 68.82 deg
+     - 62.88 deg
      - ff_cold temp=125 vdd=1.9
      - met
    * - thd_ff_hot
      - at most -40 dBc
      - 
-     - -62.00 dBc
+     - -62.68 dBc
      - ff_cold temp=125 vdd=1.7
+     - met
+   * - pm_main_end_codes
+     - at least 45 deg
+     - 
+     - 74.27 deg
+     - ss_lowrc_hot bias_code=31
+     - met
+   * - pm_cmfb_end_codes
+     - at least 45 deg
+     - 
+     - 58.09 deg
+     - ff_cold bias_code=0
      - met
    * - dc_operating_point
      - at most 1 mV
-     - 0.00005644 mV
-     - 0.02280 mV
-     - ss_cold
+     - 0.00005777 mV
+     - 0.0005980 mV
+     - ff_cold
      - met
    * - headroom
      - at least 100 mV
      - 
-     - 6.600 mV
-     - ss_lowrc_hot temp=125 vin_shift=0.125
+     - 19.20 mV
+     - ss_lowrc_hot temp=-40 vin_shift=-0.125
      - missed, pending
+   * - output_stage_current
+     - no limit
+     - 210.7 uA
+     - 210.7 uA
+     - tt
+     - printed only
+   * - output_stage_ratio
+     - no limit
+     - 0.7526 ratio
+     - 0.7526 ratio
+     - tt
+     - printed only
 
 .. end generated: rows
 
@@ -1066,14 +1114,28 @@ signoff/pending lists what is not met or not built yet.
    * - Item
      - Reason
    * - ``robia:spec:headroom``
-     - not met: 6.6 mV at ss_lowrc_hot (125 C, input common mode 0.125 V high; signoff run of commit 4a0f0c1, unchanged since c1aabae) at the floating PMOS, and 16.3 mV at ss_lowrc_hot (-40 C) at the out_pbias sinks, where out_pbias sits 0.06 V above vss; 12 of 30 points under 100 mV; the two-diode class-AB stacks do not fit in 1.7 V there, and the attempts on sources, sinks, wells and cascodes are in doc/failures.rst
+     - not met: 19.2 mV at ss_lowrc_hot (-40 C) at the out_pbias sinks, where out_pbias sits about 0.1 V above vss, and 26.1 mV at ss_lowrc_hot (125 C, input common mode 0.125 V high) at the floating PMOS (signoff run of commit f7af989); 12 of 30 points under 100 mV; the two-diode class-AB stacks do not fit in 1.7 V there, and the attempts on sources, sinks, wells, cascodes and replicas are in doc/failures.rst
+   * - ``robia:spec:headroom_trimmed``
+     - not met: 78.0 mV at ff_cold (125 C, input common mode 0.125 V high) at the top folding cascode of the outn half (trim code 7), and 94.8 mV at ss, -40 C at the top folding sources (code 17) (signoff run of commit f7af989); three attempts on the pcas diode, the folding sources and the in_pbias family in doc/failures.rst (Folding stage headroom at the trimmed codes)
    * - ``robia:spec:line_share_at_release``
-     - not met: 0.782 at ss_lowrc_hot (signoff run of commit 4a0f0c1, unchanged since c1aabae), where out_pbias lags its replica and the reference is still rising when hold falls; 0.95 or more at the other corners; a tighter out_pbias trip stalls at ss_cold (doc/failures.rst)
+     - not met: 0.808 at ss_lowrc_hot (signoff run of commit f7af989), where out_pbias lags its replica and the reference is still rising when hold falls; 0.96 or more at the other corners; a tighter out_pbias trip stalls at ss_cold, and a larger hold-time sink overshoots at tt (doc/failures.rst)
    * - ``robia:spec:line_share_ff_hot``
-     - not met: 0.763 at ff, 1.7 V, 125 C and 0.864 at 1.9 V, low resistors and capacitors (signoff run of commit 4a0f0c1, unchanged since c1aabae); out_pbias lags its replica there as at ss_lowrc_hot
+     - not met: 0.768 at ff, 1.7 V, 125 C and 0.867 at 1.9 V, low resistors and capacitors (signoff run of commit f7af989); out_pbias lags its replica there as at ss_lowrc_hot
+   * - ``robia:goals:spec.settle_diff``
+     - not met: 62.66 ns at ss_cold against the 60 ns goal, 32.7 to 46.0 ns at the other corners (signoff run of commit f7af989); hold falls about 24 ns after pd there; smaller or cascoded Miller capacitors rang at ss_lowrc_hot and ff_cold, cost pm_cmfb or moved the outputs before release (doc/failures.rst, Compensation and class-AB replicas, Hold release)
+   * - ``robia:goals:spec.settle_diff_trimmed``
+     - not met: 61.20 ns at ss_cold (code 17) against the 60 ns goal, 41.1 to 45.2 ns at the other corners (signoff run of commit f7af989); the same attempts as the settle_diff goal
    * - ``top_stack_ff_hot``
-     - at ff, 1.7 V, 125 C with high resistors and capacitors the least headroom is 43.3 to 48.8 mV against the 100 mV rule over the input common-mode range (make crossings on commit c1aabae, doc/crossings.rst, whose record names no device); an earlier schematic sweep of the folding-stage retune put the top folding cascodes at 55.6 to 62.7 mV there; the output PMOS gate must sit lower there
+     - at ff, 1.7 V, 125 C with high resistors and capacitors the least headroom is 42.2 to 47.8 mV over the input common-mode range, at the top folding cascode of the outn half, and 92.7 to 97.9 mV there with low resistors and capacitors (make crossings on commit e7422dc, doc/crossings.rst); the fold node follows pcas, and no pcas size serves the ss corners and this one (doc/failures.rst, Folding stage headroom at the trimmed codes)
+   * - ``class_ab_replicas``
+     - the floating-pair replicas XM9 and XM10 of robia_output are at L 0.35 um against 0.42 um for the floating pair, and the output stage carries 0.56 to 0.78 of its class-AB design value (rows output_stage_ratio and output_stage_ratio_trimmed, signoff run of commit f7af989); replicas at exact lengths starved the out_pbias stack at ss, -40 C on mismatch samples (doc/failures.rst)
+   * - ``class_ab_every_code``
+     - at bias code 31 at ss_lowrc_hot the floating PMOS reads -150 to -158 mV at 125 C and the out_pbias sinks -15.7 mV at -40 C (signoff sim signoff/robia.toml op --corner ss_lowrc_hot --at bias_code=31 on commit e7422dc, whose circuit is that of the signoff run of f7af989); the two-diode stacks do not fit in 1.7 V at three times nominal current (doc/failures.rst, Class-AB line sinks and sources)
+   * - ``pm_main_window``
+     - pm_main is 79.7 to 89.5 deg at the nominal code and 79.6 to 89.8 deg at the trimmed codes (signoff run of commit f7af989), above the 60 to 75 deg aimed at, because every smaller Miller capacitor tried rang at ss_lowrc_hot or ff_cold or took pm_cmfb toward 55 deg first (doc/failures.rst, Compensation and class-AB replicas)
    * - ``noise_stretch``
-     - the stretch row noise prints 23.9 to 30.5 nV/rtHz against 15 nV/rtHz (signoff run of commit 4a0f0c1, worst at ss_hot); flicker noise of the NMOS bottom folding sources dominates at 1 MHz, three recorded attempts in doc/failures.rst
+     - the stretch row noise prints 23.9 to 30.5 nV/rtHz against 15 nV/rtHz (signoff run of commit f7af989, worst at ss_hot); flicker noise of the NMOS bottom folding sources dominates at 1 MHz, three recorded attempts in doc/failures.rst
+   * - ``idd_on_trimmed_stretch``
+     - the stretch row idd_on_trimmed prints 1219.8 uA at ss_lowrc_hot against 1200 uA, and 679 to 1193 uA at the other corners (signoff run of commit f7af989); the trim sets the current at 27 C, and at 125 C the trimmed part's currents rise above it
 
 .. end generated: open

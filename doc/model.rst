@@ -149,7 +149,7 @@ The model bench runs three block simulations at each corner, all through $SIGNOF
 Agreement with the transistors
 ------------------------------
 
-After the block simulations the bench runs bench/settle.sp with its measures in bench/settle.control twice, once on the transistors and once with the model's wrapper in place of the cells, and prints ``settle_error_pct``, 100 (model diff_ns - transistor diff_ns) / transistor diff_ns, for the row model_settle, with every parameter. The wrapper has the macro's pins and brings out the model's hold and bias states on the names that settle.control reads (xdut.hold and the six core lines, which all carry the one bias state), so each of its measures runs on the model too. The figures below come from ``signoff sim signoff/robia.toml model --corner tt -j 1`` and ``signoff sim signoff/robia.toml model --corner ss_cold,ss_hot,ff_cold,ss_lowrc_hot -j 3`` on commit d132c2a, with the extracted core. The tt run took 40 s, and the other four, three at a time, 97 s.
+After the block simulations the bench runs bench/settle.sp with its measures in bench/settle.control twice, once on the transistors and once with the model's wrapper in place of the cells, and prints ``settle_error_pct``, 100 (model diff_ns - transistor diff_ns) / transistor diff_ns, for the row model_settle, with every parameter. The wrapper has the macro's pins and brings out the model's hold and bias states on the names that settle.control reads (xdut.hold and the six core lines, which all carry the one bias state), so each of its measures runs on the model too. The figures below come from the model bench in ``signoff run signoff/robia.toml`` on commit f7af989, with the extracted core. With the retuned Miller capacitors the model settles up to 7.7% ahead of the transistors (ss_cold), against at most 2.7% with the former ones (commit d132c2a). The cause has not been traced.
 
 .. list-table::
    :header-rows: 1
@@ -163,45 +163,45 @@ After the block simulations the bench runs bench/settle.sp with its measures in 
      - sr
      - t_hold
    * - tt
-     - 49.63 ns
-     - 48.95 ns
-     - -1.37%
-     - 31.6 MHz
-     - 138 MHz
-     - 99.8 V/us
-     - 16.36 ns
+     - 39.20 ns
+     - 37.55 ns
+     - -4.21%
+     - 34.0 MHz
+     - 161 MHz
+     - 115.4 V/us
+     - 13.77 ns
    * - ss_cold
-     - 76.86 ns
-     - 75.02 ns
-     - -2.39%
-     - 21.6 MHz
-     - 98 MHz
-     - 55.6 V/us
-     - 27.58 ns
-   * - ss_hot
-     - 57.75 ns
-     - 58.09 ns
-     - +0.59%
+     - 62.66 ns
+     - 57.81 ns
+     - -7.74%
      - 23.9 MHz
-     - 104 MHz
-     - 99.3 V/us
-     - 14.77 ns
+     - 114 MHz
+     - 65.9 V/us
+     - 21.97 ns
+   * - ss_hot
+     - 45.95 ns
+     - 44.76 ns
+     - -2.60%
+     - 25.7 MHz
+     - 121 MHz
+     - 110.7 V/us
+     - 13.02 ns
    * - ff_cold
-     - 42.03 ns
-     - 41.25 ns
-     - -1.85%
-     - 38.9 MHz
-     - 174 MHz
-     - 103.8 V/us
-     - 15.71 ns
+     - 32.75 ns
+     - 31.17 ns
+     - -4.82%
+     - 42.4 MHz
+     - 203 MHz
+     - 122.8 V/us
+     - 12.61 ns
    * - ss_lowrc_hot
-     - 42.15 ns
-     - 43.28 ns
-     - +2.68%
-     - 45.2 MHz
-     - 193 MHz
-     - 230.7 V/us
-     - 21.04 ns
+     - 34.97 ns
+     - 36.59 ns
+     - +4.65%
+     - 47.1 MHz
+     - 223 MHz
+     - 242.5 V/us
+     - 21.11 ns
 
 With the planted fault miller_capacitors_half_area applied (tests/faults/miller_capacitors_half_area.patch on a copy of commit 2a539d3, ``make sim``, then ``signoff sim signoff/robia.toml model --corner tt``), the parameters followed the circuit: fu rose from 138 to 261 MHz, sr from 100 to 201 V/us, fz from 68 to 281 MHz and fcm from 56 to 83 MHz. The transistors settled in 30.2 ns and the model in 28.5 ns (-5.6%), and the common-mode loop's phase margin fell to 41.8 degrees, which the fault's row pm_cmfb catches. An earlier scratch run with only the extracted netlist edited gave -6.8% at tt and -9.5% at ss_cold.
 

@@ -60,7 +60,7 @@ The tables below are written by doc/datasheet.py from the sign-off run held in d
 
 <!-- begin generated: runs (doc/datasheet.py) -->
 
-The figures come from `signoff run signoff/robia.toml` on commit 4a0f0c1 (2026-12-21), which ended in SIGNOFF OPEN, and from `signoff run signoff/robia_core.toml` on commit 4a0f0c1 (2026-12-21), which ended in SIGNOFF PASS.
+The figures come from `signoff run signoff/robia.toml` on commit f7af989 (2026-12-21), which ended in SIGNOFF OPEN, and from `signoff run signoff/robia_core.toml` on commit f7af989 (2026-12-21), which ended in SIGNOFF PASS.
 
 <!-- end generated: runs -->
 
@@ -68,63 +68,71 @@ The figures come from `signoff run signoff/robia.toml` on commit 4a0f0c1 (2026-1
 
 | Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| settle_diff | at most 100 ns | 49.63 ns | 76.86 ns | ss_cold | met |
-| settle_cm | at most 100 ns | 30.51 ns | 46.62 ns | ss_cold | met |
+| settle_diff | at most 100 ns | 39.20 ns | 62.66 ns | ss_cold | met |
+| settle_cm | at most 100 ns | 28.08 ns | 47.57 ns | ss_cold | met |
 | gain_typical | 11.9 to 12.1 dB | 12.02 dB | 12.02 dB | tt | met |
 | gain | 11.8 to 12.2 dB | 12.02 dB | 12.02 dB | ss_cold | met |
-| bandwidth | at least 10 MHz | 28.98 MHz | 19.84 MHz | ss_cold | met |
-| thd | at most -40 dBc |  | -70.99 dBc | ss_hot temp=-40 vdd=1.7 | met |
-| pm_main | at least 55 deg | 96.23 deg | 91.61 deg | ff_cold | met |
-| pm_cmfb | at least 55 deg | 79.30 deg | 71.18 deg | ss_lowrc_hot | met |
-| ref_startup | at most 100 ns | 21.11 ns | 38.71 ns | ss_lowrc_hot | met |
+| bandwidth | at least 10 MHz | 39.54 MHz | 26.69 MHz | ss_cold | met |
+| thd | at most -40 dBc |  | -72.13 dBc | ss_hot temp=-40 vdd=1.7 | met |
+| pm_main | at least 55 deg | 85.23 deg | 79.66 deg | ss_lowrc_hot | met |
+| pm_cmfb | at least 55 deg | 68.29 deg | 61.34 deg | ff_cold | met |
+| ref_startup | at most 100 ns | 21.93 ns | 38.74 ns | ss_lowrc_hot | met |
 | ref_ramp | 0.98 to 1.02 ratio | 1.000 ratio | 1.0000 ratio | ss_hot | met |
-| offset_trimmed | -1.5 to 1.5 mV |  | 0.3144 mV | tt temp=27 vdd=1.8 sample 11 | met |
-| offset_untrimmed | no limit |  | 2.916 mV | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
-| offset_drift | no limit |  | 8.110 uV/C | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
-| bias_trimmed | -5 to 5 % |  | 1.410 % | ss_hot temp=27 vdd=1.8 | met |
-| idd_on | at most 1200 uA | 1084 uA | 1084 uA | tt | met |
-| idd_off | at most 2 uA |  | 0.07247 uA | ff_cold temp=125 | met |
+| offset_trimmed | -1.5 to 1.5 mV |  | 0.2242 mV | tt temp=27 vdd=1.8 sample 4 | met |
+| offset_untrimmed | no limit |  | 4.347 mV | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
+| offset_drift | no limit |  | 11.55 uV/C | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
+| bias_trimmed | -5 to 5 % |  | 1.404 % | ss_hot temp=27 vdd=1.8 | met |
+| idd_on | at most 1200 uA | 1082 uA | 1082 uA | tt | met |
+| idd_off | at most 2 uA |  | 0.07365 uA | ff_cold temp=125 | met |
 | noise | at most 15 nV/rtHz | 26.48 nV/rtHz | 30.54 nV/rtHz | ss_hot | printed only, missed |
-| model_settle | -10 to 10 % | -1.366 % | 2.679 % | ss_lowrc_hot | met |
-| ring | at most 0.5 band | 0.0001489 band | 0.0001706 band | ss_lowrc_hot | met |
-| cm_error | -50 to 50 mV | 0.9101 mV | -7.297 mV | ss_cold | met |
-| vod_at_release | -10 to 10 mV | -2.383 mV | -6.062 mV | ss_lowrc_hot | met |
-| line_share_at_release | at least 0.9 share | 0.9511 share | 0.7821 share | ss_lowrc_hot | missed, pending |
-| settle_diff_mismatch | at most 100 ns |  | 82.25 ns | ss_cold sample 9 | met |
-| settle_cm_mismatch | at most 100 ns |  | 48.67 ns | ss_cold sample 9 | met |
-| ring_mismatch | at most 0.5 band |  | 0.0002039 band | tt sample 4 | met |
-| cm_error_mismatch | -50 to 50 mV |  | 39.14 mV | tt sample 7 | met |
-| line_share_mismatch | at least 0.9 share |  | 0.9107 share | tt sample 4 | met |
-| settle_diff_trimmed | at most 100 ns | 53.80 ns | 75.22 ns | ss_cold | met |
-| settle_cm_trimmed | at most 100 ns | 31.80 ns | 45.93 ns | ss_cold | met |
-| ring_trimmed | at most 0.5 band | 0.0001636 band | 0.0002694 band | ss_lowrc_hot | met |
-| pm_main_trimmed | at least 55 deg | 94.56 deg | 88.39 deg | ff_cold | met |
-| pm_cmfb_trimmed | at least 55 deg | 79.20 deg | 71.13 deg | ss_lowrc_hot | met |
-| settle_diff_trimmed_mismatch | at most 100 ns |  | 79.32 ns | ss_cold sample 3 | met |
-| ring_trimmed_mismatch | at most 0.5 band |  | 0.0002079 band | tt sample 8 | met |
-| settle_diff_offset_trim | at most 100 ns |  | 78.93 ns | ss_cold os_code=-63 | met |
-| settle_cm_offset_trim | at most 100 ns |  | 47.22 ns | ss_cold os_code=63 | met |
-| settle_diff_cm_range | at most 100 ns |  | 77.79 ns | ss_cold vin_shift=-0.125 | met |
-| settle_cm_cm_range | at most 100 ns |  | 47.58 ns | ss_cold vin_shift=0.125 | met |
-| pm_main_cm_range | at least 55 deg |  | 91.13 deg | ff_cold vin_shift=-0.125 | met |
-| pm_cmfb_cm_range | at least 55 deg |  | 71.03 deg | ss_lowrc_hot vin_shift=0.125 | met |
-| thd_cm_range | at most -40 dBc |  | -69.94 dBc | ss_hot temp=-40 vdd=1.7 vin_shift=-0.125 | met |
-| settle_diff_ff_hot | at most 100 ns |  | 39.82 ns | ff_cold temp=125 vdd=1.7 | met |
-| line_share_ff_hot | at least 0.9 share |  | 0.7629 share | ff_cold temp=125 vdd=1.7 | missed, pending |
-| cm_error_ff_hot | -50 to 50 mV |  | 12.19 mV | ff_cold temp=125 vdd=1.9 | met |
-| settle_cm_ff_hot | at most 100 ns |  | 25.91 ns | ff_cold temp=125 vdd=1.7 | met |
+| model_settle | -10 to 10 % | -4.210 % | -7.739 % | ss_cold | met |
+| ring | at most 0.5 band | 0.0001499 band | 0.008338 band | ss_lowrc_hot | met |
+| cm_error | -50 to 50 mV | 0.9181 mV | -7.293 mV | ss_cold | met |
+| vod_at_release | -10 to 10 mV | -2.673 mV | -6.547 mV | ss_lowrc_hot | met |
+| line_share_at_release | at least 0.9 share | 0.9461 share | 0.8081 share | ss_lowrc_hot | missed, pending |
+| settle_diff_mismatch | at most 100 ns |  | 66.43 ns | ss_cold sample 9 | met |
+| settle_cm_mismatch | at most 100 ns |  | 53.62 ns | ss_cold sample 9 | met |
+| ring_mismatch | at most 0.5 band |  | 0.0001778 band | tt sample 9 | met |
+| cm_error_mismatch | -50 to 50 mV |  | -40.17 mV | ss_cold sample 10 | met |
+| line_share_mismatch | at least 0.9 share |  | 0.9019 share | tt sample 10 | met |
+| settle_diff_trimmed | at most 100 ns | 42.76 ns | 61.20 ns | ss_cold | met |
+| settle_cm_trimmed | at most 100 ns | 30.35 ns | 46.77 ns | ss_cold | met |
+| ring_trimmed | at most 0.5 band | 0.0001652 band | 0.01750 band | ss_lowrc_hot | met |
+| pm_main_trimmed | at least 55 deg | 84.44 deg | 79.55 deg | ss_lowrc_hot | met |
+| pm_cmfb_trimmed | at least 55 deg | 67.38 deg | 59.09 deg | ss_lowrc_hot | met |
+| settle_diff_trimmed_mismatch | at most 100 ns |  | 64.97 ns | ss_cold sample 3 | met |
+| ring_trimmed_mismatch | at most 0.5 band |  | 0.0002154 band | tt sample 8 | met |
+| headroom_trimmed | at least 100 mV |  | 78.00 mV | ff_cold temp=125 vin_shift=0.125 | missed, pending |
+| idd_on_trimmed | at most 1200 uA | 960.5 uA | 1220 uA | ss_lowrc_hot | printed only, missed |
+| output_stage_current_trimmed | no limit | 187.1 uA | 187.1 uA | tt | printed only |
+| output_stage_ratio_trimmed | no limit | 0.7618 ratio | 0.7618 ratio | tt | printed only |
+| settle_diff_offset_trim | at most 100 ns |  | 65.04 ns | ss_cold os_code=-63 | met |
+| settle_cm_offset_trim | at most 100 ns |  | 44.97 ns | ss_cold os_code=-63 | met |
+| settle_diff_cm_range | at most 100 ns |  | 64.52 ns | ss_cold vin_shift=-0.125 | met |
+| settle_cm_cm_range | at most 100 ns |  | 52.88 ns | ss_cold vin_shift=-0.125 | met |
+| pm_main_cm_range | at least 55 deg |  | 79.68 deg | ss_lowrc_hot vin_shift=-0.125 | met |
+| pm_cmfb_cm_range | at least 55 deg |  | 61.10 deg | ff_cold vin_shift=-0.125 | met |
+| thd_cm_range | at most -40 dBc |  | -71.15 dBc | ss_hot temp=-40 vdd=1.7 vin_shift=-0.125 | met |
+| settle_diff_ff_hot | at most 100 ns |  | 30.94 ns | ff_cold temp=125 vdd=1.7 | met |
+| line_share_ff_hot | at least 0.9 share |  | 0.7681 share | ff_cold temp=125 vdd=1.7 | missed, pending |
+| cm_error_ff_hot | -50 to 50 mV |  | 12.21 mV | ff_cold temp=125 vdd=1.9 | met |
+| settle_cm_ff_hot | at most 100 ns |  | 29.31 ns | ff_cold temp=125 vdd=1.7 | met |
 | gain_ff_hot | 11.8 to 12.2 dB |  | 11.99 dB | ff_cold temp=125 vdd=1.7 | met |
-| pm_main_ff_hot | at least 55 deg |  | 93.85 deg | ff_cold temp=125 vdd=1.7 | met |
-| pm_cmfb_ff_hot | at least 55 deg |  | 68.82 deg | ff_cold temp=125 vdd=1.9 | met |
-| thd_ff_hot | at most -40 dBc |  | -62.00 dBc | ff_cold temp=125 vdd=1.7 | met |
-| dc_operating_point | at most 1 mV | 0.00005644 mV | 0.02280 mV | ss_cold | met |
-| headroom | at least 100 mV |  | 6.600 mV | ss_lowrc_hot temp=125 vin_shift=0.125 | missed, pending |
+| pm_main_ff_hot | at least 55 deg |  | 82.27 deg | ff_cold temp=125 vdd=1.7 | met |
+| pm_cmfb_ff_hot | at least 55 deg |  | 62.88 deg | ff_cold temp=125 vdd=1.9 | met |
+| thd_ff_hot | at most -40 dBc |  | -62.68 dBc | ff_cold temp=125 vdd=1.7 | met |
+| pm_main_end_codes | at least 45 deg |  | 74.27 deg | ss_lowrc_hot bias_code=31 | met |
+| pm_cmfb_end_codes | at least 45 deg |  | 58.09 deg | ff_cold bias_code=0 | met |
+| dc_operating_point | at most 1 mV | 0.00005777 mV | 0.0005980 mV | ff_cold | met |
+| headroom | at least 100 mV |  | 19.20 mV | ss_lowrc_hot temp=-40 vin_shift=-0.125 | missed, pending |
+| output_stage_current | no limit | 210.7 uA | 210.7 uA | tt | printed only |
+| output_stage_ratio | no limit | 0.7526 ratio | 0.7526 ratio | tt | printed only |
 
 <!-- end generated: rows -->
 
 <!-- begin generated: core (doc/datasheet.py) -->
 
-robia_core alone (`signoff run signoff/robia_core.toml` on commit 4a0f0c1 (2026-12-21), extracted layout, biased by robia_ref): open-loop gain 62.61 dB and unity-gain frequency 172.8 MHz at the worst of its corners. DRC passed, LVS passed, and the planted layout fault was caught.
+robia_core alone (`signoff run signoff/robia_core.toml` on commit f7af989 (2026-12-21), extracted layout, biased by robia_ref): open-loop gain 62.57 dB and unity-gain frequency 143.7 MHz at the worst of its corners. DRC passed, LVS passed, and the planted layout fault was caught.
 
 <!-- end generated: core -->
 
