@@ -58,18 +58,11 @@ def test_devices_carry_their_parameters_when_asked():
 def test_schematic_roles_are_the_named_devices():
     groups = op.class_ab_groups(class_ab())
     paths = {role: [path for path, _, _ in members] for role, members in groups.items()}
-    assert paths["output_pmos_p"] == ["xdut.xcore.xoutput.xm3"]
-    assert paths["output_pmos_n"] == ["xdut.xcore.xoutput.xm4"]
-    assert paths["output_nmos_p"] == ["xdut.xcore.xoutput.xm5"]
-    assert paths["output_nmos_n"] == ["xdut.xcore.xoutput.xm6"]
-    assert paths["stack_pmos"] == ["xdut.xcore.xoutput.xm8"]
-    assert paths["stack_upper_pmos"] == ["xdut.xcore.xoutput.xm9"]
-    assert paths["stack_upper_nmos"] == ["xdut.xcore.xoutput.xm10"]
-    assert paths["stack_nmos"] == ["xdut.xcore.xoutput.xm11"]
-    assert paths["float_pmos_p"] == ["xdut.xcore.xinput.xm29"]
-    assert paths["float_nmos_p"] == ["xdut.xcore.xinput.xm30"]
-    assert paths["float_pmos_n"] == ["xdut.xcore.xinput.xm31"]
-    assert paths["float_nmos_n"] == ["xdut.xcore.xinput.xm32"]
+    named = {"output_pmos_p": "xoutput.xm3", "output_pmos_n": "xoutput.xm4", "output_nmos_p": "xoutput.xm5",
+             "output_nmos_n": "xoutput.xm6", "stack_pmos": "xoutput.xm8", "stack_upper_pmos": "xoutput.xm9",
+             "stack_upper_nmos": "xoutput.xm10", "stack_nmos": "xoutput.xm11", "float_pmos_p": "xinput.xm29",
+             "float_nmos_p": "xinput.xm30", "float_pmos_n": "xinput.xm31", "float_nmos_n": "xinput.xm32"}
+    assert paths == {role: ["xdut.xcore." + device] for role, device in named.items()}
     assert sizes(groups) == pytest.approx(SIZES)
 
 

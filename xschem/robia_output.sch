@@ -97,39 +97,39 @@ T {miller capacitors} -40 560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=C1 model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 630 0 1 {name=l33 lab=miller_pgate_p}
 C {lab_pin.sym} 0 690 0 1 {name=l34 lab=outp}
-T {0.46 pF} 50 640 0 0 0.2 0.2 {}
+T {0.46 pF, least without ring at ss_lowrc_hot} 50 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 660 0 0 {name=C2 model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 630 0 1 {name=l35 lab=miller_ngate_p}
 C {lab_pin.sym} 360 690 0 1 {name=l36 lab=outp}
-T {0.46 pF} 410 640 0 0 0.2 0.2 {}
+T {0.46 pF, least without ring at ss_lowrc_hot} 410 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 660 0 0 {name=C3 model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 630 0 1 {name=l37 lab=miller_pgate_n}
 C {lab_pin.sym} 720 690 0 1 {name=l38 lab=outn}
-T {0.46 pF} 770 640 0 0 0.2 0.2 {}
+T {0.46 pF, least without ring at ss_lowrc_hot} 770 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 660 0 0 {name=C4 model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1080 630 0 1 {name=l39 lab=miller_ngate_n}
 C {lab_pin.sym} 1080 690 0 1 {name=l40 lab=outn}
-T {0.46 pF} 1130 640 0 0 0.2 0.2 {}
+T {0.46 pF, least without ring at ss_lowrc_hot} 1130 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 660 0 0 {name=R1 W=1 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 630 0 1 {name=l105 lab=pgate_p}
 C {lab_pin.sym} 1440 690 0 1 {name=l106 lab=miller_pgate_p}
 C {lab_pin.sym} 1420 660 0 0 {name=l107 lab=vss}
-T {4.6 kohm, zero tracks gm} 1490 640 0 0 0.2 0.2 {}
+T {4.6 kohm, zero in the left half-plane} 1490 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 660 0 0 {name=R2 W=1 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 630 0 1 {name=l108 lab=ngate_p}
 C {lab_pin.sym} 1800 690 0 1 {name=l109 lab=miller_ngate_p}
 C {lab_pin.sym} 1780 660 0 0 {name=l110 lab=vss}
-T {4.6 kohm, zero tracks gm} 1850 640 0 0 0.2 0.2 {}
+T {4.6 kohm, zero in the left half-plane} 1850 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2160 660 0 0 {name=R3 W=1 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2160 630 0 1 {name=l111 lab=pgate_n}
 C {lab_pin.sym} 2160 690 0 1 {name=l112 lab=miller_pgate_n}
 C {lab_pin.sym} 2140 660 0 0 {name=l113 lab=vss}
-T {4.6 kohm, zero tracks gm} 2210 640 0 0 0.2 0.2 {}
+T {4.6 kohm, zero in the left half-plane} 2210 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 660 0 0 {name=R4 W=1 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2520 630 0 1 {name=l114 lab=ngate_n}
 C {lab_pin.sym} 2520 690 0 1 {name=l115 lab=miller_ngate_n}
 C {lab_pin.sym} 2500 660 0 0 {name=l116 lab=vss}
-T {4.6 kohm, zero tracks gm} 2570 640 0 0 0.2 0.2 {}
+T {4.6 kohm, zero in the left half-plane} 2570 640 0 0 0.2 0.2 {}
 T {class-AB bias stacks} -40 780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M7 L=0.25 W=16.7 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -157,7 +157,7 @@ C {lab_pin.sym} 740 910 0 1 {name=l49 lab=out_pbias}
 C {lab_pin.sym} 740 850 0 1 {name=l50 lab=stack_p}
 C {lab_pin.sym} 700 880 0 0 {name=l51 lab=out_pbias}
 C {lab_pin.sym} 740 880 0 1 {name=l52 lab=vdd}
-T {floating pmos replica, 2/3, 7 um fingers} 790 860 0 0 0.2 0.2 {}
+T {floating pmos replica, 2/3, 7 um fingers, l 0.35 for out_pbias room when cold} 790 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 880 0 0 {name=M10 L=0.35 W=12 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -166,7 +166,7 @@ C {lab_pin.sym} 1100 850 0 1 {name=l53 lab=out_nbias}
 C {lab_pin.sym} 1100 910 0 1 {name=l54 lab=stack_n}
 C {lab_pin.sym} 1060 880 0 0 {name=l55 lab=out_nbias}
 C {lab_pin.sym} 1100 880 0 1 {name=l56 lab=vss}
-T {floating nmos replica, 2/3, 3 um fingers} 1150 860 0 0 0.2 0.2 {}
+T {floating nmos replica, 2/3, 3 um fingers, l 0.35 as its pmos twin} 1150 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 880 0 0 {name=M11 L=0.35 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
