@@ -467,3 +467,12 @@ Fixed and code-scaled parts of the sink current
 
 Lines at code 31 at ss_lowrc_hot and sinks at -40 C
    Not fixed. At code 31 at ss_lowrc_hot, 125 C the out_nbias stack carries 52.3 uA against 27.9 uA at tt and code 16, and the two-diode stacks of robia_output do not fit in 1.7 V at that current. At 125 C the floating PMOS reads -156 mV and the floating NMOS 16 mV at mid common mode, and the out_nbias sources keep 56 mV at a Vdsat of 0.21 V. At -40 C the sinks read -6 mV at code 31 and 44 mV at code 16, and at ss, -40 C 64 mV at code 31. At -40 C the sinks run in weak inversion, so a wider or shorter sink gains little, and out_pbias itself sits only 40 to 110 mV above vss. The margin could only come from a lower stack current or a smaller stack.
+
+Sign-off runs of the final tree
+-------------------------------
+
+stab stalled at ff_cold, bias code 0
+   Cause: in the first sign-off run of the retuned core (commit 26cb4df), the operating point of the stab deck for row pm_main_end_codes at ff, -40 C and code 0 failed every stepping method, and ngspice's transient fallback ran for more than 6 minutes without finishing. Run by hand, the deck with rshunt = 1e12 (1 Tohm from every node to ground) finished its fallback and gave pm_main 78.84 deg, as reltol = 1e-3 did (78.84 deg). More gmin and source steps, or more iterations without gmin stepping, still failed. Fix: rshunt = 1e12 in bench/stab.sp (commit e55226c), which trimmed_stab shares.
+
+Miller half-area fault no longer applied
+   Cause: new text labels beside the Miller capacitors of robia_output.sch (commit 4050333) changed the context lines of the fault patch's schematic hunk, so the faults check of a clean-clone CI run reported the patch as failed to apply. Fix: the schematic hunk was made again from the new file with the same change, the capacitors at 15.2 by 7.6 um (commit ba968f2). The next CI run caught both circuit faults.
