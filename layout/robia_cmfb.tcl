@@ -11,16 +11,16 @@ set transistors {
     XM4  nfet_01v8     1    0.15 1  -14.7 vss     off       cm_nbias
     XM13 pfet_01v8     1    0.15 1  -11.1 vdd     on        cm_load_s
     XM8  pfet_01v8     2.9  0.5  1   -7.5 vdd     cm_load_s cm_load_s
-    XM6a nfet_01v8_lvt 2    0.35 1   -3.9 cm_tail cm_sense  cm_load_s
-    XM7a nfet_01v8_lvt 2    0.35 1   -1.3 cm_tail cm_ref    cm_load_r
-    XM7b nfet_01v8_lvt 2    0.35 1    1.3 cm_tail cm_ref    cm_load_r
-    XM6b nfet_01v8_lvt 2    0.35 1    3.9 cm_tail cm_sense  cm_load_s
+    XM6a nfet_01v8_lvt 2    0.5  1  -4.125 cm_tail cm_sense  cm_load_s
+    XM7a nfet_01v8_lvt 2    0.5  1  -1.375 cm_tail cm_ref    cm_load_r
+    XM7b nfet_01v8_lvt 2    0.5  1   1.375 cm_tail cm_ref    cm_load_r
+    XM6b nfet_01v8_lvt 2    0.5  1   4.125 cm_tail cm_sense  cm_load_s
     XM9  pfet_01v8     5.8  0.5  2    7.9 vdd     cm_load_r cm_load_r
     XM14 pfet_01v8     1    0.15 1   11.9 vdd     on        cm_load_r
-    XM10 pfet_01v8     8.7  0.5  3   16.3 vdd     cm_load_r cm_ctrl
-    XM11 nfet_01v8     6.3  0.5  3  21.55 vss     cm_ctrl   cm_ctrl
-    XM12 nfet_01v8     1    0.15 1   26.0 vss     off       cm_ctrl
-    XM5  nfet_01v8     33.6 0.5  14  34.9 vss     cm_nbias  cm_tail
+    XM10 pfet_01v8     17.4 0.5  6   17.5 vdd     cm_load_r cm_ctrl
+    XM11 nfet_01v8     12.6 0.5  6  25.1 vss     cm_ctrl   cm_ctrl
+    XM12 nfet_01v8     1    0.15 1   30.75 vss     off       cm_ctrl
+    XM5  nfet_01v8     33.6 0.5  14  39.65 vss     cm_nbias  cm_tail
 }
 
 # the pair is ABBA with every source on the inner strip
@@ -95,7 +95,7 @@ dict for {net ends} $links {
 # feed-forward capacitors outside the sense resistors, top plate on the output
 set plate_y [expr {$resistor_bottom + 1.9}]
 foreach {name side net} {XC1 -1 outp XC2 1 outn} {
-    device $name sky130_fd_pr__cap_mim_m3_1 [expr {$side * 19.93}] $resistor_bottom w 6 l 6 mirror [expr {$side < 0}]
+    device $name sky130_fd_pr__cap_mim_m3_1 [expr {$side * 21.93}] $resistor_bottom w 10 l 10 mirror [expr {$side < 0}]
     set bottom_x [expr {$side * 16.6}]
     set cm_y [dict get $upper cm_sense]
     wire metal3 0.4 $bottom_x [expr {$resistor_bottom + 0.5}] $bottom_x $cm_y
@@ -118,7 +118,7 @@ foreach {name side net} {XC1 -1 outp XC2 1 outn} {
 # feedthroughs between the channels
 foreach {net x} {
     divider_top -23.85 divider_bottom -20.1 cm_load_s -9.3 vss -5.7
-    cm_load_r 10.1 cm_ctrl 24.2
+    cm_load_r 10.1 cm_ctrl 28.95
 } {
     feed $net $x
 }

@@ -23,14 +23,14 @@ C {lab_pin.sym} 360 -30 0 1 {name=l4 lab=outn}
 C {lab_pin.sym} 360 30 0 1 {name=l5 lab=cm_sense}
 C {lab_pin.sym} 340 0 0 0 {name=l6 lab=vss}
 T {50 kohm sense} 410 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l7 lab=outp}
 C {lab_pin.sym} 720 30 0 1 {name=l8 lab=cm_sense}
-T {feed-forward, 75 fF} 770 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 0 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {feed-forward, 200 fF against 30 fF on cm_sense} 770 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 0 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1080 -30 0 1 {name=l9 lab=outn}
 C {lab_pin.sym} 1080 30 0 1 {name=l10 lab=cm_sense}
-T {feed-forward, 75 fF} 1130 -20 0 0 0.2 0.2 {}
+T {feed-forward, 200 fF against 30 fF on cm_sense} 1130 -20 0 0 0.2 0.2 {}
 T {switched mid-supply divider} -40 120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,7 +90,7 @@ C {lab_pin.sym} 740 470 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 700 440 0 0 {name=l35 lab=cm_nbias}
 C {lab_pin.sym} 740 440 0 1 {name=l36 lab=vss}
 T {tail, 20 uA, wide for hot margin, 2.4 um fingers} 790 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 440 0 0 {name=M6 L=0.35 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 440 0 0 {name=M6 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -98,8 +98,8 @@ C {lab_pin.sym} 1100 410 0 1 {name=l37 lab=cm_load_s}
 C {lab_pin.sym} 1100 470 0 1 {name=l38 lab=cm_tail}
 C {lab_pin.sym} 1060 440 0 0 {name=l39 lab=cm_sense}
 C {lab_pin.sym} 1100 440 0 1 {name=l40 lab=vss}
-T {sense side, low gm/id, 2 x 2 um} 1150 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 440 0 0 {name=M7 L=0.35 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {sense side, 2 x 2 um, l 0.5 for cm offset} 1150 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 440 0 0 {name=M7 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1460 410 0 1 {name=l41 lab=cm_load_r}
 C {lab_pin.sym} 1460 470 0 1 {name=l42 lab=cm_tail}
 C {lab_pin.sym} 1420 440 0 0 {name=l43 lab=cm_ref}
 C {lab_pin.sym} 1460 440 0 1 {name=l44 lab=vss}
-T {reference side, 2 x 2 um} 1510 420 0 0 0.2 0.2 {}
+T {reference side, 2 x 2 um, l 0.5 for cm offset} 1510 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=M8 L=0.5 W=2.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -126,7 +126,7 @@ C {lab_pin.sym} 20 630 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} -20 660 0 0 {name=l51 lab=cm_load_r}
 C {lab_pin.sym} 20 660 0 1 {name=l52 lab=vdd}
 T {l 0.5, two m10 fingers} 70 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 660 0 0 {name=M10 L=0.5 W=8.7 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 360 660 0 0 {name=M10 L=0.5 W=17.4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -134,8 +134,8 @@ C {lab_pin.sym} 380 690 0 1 {name=l53 lab=cm_ctrl}
 C {lab_pin.sym} 380 630 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 340 660 0 0 {name=l55 lab=cm_load_r}
 C {lab_pin.sym} 380 660 0 1 {name=l56 lab=vdd}
-T {3/2 of m9, equal fingers} 430 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 660 0 0 {name=M11 L=0.5 W=6.3 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
+T {3 x m9, equal fingers} 430 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 660 0 0 {name=M11 L=0.5 W=12.6 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 740 630 0 1 {name=l57 lab=cm_ctrl}
 C {lab_pin.sym} 740 690 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 700 660 0 0 {name=l59 lab=cm_ctrl}
 C {lab_pin.sym} 740 660 0 1 {name=l60 lab=vss}
-T {cmfb fold part master, m25 fingers} 790 640 0 0 0.2 0.2 {}
+T {cmfb fold part master, 3/4 of m25, for the cm_ctrl pole} 790 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 660 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

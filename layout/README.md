@@ -36,11 +36,11 @@ robia_cmfb:
 |---|---|---|---|---|---|---|
 | XM3 | nfet_01v8 | 2.4 | 0.5 | 12 | 1 | cm_nbias diode |
 | XM5 | nfet_01v8 | 2.4 | 0.5 | 14 | 1 | error amplifier tail |
-| XM6a, XM6b | nfet_01v8_lvt | 2 | 0.35 | 1 | 2 in parallel | error amplifier, cm_sense side |
-| XM7a, XM7b | nfet_01v8_lvt | 2 | 0.35 | 1 | 2 in parallel | error amplifier, cm_ref side |
+| XM6a, XM6b | nfet_01v8_lvt | 2 | 0.5 | 1 | 2 in parallel | error amplifier, cm_sense side |
+| XM7a, XM7b | nfet_01v8_lvt | 2 | 0.5 | 1 | 2 in parallel | error amplifier, cm_ref side |
 | XM9 | pfet_01v8 | 2.9 | 0.5 | 2 | 1 | load diode, cm_ref side |
-| XM10 | pfet_01v8 | 2.9 | 0.5 | 3 | 1 | load mirror, 3/2 of XM9 |
-| XM11 | nfet_01v8 | 2.1 | 0.5 | 3 | 1 | cm_ctrl diode, fingers of XM25 and XM26 |
+| XM10 | pfet_01v8 | 2.9 | 0.5 | 6 | 1 | load mirror, 3 x XM9 |
+| XM11 | nfet_01v8 | 2.1 | 0.5 | 6 | 1 | cm_ctrl diode, fingers of XM25 and XM26 |
 | XR1a, XR1b | res_high_po | 0.35 | 24.5 | | 2 in series, node sense_mid_p | sense resistor to outp |
 | XR2a, XR2b | res_high_po | 0.35 | 24.5 | | 2 in series, node sense_mid_n | sense resistor to outn |
 | XR3a to XR3d | res_high_po | 0.35 | 24.7 | | 4 in series, divider_top to cm_ref | upper divider half |
@@ -100,10 +100,10 @@ The four Miller capacitors (15.2 x 15.2 um) stand above the upper channel, mirro
 
 | Cell | Size (um) | Area (um²) | DRC | LVS | Wiring capacitance |
 |---|---|---|---|---|---|
-| robia_cmfb | 76.8 x 53.7 | 4126 | no errors | match | |
+| robia_cmfb | 81.6 x 53.7 | 4381 | no errors | match | |
 | robia_output | 109.2 x 57.8 | 6306 | no errors | match | |
 | robia_input | 226.3 x 68.0 | 15398 | no errors | match | |
-| robia_core | 244.8 x 183.5 | 44913 | no errors | match | 2353 fF |
+| robia_core | 244.8 x 183.5 | 44913 | no errors | match | 2379 fF |
 
 The leaf rows come from `signoff run --only drc,lvs` on a scratch configuration that lists each leaf alone, except the size of robia_output, which is the outline that layout/robia_output.tcl writes with its 0.46 pF Miller capacitors (commit fd82989). The robia_core row and the net table below come from `signoff run signoff/robia_core.toml` and `signoff extract signoff/robia_core.toml robia_core` on the committed scripts and schematics. DRC covers the kit's KLayout deck and Magic's full rules. Density and antenna rules are not run on these cells. The wiring capacitance is the total that `signoff extract` finds in robia_core, coupling included.
 
@@ -119,6 +119,6 @@ The leaf rows come from `signoff run --only drc,lvs` on a scratch configuration 
 | vg_p, vg_n | 20.0, 20.6 |
 | out_nbias, out_pbias | 101.8, 121.2 |
 | rep_gate | 99.8 |
-| cm_ctrl | 67.4 |
+| cm_ctrl | 72.0 |
 
 The schematics carry no wire loads, so these are left to the extracted netlist. The folding nodes carry the most of the input stage, because each of them runs the full width of robia_input in two channels, and fold_p and fold_n also reach the 40 narrow fingers of each top folding source. Their p and n values differ by 7 to 10% because adjacent tracks in a channel have different neighbours.
