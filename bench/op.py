@@ -123,7 +123,8 @@ def write_deck(directory, devices, groups, header, netlist, shift, levels, code=
 .include {netlist}
 {includes}
 .include {ROOT / 'bench/fixture.spice'}
-.option reltol=1e-4
+* KLU: with ngspice's default solver the transient fallback failed its time step at ff, -40 C
+.option reltol=1e-4 klu
 
 * the input common mode of this run, set after the fixture's defaults so that no reset is needed
 .param vin_shift={shift}

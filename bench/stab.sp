@@ -5,7 +5,8 @@ robia stab: differential and common-mode loop gain by Middlebrook double injecti
 
 * the default reltol loses dynamic gmin stepping at -40 C, and the transient fallback leaves slow lines unsettled.
 * At ff, -40 C and bias code 0 the fallback stalled with no shunt; 1 Tohm on every node lets it finish.
-.option reltol=1e-4 rshunt=1e12
+* KLU: with ngspice's default solver the fallback failed its time step at ff, -40 C, 1.9 V and the low input common mode.
+.option reltol=1e-4 rshunt=1e12 klu
 
 * the macro's blocks with each output opened between the output stage (drive) and its loads
 xref vdd 0 pd bias_trim4 bias_trim3 bias_trim2 bias_trim1 bias_trim0 ibias_mon off on hold hold_b
