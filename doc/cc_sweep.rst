@@ -1,7 +1,7 @@
 Miller capacitor sweep
 ======================
 
-The Miller capacitors of robia_output were scaled by 0.9, 1.0 and 1.1 in area, and the settle and stab benches were run at ss_hot and ff_cold on the schematic, once, outside CI, by ``make cc_sweep`` (bench/cc_sweep.py, which writes this file). Run of 2026-12-21 on commit e7422dc, nominal codes, input common mode at mid-supply, no mismatch samples.
+The Miller capacitors of robia_output were scaled by 0.9, 1.0 and 1.1 in area, and the settle and stab benches were run at ss_hot and ff_cold on the schematic, once, outside CI, by ``make cc_sweep`` (bench/cc_sweep.py, which writes this file). Run of 2026-12-22 on commit ca3ec7f, nominal codes, input common mode at mid-supply, no mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -13,51 +13,51 @@ The Miller capacitors of robia_output were scaled by 0.9, 1.0 and 1.1 in area, a
      - Cc x 1.1
    * - settle_diff
      - ss_hot
-     - 39.67 ns
-     - 43.1 ns
-     - 46.57 ns
+     - 39.32 ns
+     - 42.84 ns
+     - 46.29 ns
    * - settle_diff
      - ff_cold
-     - 27.68 ns
-     - 29.93 ns
-     - 32.04 ns
+     - 27.48 ns
+     - 29.68 ns
+     - 31.86 ns
    * - settle_cm
      - ss_hot
-     - 23.97 ns
-     - 26.29 ns
-     - 27.38 ns
+     - 25.34 ns
+     - 27.09 ns
+     - 27.94 ns
    * - settle_cm
      - ff_cold
-     - 20.39 ns
-     - 21.1 ns
+     - 21.06 ns
      - 21.71 ns
+     - 22.29 ns
    * - ring
      - ss_hot
-     - 9.95e-05 band
-     - 8.622e-05 band
-     - 8.36e-05 band
+     - 0.0006144 band
+     - 0.0001439 band
+     - 9.677e-05 band
    * - ring
      - ff_cold
-     - 0.001296 band
-     - 0.001266 band
-     - 0.001228 band
+     - 0.001284 band
+     - 0.001249 band
+     - 0.001213 band
    * - pm_main
      - ss_hot
-     - 92.11 deg
-     - 94.47 deg
-     - 96.39 deg
+     - 90.87 deg
+     - 93.36 deg
+     - 95.4 deg
    * - pm_main
      - ff_cold
-     - 84.04 deg
-     - 86.75 deg
-     - 88.97 deg
+     - 82.81 deg
+     - 85.64 deg
+     - 87.96 deg
    * - pm_cmfb
      - ss_hot
-     - 81.06 deg
-     - 85.55 deg
-     - 89.32 deg
+     - 82.67 deg
+     - 86.86 deg
+     - 90.34 deg
    * - pm_cmfb
      - ff_cold
-     - 67.73 deg
-     - 72.52 deg
-     - 76.59 deg
+     - 69.65 deg
+     - 74.25 deg
+     - 78.13 deg

@@ -1,7 +1,7 @@
 Crossings of the specification's ranges
 =======================================
 
-The benches of every block were run once at the crossings of the specification's ranges, outside CI, by ``make crossings`` (bench/crossings.py, which writes this file). Run of 2026-12-21 on commit e7422dc, with the extracted core and the other blocks as schematics, parallel identical transistors merged as in CI (bench/merge_parallel.py), no mismatch samples. Each crossing is at 1.7 V.
+The benches of every block were run once at the crossings of the specification's ranges, outside CI, by ``make crossings`` (bench/crossings.py, which writes this file). Run of 2026-12-22 on commit ca3ec7f, with the extracted core and the other blocks as schematics, parallel identical transistors merged as in CI (bench/merge_parallel.py), no mismatch samples. Each crossing is at 1.7 V.
 
 .. list-table::
    :header-rows: 1
@@ -56,79 +56,79 @@ Results
      - Worst device
    * - bandwidth
      - x_slow_cold
-     - 38.76 MHz
+     - 39.97 MHz
      - at least 10
      - met
      - 
    * - bandwidth
      - x_fast_hot_low
-     - 58.73 MHz
+     - 61.29 MHz
      - at least 10
      - met
      - 
    * - bandwidth
      - x_ss_lowrc_cold
-     - 62.65 MHz
+     - 64.6 MHz
      - at least 10
      - met
      - 
    * - bandwidth
      - x_ss_lowrc_hot
-     - 78.99 MHz
+     - 85.76 MHz
      - at least 10
      - met
      - 
    * - bandwidth
      - x_ff_highrc_cold
-     - 22.12 MHz
+     - 22.58 MHz
      - at least 10
      - met
      - 
    * - bandwidth
      - x_ff_highrc_hot
-     - 24.09 MHz
+     - 24.57 MHz
      - at least 10
      - met
      - 
    * - cm_error
      - x_slow_cold
-     - -7.698 mV
+     - -8.387 mV
      - at least -50, at most 50
      - met
      - 
    * - cm_error
      - x_fast_hot_low
-     - 7.255 mV
+     - 6.679 mV
      - at least -50, at most 50
      - met
      - 
    * - cm_error
      - x_ss_lowrc_cold
-     - -8.398 mV
+     - -9.298 mV
      - at least -50, at most 50
      - met
      - 
    * - cm_error
      - x_ss_lowrc_hot
-     - 2.261 mV
+     - 0.761 mV
      - at least -50, at most 50
      - met
      - 
    * - cm_error
      - x_ff_highrc_cold
-     - -2.886 mV
+     - -3.345 mV
      - at least -50, at most 50
      - met
      - 
    * - cm_error
      - x_ff_highrc_hot
-     - 7.087 mV
+     - 6.815 mV
      - at least -50, at most 50
      - met
      - 
    * - dc_operating_point
      - x_slow_cold
-     - 0.001405 mV
+     - 0.001064 mV
      - at most 1
      - met
      - 
@@ -140,25 +140,25 @@ Results
      - 
    * - dc_operating_point
      - x_ss_lowrc_cold
-     - 0.0006404 mV
+     - 0.0009823 mV
      - at most 1
      - met
      - 
    * - dc_operating_point
      - x_ss_lowrc_hot
-     - 0.0002301 mV
+     - 0.0002265 mV
      - at most 1
      - met
      - 
    * - dc_operating_point
      - x_ff_highrc_cold
-     - 0.003252 mV
+     - 0.0009842 mV
      - at most 1
      - met
      - 
    * - dc_operating_point
      - x_ff_highrc_hot
-     - 0.0006612 mV
+     - 0.000658 mV
      - at most 1
      - met
      - 
@@ -171,12 +171,6 @@ Results
    * - gain
      - x_fast_hot_low
      - 11.99 dB
-     - at least 11.8, at most 12.2
-     - met
-     - 
-   * - gain
-     - x_ss_lowrc_cold
-     - 12.02 dB
      - at least 11.8, at most 12.2
      - met
      - 
@@ -213,12 +207,6 @@ Results
    * - gain_typical
      - x_fast_hot_low
      - 11.99 dB
-     - at least 11.9, at most 12.1
-     - printed only, the row holds at tt
-     - 
-   * - gain_typical
-     - x_ss_lowrc_cold
-     - 12.02 dB
      - at least 11.9, at most 12.1
      - printed only, the row holds at tt
      - 
@@ -266,58 +254,58 @@ Results
      - xdut.xref.xmout_pbias_0 (d out_pbias, g xref.psink_gate, s vss)
    * - headroom
      - x_slow_cold temp=125 vin_shift=-0.125
-     - 86.1 mV
+     - 85.9 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x84 (d xcore.xinput_ntail, g in_nbias, s vss)
+     - xdut.xcore.x95 (d xcore.xinput_ntail, g in_nbias, s vss)
    * - headroom
      - x_slow_cold temp=125 vin_shift=0
      - 90.5 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x116 (d xcore.xinput_pdiode_foot, g in_pbias, s vdd)
+     - xdut.xcore.x118 (d xcore.xinput_pdiode_foot, g in_pbias, s vdd)
    * - headroom
      - x_slow_cold temp=125 vin_shift=0.125
      - 90.5 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x116 (d xcore.xinput_pdiode_foot, g in_pbias, s vdd)
+     - xdut.xcore.x118 (d xcore.xinput_pdiode_foot, g in_pbias, s vdd)
    * - headroom
      - x_fast_hot_low temp=-40 vin_shift=-0.125
-     - 128.3 mV
+     - 128.2 mV
      - at least 100
      - met
-     - xdut.xcore.x84 (d xcore.xinput_ntail, g in_nbias, s vss)
+     - xdut.xcore.x85 (d xcore.xinput_ntail, g in_nbias, s vss)
    * - headroom
      - x_fast_hot_low temp=-40 vin_shift=0
      - 145.9 mV
      - at least 100
      - met
-     - xdut.xcore.x11 (d vdd, g in_pbias, s fold_n)
+     - xdut.xcore.x251 (d fold_p, g in_pbias, s vdd)
    * - headroom
      - x_fast_hot_low temp=-40 vin_shift=0.125
      - 145.5 mV
      - at least 100
      - met
-     - xdut.xcore.x1 (d fold_p, g in_pbias, s vdd)
+     - xdut.xcore.x82 (d fold_n, g in_pbias, s vdd)
    * - headroom
      - x_fast_hot_low temp=125 vin_shift=-0.125
-     - 97.9 mV
+     - 97.8 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x7 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
+     - xdut.xcore.x6 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
    * - headroom
      - x_fast_hot_low temp=125 vin_shift=0
      - 95.3 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x7 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
+     - xdut.xcore.x6 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
    * - headroom
      - x_fast_hot_low temp=125 vin_shift=0.125
      - 92.7 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x7 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
+     - xdut.xcore.x6 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
    * - headroom
      - x_ss_lowrc_cold temp=-40 vin_shift=-0.125
      - 19.2 mV
@@ -338,22 +326,22 @@ Results
      - xdut.xref.xmout_pbias_0 (d out_pbias, g xref.psink_gate, s vss)
    * - headroom
      - x_ss_lowrc_cold temp=125 vin_shift=-0.125
-     - 35 mV
+     - 34.9 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x109 (d xcore.pgate_n, g out_pbias, s xcore.xinput_float_drain_n)
+     - xdut.xcore.x111 (d xcore.pgate_n, g out_pbias, s xcore.xinput_float_drain_n)
    * - headroom
      - x_ss_lowrc_cold temp=125 vin_shift=0
-     - 30.5 mV
+     - 30.4 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x109 (d xcore.pgate_n, g out_pbias, s xcore.xinput_float_drain_n)
+     - xdut.xcore.x111 (d xcore.pgate_n, g out_pbias, s xcore.xinput_float_drain_n)
    * - headroom
      - x_ss_lowrc_cold temp=125 vin_shift=0.125
-     - 26.1 mV
+     - 26 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x109 (d xcore.pgate_n, g out_pbias, s xcore.xinput_float_drain_n)
+     - xdut.xcore.x111 (d xcore.pgate_n, g out_pbias, s xcore.xinput_float_drain_n)
    * - headroom
      - x_ss_lowrc_hot temp=-40 vin_shift=-0.125
      - 19.2 mV
@@ -374,199 +362,199 @@ Results
      - xdut.xref.xmout_pbias_0 (d out_pbias, g xref.psink_gate, s vss)
    * - headroom
      - x_ss_lowrc_hot temp=125 vin_shift=-0.125
-     - 35 mV
+     - 34.9 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x109 (d xcore.pgate_n, g out_pbias, s xcore.xinput_float_drain_n)
+     - xdut.xcore.x111 (d xcore.pgate_n, g out_pbias, s xcore.xinput_float_drain_n)
    * - headroom
      - x_ss_lowrc_hot temp=125 vin_shift=0
-     - 30.5 mV
+     - 30.4 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x109 (d xcore.pgate_n, g out_pbias, s xcore.xinput_float_drain_n)
+     - xdut.xcore.x111 (d xcore.pgate_n, g out_pbias, s xcore.xinput_float_drain_n)
    * - headroom
      - x_ss_lowrc_hot temp=125 vin_shift=0.125
-     - 26.1 mV
+     - 26 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x109 (d xcore.pgate_n, g out_pbias, s xcore.xinput_float_drain_n)
+     - xdut.xcore.x111 (d xcore.pgate_n, g out_pbias, s xcore.xinput_float_drain_n)
    * - headroom
      - x_ff_highrc_cold temp=-40 vin_shift=-0.125
      - 151 mV
      - at least 100
      - met
-     - xdut.xcore.x11 (d vdd, g in_pbias, s fold_n)
+     - xdut.xcore.x251 (d fold_p, g in_pbias, s vdd)
    * - headroom
      - x_ff_highrc_cold temp=-40 vin_shift=0
      - 150.5 mV
      - at least 100
      - met
-     - xdut.xcore.x11 (d vdd, g in_pbias, s fold_n)
+     - xdut.xcore.x251 (d fold_p, g in_pbias, s vdd)
    * - headroom
      - x_ff_highrc_cold temp=-40 vin_shift=0.125
      - 150 mV
      - at least 100
      - met
-     - xdut.xcore.x81 (d fold_n, g in_pbias, s vdd)
+     - xdut.xcore.x82 (d fold_n, g in_pbias, s vdd)
    * - headroom
      - x_ff_highrc_cold temp=125 vin_shift=-0.125
-     - 47.8 mV
+     - 47.7 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x7 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
+     - xdut.xcore.x6 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
    * - headroom
      - x_ff_highrc_cold temp=125 vin_shift=0
      - 44.9 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x7 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
+     - xdut.xcore.x6 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
    * - headroom
      - x_ff_highrc_cold temp=125 vin_shift=0.125
      - 42.2 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x7 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
+     - xdut.xcore.x6 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
    * - headroom
      - x_ff_highrc_hot temp=-40 vin_shift=-0.125
      - 151 mV
      - at least 100
      - met
-     - xdut.xcore.x11 (d vdd, g in_pbias, s fold_n)
+     - xdut.xcore.x251 (d fold_p, g in_pbias, s vdd)
    * - headroom
      - x_ff_highrc_hot temp=-40 vin_shift=0
      - 150.5 mV
      - at least 100
      - met
-     - xdut.xcore.x11 (d vdd, g in_pbias, s fold_n)
+     - xdut.xcore.x251 (d fold_p, g in_pbias, s vdd)
    * - headroom
      - x_ff_highrc_hot temp=-40 vin_shift=0.125
      - 150 mV
      - at least 100
      - met
-     - xdut.xcore.x81 (d fold_n, g in_pbias, s vdd)
+     - xdut.xcore.x82 (d fold_n, g in_pbias, s vdd)
    * - headroom
      - x_ff_highrc_hot temp=125 vin_shift=-0.125
-     - 47.8 mV
+     - 47.7 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x7 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
+     - xdut.xcore.x6 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
    * - headroom
      - x_ff_highrc_hot temp=125 vin_shift=0
      - 44.9 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x7 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
+     - xdut.xcore.x6 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
    * - headroom
      - x_ff_highrc_hot temp=125 vin_shift=0.125
      - 42.2 mV
      - at least 100
      - MISSED
-     - xdut.xcore.x7 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
+     - xdut.xcore.x6 (d xcore.pgate_n, g xcore.xinput_pcas, s fold_n)
    * - idd_off
      - x_slow_cold temp=125
-     - 0.0179 uA
+     - 0.01786 uA
      - at most 2
      - met
      - 
    * - idd_off
      - x_fast_hot_low temp=125
-     - 0.06858 uA
+     - 0.06857 uA
      - at most 2
      - met
      - 
    * - idd_off
      - x_ss_lowrc_cold temp=125
-     - 0.01779 uA
+     - 0.01774 uA
      - at most 2
      - met
      - 
    * - idd_off
      - x_ss_lowrc_hot temp=125
-     - 0.01779 uA
+     - 0.01774 uA
      - at most 2
      - met
      - 
    * - idd_off
      - x_ff_highrc_cold temp=125
-     - 0.06853 uA
+     - 0.06852 uA
      - at most 2
      - met
      - 
    * - idd_off
      - x_ff_highrc_hot temp=125
-     - 0.06853 uA
+     - 0.06852 uA
      - at most 2
      - met
      - 
    * - idd_on
      - x_slow_cold
-     - 809.4 uA
+     - 823.9 uA
      - at most 1200
      - printed only, the row holds at tt
      - 
    * - idd_on
      - x_fast_hot_low
-     - 1698 uA
+     - 1725 uA
      - at most 1200
      - printed only, the row holds at tt
      - 
    * - idd_on
      - x_ss_lowrc_cold
-     - 1041 uA
+     - 1060 uA
      - at most 1200
      - printed only, the row holds at tt
      - 
    * - idd_on
      - x_ss_lowrc_hot
-     - 1916 uA
+     - 1948 uA
      - at most 1200
      - printed only, the row holds at tt
      - 
    * - idd_on
      - x_ff_highrc_cold
-     - 585.4 uA
+     - 595.2 uA
      - at most 1200
      - printed only, the row holds at tt
      - 
    * - idd_on
      - x_ff_highrc_hot
-     - 1026 uA
+     - 1042 uA
      - at most 1200
      - printed only, the row holds at tt
      - 
    * - line_share_at_release
      - x_slow_cold
-     - 0.9427 share
+     - 0.9428 share
      - at least 0.9
      - met
      - 
    * - line_share_at_release
      - x_fast_hot_low
-     - 0.7681 share
+     - 0.7682 share
      - at least 0.9
      - MISSED
      - 
    * - line_share_at_release
      - x_ss_lowrc_cold
-     - 0.9899 share
+     - 0.9892 share
      - at least 0.9
      - met
      - 
    * - line_share_at_release
      - x_ss_lowrc_hot
-     - 0.8081 share
+     - 0.8083 share
      - at least 0.9
      - MISSED
      - 
    * - line_share_at_release
      - x_ff_highrc_cold
-     - 0.953 share
+     - 0.9529 share
      - at least 0.9
      - met
      - 
    * - line_share_at_release
      - x_ff_highrc_hot
-     - 0.9269 share
+     - 0.927 share
      - at least 0.9
      - met
      - 
@@ -584,7 +572,7 @@ Results
      - 
    * - output_stage_current
      - x_ss_lowrc_cold
-     - 140.5 uA
+     - 140.4 uA
      - printed
      - stretch, printed only
      - 
@@ -608,7 +596,7 @@ Results
      - 
    * - output_stage_ratio
      - x_slow_cold
-     - 0.5507 ratio
+     - 0.5505 ratio
      - printed
      - stretch, printed only
      - 
@@ -620,13 +608,13 @@ Results
      - 
    * - output_stage_ratio
      - x_ss_lowrc_cold
-     - 0.5432 ratio
+     - 0.5429 ratio
      - printed
      - stretch, printed only
      - 
    * - output_stage_ratio
      - x_ss_lowrc_hot
-     - 0.7071 ratio
+     - 0.707 ratio
      - printed
      - stretch, printed only
      - 
@@ -644,217 +632,217 @@ Results
      - 
    * - pm_cmfb
      - x_slow_cold
+     - 69 deg
+     - at least 55
+     - met
+     - 
+   * - pm_cmfb
+     - x_fast_hot_low
+     - 69.64 deg
+     - at least 55
+     - met
+     - 
+   * - pm_cmfb
+     - x_ss_lowrc_cold
+     - 62.51 deg
+     - at least 55
+     - met
+     - 
+   * - pm_cmfb
+     - x_ss_lowrc_hot
+     - 68.05 deg
+     - at least 55
+     - met
+     - 
+   * - pm_cmfb
+     - x_ff_highrc_cold
+     - 76.37 deg
+     - at least 55
+     - met
+     - 
+   * - pm_cmfb
+     - x_ff_highrc_hot
+     - 81.18 deg
+     - at least 55
+     - met
+     - 
+   * - pm_cmfb_end_codes
+     - x_slow_cold bias_code=0
+     - 64.51 deg
+     - at least 45
+     - met
+     - 
+   * - pm_cmfb_end_codes
+     - x_slow_cold bias_code=31
+     - 70.36 deg
+     - at least 45
+     - met
+     - 
+   * - pm_cmfb_end_codes
+     - x_fast_hot_low bias_code=0
+     - 66.39 deg
+     - at least 45
+     - met
+     - 
+   * - pm_cmfb_end_codes
+     - x_fast_hot_low bias_code=31
+     - 71.26 deg
+     - at least 45
+     - met
+     - 
+   * - pm_cmfb_end_codes
+     - x_ss_lowrc_cold bias_code=0
+     - 59.66 deg
+     - at least 45
+     - met
+     - 
+   * - pm_cmfb_end_codes
+     - x_ss_lowrc_cold bias_code=31
+     - 61.81 deg
+     - at least 45
+     - met
+     - 
+   * - pm_cmfb_end_codes
+     - x_ss_lowrc_hot bias_code=0
      - 64.03 deg
-     - at least 55
-     - met
-     - 
-   * - pm_cmfb
-     - x_fast_hot_low
-     - 63.75 deg
-     - at least 55
-     - met
-     - 
-   * - pm_cmfb
-     - x_ss_lowrc_cold
-     - 56.68 deg
-     - at least 55
-     - met
-     - 
-   * - pm_cmfb
-     - x_ss_lowrc_hot
-     - 61.58 deg
-     - at least 55
-     - met
-     - 
-   * - pm_cmfb
-     - x_ff_highrc_cold
-     - 72.13 deg
-     - at least 55
-     - met
-     - 
-   * - pm_cmfb
-     - x_ff_highrc_hot
-     - 76.97 deg
-     - at least 55
-     - met
-     - 
-   * - pm_cmfb_end_codes
-     - x_slow_cold bias_code=0
-     - 60.05 deg
-     - at least 45
-     - met
-     - 
-   * - pm_cmfb_end_codes
-     - x_slow_cold bias_code=31
-     - 65.38 deg
-     - at least 45
-     - met
-     - 
-   * - pm_cmfb_end_codes
-     - x_fast_hot_low bias_code=0
-     - 60.8 deg
-     - at least 45
-     - met
-     - 
-   * - pm_cmfb_end_codes
-     - x_fast_hot_low bias_code=31
-     - 64.71 deg
-     - at least 45
-     - met
-     - 
-   * - pm_cmfb_end_codes
-     - x_ss_lowrc_cold bias_code=0
-     - 54.44 deg
-     - at least 45
-     - met
-     - 
-   * - pm_cmfb_end_codes
-     - x_ss_lowrc_cold bias_code=31
-     - 55.82 deg
-     - at least 45
-     - met
-     - 
-   * - pm_cmfb_end_codes
-     - x_ss_lowrc_hot bias_code=0
-     - 58.21 deg
      - at least 45
      - met
      - 
    * - pm_cmfb_end_codes
      - x_ss_lowrc_hot bias_code=31
-     - 62.37 deg
+     - 70.16 deg
      - at least 45
      - met
      - 
    * - pm_cmfb_end_codes
      - x_ff_highrc_cold bias_code=0
-     - 67.1 deg
+     - 70.86 deg
      - at least 45
      - met
      - 
    * - pm_cmfb_end_codes
      - x_ff_highrc_cold bias_code=31
-     - 76.06 deg
+     - 80.14 deg
      - at least 45
      - met
      - 
    * - pm_cmfb_end_codes
      - x_ff_highrc_hot bias_code=0
-     - 71.7 deg
+     - 75.81 deg
      - at least 45
      - met
      - 
    * - pm_cmfb_end_codes
      - x_ff_highrc_hot bias_code=31
-     - 78.1 deg
+     - 82.84 deg
      - at least 45
      - met
      - 
    * - pm_main
      - x_slow_cold
-     - 80.58 deg
+     - 79.19 deg
      - at least 55
      - met
      - 
    * - pm_main
      - x_fast_hot_low
-     - 82.27 deg
+     - 80.95 deg
      - at least 55
      - met
      - 
    * - pm_main
      - x_ss_lowrc_cold
-     - 75.38 deg
+     - 73.91 deg
      - at least 55
      - met
      - 
    * - pm_main
      - x_ss_lowrc_hot
-     - 79.66 deg
+     - 78.11 deg
      - at least 55
      - met
      - 
    * - pm_main
      - x_ff_highrc_cold
-     - 85.89 deg
+     - 84.8 deg
      - at least 55
      - met
      - 
    * - pm_main
      - x_ff_highrc_hot
-     - 90.49 deg
+     - 89.43 deg
      - at least 55
      - met
      - 
    * - pm_main_end_codes
      - x_slow_cold bias_code=0
-     - 78.16 deg
+     - 77.11 deg
      - at least 45
      - met
      - 
    * - pm_main_end_codes
      - x_slow_cold bias_code=31
-     - 80.77 deg
+     - 79.04 deg
      - at least 45
      - met
      - 
    * - pm_main_end_codes
      - x_fast_hot_low bias_code=0
-     - 81.44 deg
+     - 80.52 deg
      - at least 45
      - met
      - 
    * - pm_main_end_codes
      - x_fast_hot_low bias_code=31
-     - 81.11 deg
+     - 79.42 deg
      - at least 45
      - met
      - 
    * - pm_main_end_codes
      - x_ss_lowrc_cold bias_code=0
-     - 75.17 deg
+     - 74.07 deg
      - at least 45
      - met
      - 
    * - pm_main_end_codes
      - x_ss_lowrc_cold bias_code=31
-     - 71.7 deg
+     - 69.91 deg
      - at least 45
      - met
      - 
    * - pm_main_end_codes
      - x_ss_lowrc_hot bias_code=0
-     - 79.23 deg
+     - 78.14 deg
      - at least 45
      - met
      - 
    * - pm_main_end_codes
      - x_ss_lowrc_hot bias_code=31
-     - 74.27 deg
+     - 72.35 deg
      - at least 45
      - met
      - 
    * - pm_main_end_codes
      - x_ff_highrc_cold bias_code=0
-     - 82.58 deg
+     - 81.76 deg
      - at least 45
      - met
      - 
    * - pm_main_end_codes
      - x_ff_highrc_cold bias_code=31
-     - 89.19 deg
+     - 87.87 deg
      - at least 45
      - met
      - 
    * - pm_main_end_codes
      - x_ff_highrc_hot bias_code=0
-     - 86.95 deg
+     - 86.22 deg
      - at least 45
      - met
      - 
    * - pm_main_end_codes
      - x_ff_highrc_hot bias_code=31
-     - 93.13 deg
+     - 91.75 deg
      - at least 45
      - met
      - 
@@ -896,31 +884,31 @@ Results
      - 
    * - ref_startup
      - x_slow_cold
-     - 37.78 ns
+     - 37.74 ns
      - at most 100
      - met
      - 
    * - ref_startup
      - x_fast_hot_low
-     - 34.16 ns
+     - 34.21 ns
      - at most 100
      - met
      - 
    * - ref_startup
      - x_ss_lowrc_cold
-     - 38.59 ns
+     - 38.62 ns
      - at most 100
      - met
      - 
    * - ref_startup
      - x_ss_lowrc_hot
-     - 38.74 ns
+     - 38.73 ns
      - at most 100
      - met
      - 
    * - ref_startup
      - x_ff_highrc_cold
-     - 42.02 ns
+     - 42.04 ns
      - at most 100
      - met
      - 
@@ -932,289 +920,289 @@ Results
      - 
    * - ring
      - x_slow_cold
-     - 1.18e-05 band
+     - 1.711e-05 band
      - at most 0.5
      - met
      - 
    * - ring
      - x_fast_hot_low
-     - 0.02355 band
+     - 0.05862 band
      - at most 0.5
      - met
      - 
    * - ring
      - x_ss_lowrc_cold
-     - 0.0004308 band
+     - 0.0004153 band
      - at most 0.5
      - met
      - 
    * - ring
      - x_ss_lowrc_hot
-     - 0.008338 band
+     - 0.02322 band
      - at most 0.5
      - met
      - 
    * - ring
      - x_ff_highrc_cold
-     - 0.0001732 band
+     - 0.0001706 band
      - at most 0.5
      - met
      - 
    * - ring
      - x_ff_highrc_hot
-     - 0.0004394 band
+     - 0.0004527 band
      - at most 0.5
      - met
      - 
    * - ring_trimmed
      - x_slow_cold
-     - 2.55e-05 band
+     - 3.145e-05 band
      - at most 0.5
      - met
      - 
    * - ring_trimmed
      - x_fast_hot_low
-     - 0.01314 band
+     - 0.05189 band
      - at most 0.5
      - met
      - 
    * - ring_trimmed
      - x_ss_lowrc_cold
-     - 0.1235 band
+     - 4.325e-05 band
      - at most 0.5
      - met
      - 
    * - ring_trimmed
      - x_ss_lowrc_hot
-     - 0.0175 band
+     - 0.08112 band
      - at most 0.5
      - met
      - 
    * - ring_trimmed
      - x_ff_highrc_cold
-     - 0.0001519 band
+     - 0.0001538 band
      - at most 0.5
      - met
      - 
    * - ring_trimmed
      - x_ff_highrc_hot
-     - 0.0004418 band
+     - 0.0005372 band
      - at most 0.5
      - met
      - 
    * - settle_cm
      - x_slow_cold
-     - 45.16 ns
+     - 46.18 ns
      - at most 100
      - met
      - 
    * - settle_cm
      - x_fast_hot_low
-     - 29.31 ns
+     - 26.26 ns
      - at most 100
      - met
      - 
    * - settle_cm
      - x_ss_lowrc_cold
-     - 43.65 ns
+     - 44.55 ns
      - at most 100
      - met
      - 
    * - settle_cm
      - x_ss_lowrc_hot
-     - 30.85 ns
+     - 28.34 ns
      - at most 100
      - met
      - 
    * - settle_cm
      - x_ff_highrc_cold
-     - 37.5 ns
+     - 38.82 ns
      - at most 100
      - met
      - 
    * - settle_cm
      - x_ff_highrc_hot
-     - 27.3 ns
+     - 29.19 ns
      - at most 100
      - met
      - 
    * - settle_cm_trimmed
      - x_slow_cold
-     - 51.12 ns
+     - 52.02 ns
      - at most 100
      - met
      - 
    * - settle_cm_trimmed
      - x_fast_hot_low
-     - 35.15 ns
+     - 30.43 ns
      - at most 100
      - met
      - 
    * - settle_cm_trimmed
      - x_ss_lowrc_cold
-     - 56.19 ns
+     - 56.63 ns
      - at most 100
      - met
      - 
    * - settle_cm_trimmed
      - x_ss_lowrc_hot
-     - 41.94 ns
+     - 35.96 ns
      - at most 100
      - met
      - 
    * - settle_cm_trimmed
      - x_ff_highrc_cold
-     - 33.97 ns
+     - 35.48 ns
      - at most 100
      - met
      - 
    * - settle_cm_trimmed
      - x_ff_highrc_hot
-     - 24.88 ns
+     - 27.38 ns
      - at most 100
      - met
      - 
    * - settle_diff
      - x_slow_cold
-     - 52.92 ns
+     - 52.89 ns
      - at most 100
      - met
      - 
    * - settle_diff
      - x_fast_hot_low
-     - 30.94 ns
+     - 31.35 ns
      - at most 100
      - met
      - 
    * - settle_diff
      - x_ss_lowrc_cold
-     - 47.77 ns
+     - 47.73 ns
      - at most 100
      - met
      - 
    * - settle_diff
      - x_ss_lowrc_hot
-     - 34.97 ns
+     - 34.8 ns
      - at most 100
      - met
      - 
    * - settle_diff
      - x_ff_highrc_cold
-     - 61.88 ns
+     - 61.59 ns
      - at most 100
      - met
      - 
    * - settle_diff
      - x_ff_highrc_hot
-     - 45.97 ns
+     - 45.77 ns
      - at most 100
      - met
      - 
    * - settle_diff_trimmed
      - x_slow_cold
-     - 61.16 ns
+     - 61.03 ns
      - at most 100
      - met
      - 
    * - settle_diff_trimmed
      - x_fast_hot_low
-     - 36.46 ns
+     - 36.89 ns
      - at most 100
      - met
      - 
    * - settle_diff_trimmed
      - x_ss_lowrc_cold
-     - 61.29 ns
+     - 61.45 ns
      - at most 100
      - met
      - 
    * - settle_diff_trimmed
      - x_ss_lowrc_hot
-     - 41.07 ns
+     - 41.4 ns
      - at most 100
      - met
      - 
    * - settle_diff_trimmed
      - x_ff_highrc_cold
-     - 53.94 ns
+     - 53.7 ns
      - at most 100
      - met
      - 
    * - settle_diff_trimmed
      - x_ff_highrc_hot
-     - 41.26 ns
+     - 41.19 ns
      - at most 100
      - met
      - 
    * - thd
      - x_slow_cold temp=-40 vdd=1.7
-     - -78.12 dBc
+     - -78.02 dBc
      - at most -40
      - met
      - 
    * - thd
      - x_fast_hot_low temp=-40 vdd=1.7
-     - -80.76 dBc
+     - -80.75 dBc
      - at most -40
      - met
      - 
    * - thd
      - x_ss_lowrc_cold temp=-40 vdd=1.7
-     - -85.08 dBc
+     - -84.97 dBc
      - at most -40
      - met
      - 
    * - thd
      - x_ss_lowrc_hot temp=-40 vdd=1.7
-     - -85.08 dBc
+     - -84.97 dBc
      - at most -40
      - met
      - 
    * - thd
      - x_ff_highrc_cold temp=-40 vdd=1.7
-     - -73.73 dBc
+     - -73.61 dBc
      - at most -40
      - met
      - 
    * - thd
      - x_ff_highrc_hot temp=-40 vdd=1.7
-     - -73.73 dBc
+     - -73.61 dBc
      - at most -40
      - met
      - 
    * - vod_at_release
      - x_slow_cold
-     - -4.07 mV
+     - -4.136 mV
      - at least -10, at most 10
      - met
      - 
    * - vod_at_release
      - x_fast_hot_low
-     - -3.95 mV
+     - -3.647 mV
      - at least -10, at most 10
      - met
      - 
    * - vod_at_release
      - x_ss_lowrc_cold
-     - -4.747 mV
+     - -4.55 mV
      - at least -10, at most 10
      - met
      - 
    * - vod_at_release
      - x_ss_lowrc_hot
-     - -6.547 mV
+     - -6.24 mV
      - at least -10, at most 10
      - met
      - 
    * - vod_at_release
      - x_ff_highrc_cold
-     - -1.918 mV
+     - -1.802 mV
      - at least -10, at most 10
      - met
      - 
    * - vod_at_release
      - x_ff_highrc_hot
-     - -2.385 mV
+     - -2.237 mV
      - at least -10, at most 10
      - met
      - 

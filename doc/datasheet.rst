@@ -146,7 +146,7 @@ The tables are written by doc/datasheet.py from the values of one sign-off run, 
 
 .. begin generated: runs (doc/datasheet.py)
 
-The figures come from ``signoff run signoff/robia.toml`` on commit f7af989 (2026-12-21), which ended in SIGNOFF OPEN, and from ``signoff run signoff/robia_core.toml`` on commit f7af989 (2026-12-21), which ended in SIGNOFF PASS.
+The figures come from ``signoff run signoff/robia.toml`` on commit ca3ec7f (2026-12-22), which ended in SIGNOFF OPEN, and from ``signoff run signoff/robia_core.toml`` on commit ca3ec7f (2026-12-22), which ended in SIGNOFF PASS.
 
 .. end generated: runs
 
@@ -171,49 +171,49 @@ Power-up and settling
      - From
    * - Differential settling to 1%
      - 250 mV input, from pd falling through 50%
-     - 32.75
-     - 39.20
-     - 62.66
+     - 32.65
+     - 39.02
+     - 62.44
      - ns
      - at most 100
      - extracted core
    * - Common-mode settling to 1%
      - 250 mV input, from pd falling through 50%
-     - 28.08
-     - 28.08
-     - 47.57
+     - 25.93
+     - 29.45
+     - 48.91
      - ns
      - at most 100
      - extracted core
    * - Largest error after band entry
      - over the 1% band's half-width
-     - 0.00002208
-     - 0.0001499
-     - 0.008338
+     - 0.00003234
+     - 0.0001494
+     - 0.02322
      - band
      - at most 0.5
      - extracted core
    * - Differential output at hold release
      - 
-     - -6.547
-     - -2.673
-     - -1.906
+     - -6.240
+     - -2.529
+     - -1.800
      - mV
      - -10 to 10
      - extracted core
    * - Least core bias line share at hold release
      - 
-     - 0.8081
-     - 0.9461
-     - 0.9763
+     - 0.8083
+     - 0.9460
+     - 0.9764
      - share
      - at least 0.9
      - extracted core
    * - Reference current within 1%
      - from pd falling through 50%
-     - 21.93
-     - 21.93
-     - 38.74
+     - 21.79
+     - 21.79
+     - 38.73
      - ns
      - at most 100
      - extracted core
@@ -251,41 +251,41 @@ Amplifier, held on
      - extracted core
    * - Closed-loop -3 dB bandwidth
      - 1 pF on each output
-     - 26.69
-     - 39.54
-     - 78.99
+     - 27.41
+     - 40.76
+     - 85.76
      - MHz
      - at least 10
      - extracted core
    * - Differential loop phase margin
      - 
-     - 79.66
-     - 85.23
-     - 89.52
+     - 78.11
+     - 83.91
+     - 88.23
      - deg
      - at least 55
      - extracted core
    * - Common-mode loop phase margin
      - 
-     - 61.34
-     - 68.29
-     - 75.13
+     - 66.97
+     - 73.35
+     - 79.57
      - deg
      - at least 55
      - extracted core
    * - Total harmonic distortion
      - 2 Vpp differential output, 1 MHz, 1.7 V, -40 C
-     - -85.08
-     - -79.34
-     - -72.13
+     - -84.97
+     - -79.20
+     - -72.05
      - dBc
      - at most -40
      - extracted core
    * - Output common mode less vdd/2
      - 
-     - -7.293
-     - 0.9181
-     - 3.750
+     - -7.864
+     - 0.5698
+     - 3.355
      - mV
      - -50 to 50
      - extracted core
@@ -315,17 +315,17 @@ Supply
      - From
    * - Supply current, on
      - nominal codes, tt only
-     - 1082
-     - 1082
-     - 1082
+     - 1100
+     - 1100
+     - 1100
      - uA
      - at most 1200
      - extracted core
    * - Supply current, off
      - pd high, 125 C
-     - 0.01779
-     - 0.02663
-     - 0.07365
+     - 0.01774
+     - 0.02662
+     - 0.07364
      - uA
      - at most 2
      - extracted core
@@ -348,31 +348,31 @@ Trim
    * - Bias current after trim
      - 27 C, 1.8 V, against 10 uA
      - -1.318
-     - -0.4350
-     - 1.404
+     - -0.4370
+     - 1.398
      - %
      - -5 to 5
      - extracted core
    * - Input offset before trim, sigma
      - tt, 27 C, 1.8 V, 20 samples
      - 
-     - 4.347
+     - 3.106
      - 
      - mV
      - 
      - extracted core
    * - Input offset after trim
      - tt, 27 C, 1.8 V, 20 samples
-     - -0.2125
+     - -0.2343
      - 
-     - 0.2242
+     - 0.1695
      - mV
      - -1.5 to 1.5
      - extracted core
    * - Drift of the trimmed offset, sigma
      - -40 C to 125 C, 20 samples
      - 
-     - 11.55
+     - 8.440
      - 
      - uV/C
      - 
@@ -395,9 +395,9 @@ Model
      - From
    * - Model against transistors, settling time
      - differential settling
-     - -7.739
-     - -4.210
-     - 4.654
+     - -8.160
+     - -4.811
+     - 4.082
      - %
      - -10 to 10
      - model against extracted core
@@ -425,35 +425,35 @@ When pd falls, the reference starts, the lines charge and the bias-ready detecto
      - ff_cold
      - ss_lowrc_hot
    * - Reference current within 1%
-     - 21.93
-     - 32.34
-     - 32.10
-     - 28.98
-     - 38.74
+     - 21.79
+     - 32.26
+     - 32.01
+     - 29.02
+     - 38.73
    * - Latest bias line within 1% of its final value
-     - 36.58
-     - 33.69
-     - 60.89
-     - 33.21
-     - 50.00
+     - 36.62
+     - 33.79
+     - 60.85
+     - 33.22
+     - 49.98
    * - hold released
-     - 13.94
+     - 13.95
      - 13.15
      - 24.01
      - 12.65
-     - 21.25
+     - 21.26
    * - Common mode within 1%
-     - 28.08
-     - 30.47
-     - 47.57
-     - 28.99
-     - 30.85
+     - 29.45
+     - 32.80
+     - 48.91
+     - 25.93
+     - 28.34
    * - Differential output within 1%
-     - 39.20
-     - 45.95
-     - 62.66
-     - 32.75
-     - 34.97
+     - 39.02
+     - 45.80
+     - 62.44
+     - 32.65
+     - 34.80
 
 .. end generated: powerup
 
@@ -504,9 +504,9 @@ robia_core (robia_input, robia_output and robia_cmfb) is drawn in Magic from Tcl
      - dB
      - at least 60
    * - Frequency at which the open-loop gain falls to 0 db
-     - 143.7
-     - 231.6
-     - 246.9
+     - 134.1
+     - 217.6
+     - 233.4
      - MHz
      - at least 100
    * - Drawn area
@@ -517,7 +517,7 @@ robia_core (robia_input, robia_output and robia_cmfb) is drawn in Magic from Tcl
      - 
    * - Extracted wiring capacitance
      - 
-     - 2353
+     - 2378
      - 
      - fF
      - 
@@ -547,31 +547,31 @@ Settling against input amplitude
      - Settling
      - Status
    * - vid 0.05 V (vod 0.2 V)
-     - 35.21 ns
+     - 34.85 ns
      - met
    * - vid 0.1 V (vod 0.4 V)
-     - 35.55 ns
+     - 35.10 ns
      - met
    * - vid 0.15 V (vod 0.6 V)
-     - 36.06 ns
+     - 35.57 ns
      - met
    * - vid 0.2 V (vod 0.8 V)
-     - 36.69 ns
+     - 36.27 ns
      - met
    * - vid 0.25 V (vod 1 V)
-     - 37.55 ns
+     - 37.15 ns
      - met
    * - vid 0.3 V (vod 1.2 V)
-     - 38.51 ns
+     - 38.07 ns
      - met
    * - vid 0.35 V (vod 1.4 V)
-     - 39.54 ns
+     - 39.15 ns
      - met
    * - vid 0.4 V (vod 1.6 V)
-     - 40.73 ns
+     - 40.34 ns
      - met
    * - vid 0.45 V (vod 1.8 V)
-     - 40.53 ns
+     - 40.22 ns
      - met
 
 Settling against on-time
@@ -584,31 +584,31 @@ Settling against on-time
      - Settling
      - Status
    * - on for 40 ns in every 1 us
-     - 37.55 ns
+     - 37.15 ns
      - met
    * - on for 50 ns in every 1 us
-     - 37.55 ns
+     - 37.15 ns
      - met
    * - on for 60 ns in every 1 us
-     - 37.55 ns
+     - 37.15 ns
      - met
    * - on for 80 ns in every 1 us
-     - 37.55 ns
+     - 37.15 ns
      - met
    * - on for 100 ns in every 1 us
-     - 37.55 ns
+     - 37.15 ns
      - met
    * - on for 150 ns in every 1 us
-     - 37.55 ns
+     - 37.15 ns
      - met
    * - on for 200 ns in every 1 us
-     - 37.55 ns
+     - 37.15 ns
      - met
    * - on for 300 ns in every 1 us
-     - 37.55 ns
+     - 37.15 ns
      - met
    * - on for 500 ns in every 1 us
-     - 37.55 ns
+     - 37.15 ns
      - met
 
 Settling against input common mode
@@ -621,25 +621,25 @@ Settling against input common mode
      - Settling
      - Status
    * - vdd/2 -0.3 V
-     - 37.56 ns
+     - 37.13 ns
      - met
    * - vdd/2 -0.2 V
-     - 37.54 ns
+     - 37.14 ns
      - met
    * - vdd/2 -0.125 V
-     - 37.56 ns
+     - 37.14 ns
      - met
    * - vdd/2 +0 V
-     - 37.55 ns
+     - 37.15 ns
      - met
    * - vdd/2 +0.125 V
-     - 37.55 ns
+     - 37.14 ns
      - met
    * - vdd/2 +0.2 V
-     - 37.55 ns
+     - 37.11 ns
      - met
    * - vdd/2 +0.3 V
-     - 37.55 ns
+     - 37.11 ns
      - met
 
 Distortion, held on
@@ -654,40 +654,40 @@ Harmonics 2 to 10 over four whole periods, against the specification's -40 dBc.
      - THD
      - Status
    * - vod 0.25 V peak, 1 MHz
-     - -126.7 dBc
+     - -126.8 dBc
      - met
    * - vod 0.5 V peak, 1 MHz
-     - -114.7 dBc
+     - -114.8 dBc
      - met
    * - vod 1 V peak, 1 MHz
-     - -102.6 dBc
+     - -102.7 dBc
      - met
    * - vod 1.4 V peak, 1 MHz
-     - -96.8 dBc
+     - -96.9 dBc
      - met
    * - vod 1.6 V peak, 1 MHz
-     - -93.5 dBc
+     - -93.6 dBc
      - met
    * - vod 1.7 V peak, 1 MHz
      - -73.4 dBc
      - met
    * - vod 1 V peak, 0.1 MHz
-     - -152.4 dBc
+     - -152.5 dBc
      - met
    * - vod 1 V peak, 0.3 MHz
-     - -132.5 dBc
+     - -132.6 dBc
      - met
    * - vod 1 V peak, 1 MHz
-     - -102.6 dBc
+     - -102.7 dBc
      - met
    * - vod 1 V peak, 3 MHz
-     - -74.3 dBc
+     - -74.4 dBc
      - met
    * - vod 1 V peak, 10 MHz
      - -44.6 dBc
      - met
    * - vod 1 V peak, 20 MHz
-     - -31.2 dBc
+     - -31.1 dBc
      - missed
 
 Train of 1000 pulses
@@ -701,13 +701,13 @@ Train of 1000 pulses
    * - Figure
      - Value
    * - first pulse
-     - 37.55 ns
+     - 37.15 ns
    * - last pulse
-     - 37.55 ns
+     - 37.15 ns
    * - fastest pulse
-     - 37.55 ns
+     - 37.15 ns
    * - slowest pulse
-     - 37.55 ns
+     - 37.15 ns
    * - spread, slowest less fastest
      - 0.000 ns
    * - pulses over 100 ns or not settled
@@ -745,14 +745,14 @@ Every row of signoff/robia.toml: the specification's rows and the project's own,
      - Status
    * - settle_diff
      - at most 100 ns
-     - 39.20 ns
-     - 62.66 ns
+     - 39.02 ns
+     - 62.44 ns
      - ss_cold
      - met
    * - settle_cm
      - at most 100 ns
-     - 28.08 ns
-     - 47.57 ns
+     - 29.45 ns
+     - 48.91 ns
      - ss_cold
      - met
    * - gain_typical
@@ -769,32 +769,32 @@ Every row of signoff/robia.toml: the specification's rows and the project's own,
      - met
    * - bandwidth
      - at least 10 MHz
-     - 39.54 MHz
-     - 26.69 MHz
+     - 40.76 MHz
+     - 27.41 MHz
      - ss_cold
      - met
    * - thd
      - at most -40 dBc
      - 
-     - -72.13 dBc
+     - -72.05 dBc
      - ss_hot temp=-40 vdd=1.7
      - met
    * - pm_main
      - at least 55 deg
-     - 85.23 deg
-     - 79.66 deg
+     - 83.91 deg
+     - 78.11 deg
      - ss_lowrc_hot
      - met
    * - pm_cmfb
      - at least 55 deg
-     - 68.29 deg
-     - 61.34 deg
+     - 73.35 deg
+     - 66.97 deg
      - ff_cold
      - met
    * - ref_startup
      - at most 100 ns
-     - 21.93 ns
-     - 38.74 ns
+     - 21.79 ns
+     - 38.73 ns
      - ss_lowrc_hot
      - met
    * - ref_ramp
@@ -806,37 +806,37 @@ Every row of signoff/robia.toml: the specification's rows and the project's own,
    * - offset_trimmed
      - -1.5 to 1.5 mV
      - 
-     - 0.2242 mV
-     - tt temp=27 vdd=1.8 sample 4
+     - -0.2343 mV
+     - tt temp=27 vdd=1.8 sample 11
      - met
    * - offset_untrimmed
      - no limit
      - 
-     - 4.347 mV
+     - 3.106 mV
      - tt temp=27 vdd=1.8, sigma of 20 samples
      - printed only
    * - offset_drift
      - no limit
      - 
-     - 11.55 uV/C
+     - 8.440 uV/C
      - tt temp=27 vdd=1.8, sigma of 20 samples
      - printed only
    * - bias_trimmed
      - -5 to 5 %
      - 
-     - 1.404 %
+     - 1.398 %
      - ss_hot temp=27 vdd=1.8
      - met
    * - idd_on
      - at most 1200 uA
-     - 1082 uA
-     - 1082 uA
+     - 1100 uA
+     - 1100 uA
      - tt
      - met
    * - idd_off
      - at most 2 uA
      - 
-     - 0.07365 uA
+     - 0.07364 uA
      - ff_cold temp=125
      - met
    * - noise
@@ -847,105 +847,111 @@ Every row of signoff/robia.toml: the specification's rows and the project's own,
      - printed only, missed
    * - model_settle
      - -10 to 10 %
-     - -4.210 %
-     - -7.739 %
+     - -4.811 %
+     - -8.160 %
      - ss_cold
      - met
    * - ring
      - at most 0.5 band
-     - 0.0001499 band
-     - 0.008338 band
+     - 0.0001494 band
+     - 0.02322 band
      - ss_lowrc_hot
      - met
    * - cm_error
      - -50 to 50 mV
-     - 0.9181 mV
-     - -7.293 mV
+     - 0.5698 mV
+     - -7.864 mV
      - ss_cold
      - met
    * - vod_at_release
      - -10 to 10 mV
-     - -2.673 mV
-     - -6.547 mV
+     - -2.529 mV
+     - -6.240 mV
      - ss_lowrc_hot
      - met
    * - line_share_at_release
      - at least 0.9 share
-     - 0.9461 share
-     - 0.8081 share
+     - 0.9460 share
+     - 0.8083 share
      - ss_lowrc_hot
      - missed, pending
    * - settle_diff_mismatch
      - at most 100 ns
      - 
-     - 66.43 ns
+     - 67.12 ns
      - ss_cold sample 9
      - met
    * - settle_cm_mismatch
      - at most 100 ns
      - 
-     - 53.62 ns
-     - ss_cold sample 9
+     - 55.51 ns
+     - ss_cold sample 8
      - met
    * - ring_mismatch
      - at most 0.5 band
      - 
-     - 0.0001778 band
-     - tt sample 9
+     - 0.001537 band
+     - tt sample 10
      - met
    * - cm_error_mismatch
      - -50 to 50 mV
      - 
-     - -40.17 mV
-     - ss_cold sample 10
+     - -45.55 mV
+     - ss_cold sample 8
      - met
    * - line_share_mismatch
      - at least 0.9 share
      - 
-     - 0.9019 share
+     - 0.9034 share
      - tt sample 10
      - met
    * - settle_diff_trimmed
      - at most 100 ns
-     - 42.76 ns
-     - 61.20 ns
+     - 42.50 ns
+     - 61.00 ns
      - ss_cold
      - met
    * - settle_cm_trimmed
      - at most 100 ns
-     - 30.35 ns
-     - 46.77 ns
+     - 31.58 ns
+     - 48.16 ns
      - ss_cold
      - met
    * - ring_trimmed
      - at most 0.5 band
-     - 0.0001652 band
-     - 0.01750 band
+     - 0.0001682 band
+     - 0.08112 band
      - ss_lowrc_hot
      - met
    * - pm_main_trimmed
      - at least 55 deg
-     - 84.44 deg
-     - 79.55 deg
+     - 83.22 deg
+     - 78.37 deg
      - ss_lowrc_hot
      - met
    * - pm_cmfb_trimmed
      - at least 55 deg
-     - 67.38 deg
-     - 59.09 deg
+     - 72.43 deg
+     - 65.06 deg
      - ss_lowrc_hot
+     - met
+   * - pm_cmfb_trimmed_lowrc_cold
+     - at least 55 deg
+     - 
+     - 60.03 deg
+     - ss_lowrc_hot temp=-40 vin_shift=-0.125
      - met
    * - settle_diff_trimmed_mismatch
      - at most 100 ns
      - 
-     - 64.97 ns
-     - ss_cold sample 3
+     - 64.30 ns
+     - ss_cold sample 8
      - met
    * - ring_trimmed_mismatch
      - at most 0.5 band
      - 
-     - 0.0002154 band
-     - tt sample 8
+     - 0.0008015 band
+     - tt sample 10
      - met
    * - headroom_trimmed
      - at least 100 mV
@@ -955,8 +961,8 @@ Every row of signoff/robia.toml: the specification's rows and the project's own,
      - missed, pending
    * - idd_on_trimmed
      - at most 1200 uA
-     - 960.5 uA
-     - 1220 uA
+     - 976.4 uA
+     - 1239 uA
      - ss_lowrc_hot
      - printed only, missed
    * - output_stage_current_trimmed
@@ -967,74 +973,74 @@ Every row of signoff/robia.toml: the specification's rows and the project's own,
      - printed only
    * - output_stage_ratio_trimmed
      - no limit
-     - 0.7618 ratio
-     - 0.7618 ratio
+     - 0.7617 ratio
+     - 0.7617 ratio
      - tt
      - printed only
    * - settle_diff_offset_trim
      - at most 100 ns
      - 
-     - 65.04 ns
+     - 64.79 ns
      - ss_cold os_code=-63
      - met
    * - settle_cm_offset_trim
      - at most 100 ns
      - 
-     - 44.97 ns
+     - 46.75 ns
      - ss_cold os_code=-63
      - met
    * - settle_diff_cm_range
      - at most 100 ns
      - 
-     - 64.52 ns
+     - 64.25 ns
      - ss_cold vin_shift=-0.125
      - met
    * - settle_cm_cm_range
      - at most 100 ns
      - 
-     - 52.88 ns
+     - 54.28 ns
      - ss_cold vin_shift=-0.125
      - met
    * - pm_main_cm_range
      - at least 55 deg
      - 
-     - 79.68 deg
+     - 78.15 deg
      - ss_lowrc_hot vin_shift=-0.125
      - met
    * - pm_cmfb_cm_range
      - at least 55 deg
      - 
-     - 61.10 deg
+     - 66.70 deg
      - ff_cold vin_shift=-0.125
      - met
    * - thd_cm_range
      - at most -40 dBc
      - 
-     - -71.15 dBc
+     - -71.06 dBc
      - ss_hot temp=-40 vdd=1.7 vin_shift=-0.125
      - met
    * - settle_diff_ff_hot
      - at most 100 ns
      - 
-     - 30.94 ns
+     - 31.35 ns
      - ff_cold temp=125 vdd=1.7
      - met
    * - line_share_ff_hot
      - at least 0.9 share
      - 
-     - 0.7681 share
+     - 0.7682 share
      - ff_cold temp=125 vdd=1.7
      - missed, pending
    * - cm_error_ff_hot
      - -50 to 50 mV
      - 
-     - 12.21 mV
+     - 12.53 mV
      - ff_cold temp=125 vdd=1.9
      - met
    * - settle_cm_ff_hot
      - at most 100 ns
      - 
-     - 29.31 ns
+     - 26.26 ns
      - ff_cold temp=125 vdd=1.7
      - met
    * - gain_ff_hot
@@ -1046,37 +1052,37 @@ Every row of signoff/robia.toml: the specification's rows and the project's own,
    * - pm_main_ff_hot
      - at least 55 deg
      - 
-     - 82.27 deg
+     - 80.95 deg
      - ff_cold temp=125 vdd=1.7
      - met
    * - pm_cmfb_ff_hot
      - at least 55 deg
      - 
-     - 62.88 deg
+     - 69.03 deg
      - ff_cold temp=125 vdd=1.9
      - met
    * - thd_ff_hot
      - at most -40 dBc
      - 
-     - -62.68 dBc
+     - -62.72 dBc
      - ff_cold temp=125 vdd=1.7
      - met
    * - pm_main_end_codes
      - at least 45 deg
      - 
-     - 74.27 deg
+     - 72.35 deg
      - ss_lowrc_hot bias_code=31
      - met
    * - pm_cmfb_end_codes
      - at least 45 deg
      - 
-     - 58.09 deg
+     - 63.37 deg
      - ff_cold bias_code=0
      - met
    * - dc_operating_point
      - at most 1 mV
-     - 0.00005777 mV
-     - 0.0005980 mV
+     - 0.00005644 mV
+     - 0.0005439 mV
      - ff_cold
      - met
    * - headroom
@@ -1114,28 +1120,28 @@ signoff/pending lists what is not met or not built yet.
    * - Item
      - Reason
    * - ``robia:spec:headroom``
-     - not met: 19.2 mV at ss_lowrc_hot (-40 C) at the out_pbias sinks, where out_pbias sits about 0.1 V above vss, and 26.1 mV at ss_lowrc_hot (125 C, input common mode 0.125 V high) at the floating PMOS (signoff run of commit f7af989); 12 of 30 points under 100 mV; the two-diode class-AB stacks do not fit in 1.7 V there, and the attempts on sources, sinks, wells, cascodes and replicas are in doc/failures.rst
+     - not met: 19.2 mV at ss_lowrc_hot (-40 C) at the out_pbias sinks, where out_pbias sits about 0.1 V above vss, and 26.0 mV at ss_lowrc_hot (125 C, input common mode 0.125 V high) at the floating PMOS (signoff run of commit ca3ec7f); 12 of 30 points under 100 mV; the two-diode class-AB stacks do not fit in 1.7 V there, and the attempts on sources, sinks, wells, cascodes and replicas are in doc/failures.rst
    * - ``robia:spec:headroom_trimmed``
-     - not met: 78.0 mV at ff_cold (125 C, input common mode 0.125 V high) at the top folding cascode of the outn half (trim code 7), and 94.8 mV at ss, -40 C at the top folding sources (code 17) (signoff run of commit f7af989); three attempts on the pcas diode, the folding sources and the in_pbias family in doc/failures.rst (Folding stage headroom at the trimmed codes)
+     - not met: 78.0 mV at ff_cold (125 C, input common mode 0.125 V high) at the top folding cascode of the outn half (trim code 7), and 94.7 mV at ss, -40 C at the top folding sources (code 17) (signoff run of commit ca3ec7f); three attempts on the pcas diode, the folding sources and the in_pbias family in doc/failures.rst (Folding stage headroom at the trimmed codes)
    * - ``robia:spec:line_share_at_release``
-     - not met: 0.808 at ss_lowrc_hot (signoff run of commit f7af989), where out_pbias lags its replica and the reference is still rising when hold falls; 0.96 or more at the other corners; a tighter out_pbias trip stalls at ss_cold, and a larger hold-time sink overshoots at tt (doc/failures.rst)
+     - not met: 0.808 at ss_lowrc_hot (signoff run of commit ca3ec7f), where out_pbias lags its replica and the reference is still rising when hold falls; 0.937 to 0.976 at the other corners; a tighter out_pbias trip stalls at ss_cold, and a larger hold-time sink overshoots at tt (doc/failures.rst)
    * - ``robia:spec:line_share_ff_hot``
-     - not met: 0.768 at ff, 1.7 V, 125 C and 0.867 at 1.9 V, low resistors and capacitors (signoff run of commit f7af989); out_pbias lags its replica there as at ss_lowrc_hot
+     - not met: 0.768 at ff, 1.7 V, 125 C and 0.867 at 1.9 V, low resistors and capacitors (signoff run of commit ca3ec7f); out_pbias lags its replica there as at ss_lowrc_hot
    * - ``robia:goals:spec.settle_diff``
-     - not met: 62.66 ns at ss_cold against the 60 ns goal, 32.7 to 46.0 ns at the other corners (signoff run of commit f7af989); hold falls about 24 ns after pd there; smaller or cascoded Miller capacitors rang at ss_lowrc_hot and ff_cold, cost pm_cmfb or moved the outputs before release (doc/failures.rst, Compensation and class-AB replicas, Hold release)
+     - not met: 62.44 ns at ss_cold against the 60 ns goal, 32.6 to 45.8 ns at the other corners (signoff run of commit ca3ec7f); hold falls about 24 ns after pd there; smaller or cascoded Miller capacitors rang at ss_lowrc_hot and ff_cold, cost pm_cmfb or moved the outputs before release (doc/failures.rst, Compensation and class-AB replicas, Hold release)
    * - ``robia:goals:spec.settle_diff_trimmed``
-     - not met: 61.20 ns at ss_cold (code 17) against the 60 ns goal, 41.1 to 45.2 ns at the other corners (signoff run of commit f7af989); the same attempts as the settle_diff goal
+     - not met: 61.00 ns at ss_cold (code 17) against the 60 ns goal, 41.4 to 45.0 ns at the other corners (signoff run of commit ca3ec7f); the same attempts as the settle_diff goal
    * - ``top_stack_ff_hot``
-     - at ff, 1.7 V, 125 C with high resistors and capacitors the least headroom is 42.2 to 47.8 mV over the input common-mode range, at the top folding cascode of the outn half, and 92.7 to 97.9 mV there with low resistors and capacitors (make crossings on commit e7422dc, doc/crossings.rst); the fold node follows pcas, and no pcas size serves the ss corners and this one (doc/failures.rst, Folding stage headroom at the trimmed codes)
+     - at ff, 1.7 V, 125 C with high resistors and capacitors the least headroom is 42.2 to 47.7 mV over the input common-mode range, at the top folding cascode of the outn half, and 92.7 to 97.8 mV there with low resistors and capacitors (make crossings on commit ca3ec7f, doc/crossings.rst); the fold node follows pcas, and no pcas size serves the ss corners and this one (doc/failures.rst, Folding stage headroom at the trimmed codes)
    * - ``class_ab_replicas``
-     - the floating-pair replicas XM9 and XM10 of robia_output are at L 0.35 um against 0.42 um for the floating pair, and the output stage carries 0.56 to 0.78 of its class-AB design value (rows output_stage_ratio and output_stage_ratio_trimmed, signoff run of commit f7af989); replicas at exact lengths starved the out_pbias stack at ss, -40 C on mismatch samples (doc/failures.rst)
+     - the floating-pair replicas XM9 and XM10 of robia_output are at L 0.35 um against 0.42 um for the floating pair, and the output stage carries 0.56 to 0.78 of its class-AB design value (rows output_stage_ratio and output_stage_ratio_trimmed, signoff run of commit ca3ec7f); replicas at exact lengths starved the out_pbias stack at ss, -40 C on mismatch samples (doc/failures.rst)
    * - ``class_ab_every_code``
-     - at bias code 31 at ss_lowrc_hot the floating PMOS reads -150 to -158 mV at 125 C and the out_pbias sinks -15.7 mV at -40 C (signoff sim signoff/robia.toml op --corner ss_lowrc_hot --at bias_code=31 on commit e7422dc, whose circuit is that of the signoff run of f7af989); the two-diode stacks do not fit in 1.7 V at three times nominal current (doc/failures.rst, Class-AB line sinks and sources)
+     - at bias code 31 at ss_lowrc_hot the floating PMOS reads -150 to -158 mV at 125 C and the out_pbias sinks -15.7 mV at -40 C (signoff sim signoff/robia.toml op --corner ss_lowrc_hot --at bias_code=31 on commit ca3ec7f); the two-diode stacks do not fit in 1.7 V at three times nominal current (doc/failures.rst, Class-AB line sinks and sources)
    * - ``pm_main_window``
-     - pm_main is 79.7 to 89.5 deg at the nominal code and 79.6 to 89.8 deg at the trimmed codes (signoff run of commit f7af989), above the 60 to 75 deg aimed at, because every smaller Miller capacitor tried rang at ss_lowrc_hot or ff_cold or took pm_cmfb toward 55 deg first (doc/failures.rst, Compensation and class-AB replicas)
+     - pm_main is 78.1 to 88.2 deg at the nominal code and 78.4 to 88.4 deg at the trimmed codes (signoff run of commit ca3ec7f), above the 60 to 75 deg aimed at, because every smaller Miller capacitor tried rang at ss_lowrc_hot or ff_cold or took pm_cmfb toward 55 deg first (doc/failures.rst, Compensation and class-AB replicas)
    * - ``noise_stretch``
-     - the stretch row noise prints 23.9 to 30.5 nV/rtHz against 15 nV/rtHz (signoff run of commit f7af989, worst at ss_hot); flicker noise of the NMOS bottom folding sources dominates at 1 MHz, three recorded attempts in doc/failures.rst
+     - the stretch row noise prints 23.9 to 30.5 nV/rtHz against 15 nV/rtHz (signoff run of commit ca3ec7f, worst at ss_hot); flicker noise of the NMOS bottom folding sources dominates at 1 MHz, three recorded attempts in doc/failures.rst
    * - ``idd_on_trimmed_stretch``
-     - the stretch row idd_on_trimmed prints 1219.8 uA at ss_lowrc_hot against 1200 uA, and 679 to 1193 uA at the other corners (signoff run of commit f7af989); the trim sets the current at 27 C, and at 125 C the trimmed part's currents rise above it
+     - the stretch row idd_on_trimmed prints 1239.2 uA at ss_lowrc_hot and 1212.4 uA at ss_hot against 1200 uA, and 691 to 976 uA at the other corners (signoff run of commit ca3ec7f); the trim sets the current at 27 C, and at 125 C the trimmed part's currents rise above it
 
 .. end generated: open

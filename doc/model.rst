@@ -149,7 +149,7 @@ The model bench runs three block simulations at each corner, all through $SIGNOF
 Agreement with the transistors
 ------------------------------
 
-After the block simulations the bench runs bench/settle.sp with its measures in bench/settle.control twice, once on the transistors and once with the model's wrapper in place of the cells, and prints ``settle_error_pct``, 100 (model diff_ns - transistor diff_ns) / transistor diff_ns, for the row model_settle, with every parameter. The wrapper has the macro's pins and brings out the model's hold and bias states on the names that settle.control reads (xdut.hold and the six core lines, which all carry the one bias state), so each of its measures runs on the model too. The figures below come from the model bench in ``signoff run signoff/robia.toml`` on commit f7af989, with the extracted core. With the retuned Miller capacitors the model settles up to 7.7% ahead of the transistors (ss_cold), against at most 2.7% with the former ones (commit d132c2a). The cause has not been traced.
+After the block simulations the bench runs bench/settle.sp with its measures in bench/settle.control twice, once on the transistors and once with the model's wrapper in place of the cells, and prints ``settle_error_pct``, 100 (model diff_ns - transistor diff_ns) / transistor diff_ns, for the row model_settle, with every parameter. The wrapper has the macro's pins and brings out the model's hold and bias states on the names that settle.control reads (xdut.hold and the six core lines, which all carry the one bias state), so each of its measures runs on the model too. The figures below come from the model bench in ``signoff run signoff/robia.toml`` on commit ca3ec7f, with the extracted core. With the retuned Miller capacitors the model settles up to 8.2% ahead of the transistors (ss_cold), against at most 2.7% with the former ones (commit d132c2a). The cause has not been traced.
 
 .. list-table::
    :header-rows: 1
@@ -163,45 +163,45 @@ After the block simulations the bench runs bench/settle.sp with its measures in 
      - sr
      - t_hold
    * - tt
-     - 39.20 ns
-     - 37.55 ns
-     - -4.21%
-     - 34.0 MHz
+     - 39.02 ns
+     - 37.15 ns
+     - -4.81%
+     - 33.9 MHz
      - 161 MHz
-     - 115.4 V/us
+     - 116.0 V/us
      - 13.77 ns
    * - ss_cold
-     - 62.66 ns
-     - 57.81 ns
-     - -7.74%
-     - 23.9 MHz
+     - 62.44 ns
+     - 57.34 ns
+     - -8.16%
+     - 23.8 MHz
      - 114 MHz
-     - 65.9 V/us
+     - 66.1 V/us
      - 21.97 ns
    * - ss_hot
-     - 45.95 ns
-     - 44.76 ns
-     - -2.60%
-     - 25.7 MHz
+     - 45.80 ns
+     - 44.27 ns
+     - -3.34%
+     - 25.6 MHz
      - 121 MHz
-     - 110.7 V/us
-     - 13.02 ns
+     - 111.3 V/us
+     - 13.03 ns
    * - ff_cold
-     - 32.75 ns
-     - 31.17 ns
-     - -4.82%
-     - 42.4 MHz
+     - 32.65 ns
+     - 30.86 ns
+     - -5.48%
+     - 42.2 MHz
      - 203 MHz
-     - 122.8 V/us
+     - 123.2 V/us
      - 12.61 ns
    * - ss_lowrc_hot
-     - 34.97 ns
-     - 36.59 ns
-     - +4.65%
-     - 47.1 MHz
-     - 223 MHz
-     - 242.5 V/us
-     - 21.11 ns
+     - 34.80 ns
+     - 36.22 ns
+     - +4.08%
+     - 47.0 MHz
+     - 224 MHz
+     - 242.7 V/us
+     - 21.12 ns
 
 With the planted fault miller_capacitors_half_area applied (tests/faults/miller_capacitors_half_area.patch on a copy of commit 2a539d3, ``make sim``, then ``signoff sim signoff/robia.toml model --corner tt``), the parameters followed the circuit: fu rose from 138 to 261 MHz, sr from 100 to 201 V/us, fz from 68 to 281 MHz and fcm from 56 to 83 MHz. The transistors settled in 30.2 ns and the model in 28.5 ns (-5.6%), and the common-mode loop's phase margin fell to 41.8 degrees, which the fault's row pm_cmfb catches. An earlier scratch run with only the extracted netlist edited gave -6.8% at tt and -9.5% at ss_cold.
 
@@ -210,7 +210,7 @@ doc/model_records.rst holds the records that are too long for CI (settling again
 Limits
 ------
 
-- The model does not reproduce the common-mode excursion at hold's release, where the output gates leave their clamps and both outputs dip by up to 0.46 V at tt. Its cm_ns reads 0, against 27 to 47 ns on the transistors.
+- The model does not reproduce the common-mode excursion at hold's release, where the output gates leave their clamps and both outputs dip by up to 0.46 V at tt. Its cm_ns reads 0, against 26 to 49 ns on the transistors (row settle_cm, signoff run of commit ca3ec7f).
 - The transistors' output starts to move 0.5 ns (tt) to 1.5 ns (ss_cold) after hold's 50% point, while the gates recover. The model starts at hold's edge.
 - A(s) is taken at the settled output of the settle bench. At ss_cold the slow closed-loop pole of the fitted loop lay 4.5% lower with the response taken at vod = -1 V than at vod = 0 (scratch runs of the core run's ac analysis), so small-signal figures at vod = 0 can differ by as much.
 - The model has no mismatch, no noise and no dependence on the input common mode or on temperature beyond its parameters. Its distortion comes only from the tanh of the first stage, the slew limit and the output clamp, so it reads far lower than the transistors at low frequency.

@@ -60,7 +60,7 @@ The tables below are written by doc/datasheet.py from the sign-off run held in d
 
 <!-- begin generated: runs (doc/datasheet.py) -->
 
-The figures come from `signoff run signoff/robia.toml` on commit f7af989 (2026-12-21), which ended in SIGNOFF OPEN, and from `signoff run signoff/robia_core.toml` on commit f7af989 (2026-12-21), which ended in SIGNOFF PASS.
+The figures come from `signoff run signoff/robia.toml` on commit ca3ec7f (2026-12-22), which ended in SIGNOFF OPEN, and from `signoff run signoff/robia_core.toml` on commit ca3ec7f (2026-12-22), which ended in SIGNOFF PASS.
 
 <!-- end generated: runs -->
 
@@ -68,62 +68,63 @@ The figures come from `signoff run signoff/robia.toml` on commit f7af989 (2026-1
 
 | Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| settle_diff | at most 100 ns | 39.20 ns | 62.66 ns | ss_cold | met |
-| settle_cm | at most 100 ns | 28.08 ns | 47.57 ns | ss_cold | met |
+| settle_diff | at most 100 ns | 39.02 ns | 62.44 ns | ss_cold | met |
+| settle_cm | at most 100 ns | 29.45 ns | 48.91 ns | ss_cold | met |
 | gain_typical | 11.9 to 12.1 dB | 12.02 dB | 12.02 dB | tt | met |
 | gain | 11.8 to 12.2 dB | 12.02 dB | 12.02 dB | ss_cold | met |
-| bandwidth | at least 10 MHz | 39.54 MHz | 26.69 MHz | ss_cold | met |
-| thd | at most -40 dBc |  | -72.13 dBc | ss_hot temp=-40 vdd=1.7 | met |
-| pm_main | at least 55 deg | 85.23 deg | 79.66 deg | ss_lowrc_hot | met |
-| pm_cmfb | at least 55 deg | 68.29 deg | 61.34 deg | ff_cold | met |
-| ref_startup | at most 100 ns | 21.93 ns | 38.74 ns | ss_lowrc_hot | met |
+| bandwidth | at least 10 MHz | 40.76 MHz | 27.41 MHz | ss_cold | met |
+| thd | at most -40 dBc |  | -72.05 dBc | ss_hot temp=-40 vdd=1.7 | met |
+| pm_main | at least 55 deg | 83.91 deg | 78.11 deg | ss_lowrc_hot | met |
+| pm_cmfb | at least 55 deg | 73.35 deg | 66.97 deg | ff_cold | met |
+| ref_startup | at most 100 ns | 21.79 ns | 38.73 ns | ss_lowrc_hot | met |
 | ref_ramp | 0.98 to 1.02 ratio | 1.000 ratio | 1.0000 ratio | ss_hot | met |
-| offset_trimmed | -1.5 to 1.5 mV |  | 0.2242 mV | tt temp=27 vdd=1.8 sample 4 | met |
-| offset_untrimmed | no limit |  | 4.347 mV | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
-| offset_drift | no limit |  | 11.55 uV/C | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
-| bias_trimmed | -5 to 5 % |  | 1.404 % | ss_hot temp=27 vdd=1.8 | met |
-| idd_on | at most 1200 uA | 1082 uA | 1082 uA | tt | met |
-| idd_off | at most 2 uA |  | 0.07365 uA | ff_cold temp=125 | met |
+| offset_trimmed | -1.5 to 1.5 mV |  | -0.2343 mV | tt temp=27 vdd=1.8 sample 11 | met |
+| offset_untrimmed | no limit |  | 3.106 mV | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
+| offset_drift | no limit |  | 8.440 uV/C | tt temp=27 vdd=1.8, sigma of 20 samples | printed only |
+| bias_trimmed | -5 to 5 % |  | 1.398 % | ss_hot temp=27 vdd=1.8 | met |
+| idd_on | at most 1200 uA | 1100 uA | 1100 uA | tt | met |
+| idd_off | at most 2 uA |  | 0.07364 uA | ff_cold temp=125 | met |
 | noise | at most 15 nV/rtHz | 26.48 nV/rtHz | 30.54 nV/rtHz | ss_hot | printed only, missed |
-| model_settle | -10 to 10 % | -4.210 % | -7.739 % | ss_cold | met |
-| ring | at most 0.5 band | 0.0001499 band | 0.008338 band | ss_lowrc_hot | met |
-| cm_error | -50 to 50 mV | 0.9181 mV | -7.293 mV | ss_cold | met |
-| vod_at_release | -10 to 10 mV | -2.673 mV | -6.547 mV | ss_lowrc_hot | met |
-| line_share_at_release | at least 0.9 share | 0.9461 share | 0.8081 share | ss_lowrc_hot | missed, pending |
-| settle_diff_mismatch | at most 100 ns |  | 66.43 ns | ss_cold sample 9 | met |
-| settle_cm_mismatch | at most 100 ns |  | 53.62 ns | ss_cold sample 9 | met |
-| ring_mismatch | at most 0.5 band |  | 0.0001778 band | tt sample 9 | met |
-| cm_error_mismatch | -50 to 50 mV |  | -40.17 mV | ss_cold sample 10 | met |
-| line_share_mismatch | at least 0.9 share |  | 0.9019 share | tt sample 10 | met |
-| settle_diff_trimmed | at most 100 ns | 42.76 ns | 61.20 ns | ss_cold | met |
-| settle_cm_trimmed | at most 100 ns | 30.35 ns | 46.77 ns | ss_cold | met |
-| ring_trimmed | at most 0.5 band | 0.0001652 band | 0.01750 band | ss_lowrc_hot | met |
-| pm_main_trimmed | at least 55 deg | 84.44 deg | 79.55 deg | ss_lowrc_hot | met |
-| pm_cmfb_trimmed | at least 55 deg | 67.38 deg | 59.09 deg | ss_lowrc_hot | met |
-| settle_diff_trimmed_mismatch | at most 100 ns |  | 64.97 ns | ss_cold sample 3 | met |
-| ring_trimmed_mismatch | at most 0.5 band |  | 0.0002154 band | tt sample 8 | met |
+| model_settle | -10 to 10 % | -4.811 % | -8.160 % | ss_cold | met |
+| ring | at most 0.5 band | 0.0001494 band | 0.02322 band | ss_lowrc_hot | met |
+| cm_error | -50 to 50 mV | 0.5698 mV | -7.864 mV | ss_cold | met |
+| vod_at_release | -10 to 10 mV | -2.529 mV | -6.240 mV | ss_lowrc_hot | met |
+| line_share_at_release | at least 0.9 share | 0.9460 share | 0.8083 share | ss_lowrc_hot | missed, pending |
+| settle_diff_mismatch | at most 100 ns |  | 67.12 ns | ss_cold sample 9 | met |
+| settle_cm_mismatch | at most 100 ns |  | 55.51 ns | ss_cold sample 8 | met |
+| ring_mismatch | at most 0.5 band |  | 0.001537 band | tt sample 10 | met |
+| cm_error_mismatch | -50 to 50 mV |  | -45.55 mV | ss_cold sample 8 | met |
+| line_share_mismatch | at least 0.9 share |  | 0.9034 share | tt sample 10 | met |
+| settle_diff_trimmed | at most 100 ns | 42.50 ns | 61.00 ns | ss_cold | met |
+| settle_cm_trimmed | at most 100 ns | 31.58 ns | 48.16 ns | ss_cold | met |
+| ring_trimmed | at most 0.5 band | 0.0001682 band | 0.08112 band | ss_lowrc_hot | met |
+| pm_main_trimmed | at least 55 deg | 83.22 deg | 78.37 deg | ss_lowrc_hot | met |
+| pm_cmfb_trimmed | at least 55 deg | 72.43 deg | 65.06 deg | ss_lowrc_hot | met |
+| pm_cmfb_trimmed_lowrc_cold | at least 55 deg |  | 60.03 deg | ss_lowrc_hot temp=-40 vin_shift=-0.125 | met |
+| settle_diff_trimmed_mismatch | at most 100 ns |  | 64.30 ns | ss_cold sample 8 | met |
+| ring_trimmed_mismatch | at most 0.5 band |  | 0.0008015 band | tt sample 10 | met |
 | headroom_trimmed | at least 100 mV |  | 78.00 mV | ff_cold temp=125 vin_shift=0.125 | missed, pending |
-| idd_on_trimmed | at most 1200 uA | 960.5 uA | 1220 uA | ss_lowrc_hot | printed only, missed |
+| idd_on_trimmed | at most 1200 uA | 976.4 uA | 1239 uA | ss_lowrc_hot | printed only, missed |
 | output_stage_current_trimmed | no limit | 187.1 uA | 187.1 uA | tt | printed only |
-| output_stage_ratio_trimmed | no limit | 0.7618 ratio | 0.7618 ratio | tt | printed only |
-| settle_diff_offset_trim | at most 100 ns |  | 65.04 ns | ss_cold os_code=-63 | met |
-| settle_cm_offset_trim | at most 100 ns |  | 44.97 ns | ss_cold os_code=-63 | met |
-| settle_diff_cm_range | at most 100 ns |  | 64.52 ns | ss_cold vin_shift=-0.125 | met |
-| settle_cm_cm_range | at most 100 ns |  | 52.88 ns | ss_cold vin_shift=-0.125 | met |
-| pm_main_cm_range | at least 55 deg |  | 79.68 deg | ss_lowrc_hot vin_shift=-0.125 | met |
-| pm_cmfb_cm_range | at least 55 deg |  | 61.10 deg | ff_cold vin_shift=-0.125 | met |
-| thd_cm_range | at most -40 dBc |  | -71.15 dBc | ss_hot temp=-40 vdd=1.7 vin_shift=-0.125 | met |
-| settle_diff_ff_hot | at most 100 ns |  | 30.94 ns | ff_cold temp=125 vdd=1.7 | met |
-| line_share_ff_hot | at least 0.9 share |  | 0.7681 share | ff_cold temp=125 vdd=1.7 | missed, pending |
-| cm_error_ff_hot | -50 to 50 mV |  | 12.21 mV | ff_cold temp=125 vdd=1.9 | met |
-| settle_cm_ff_hot | at most 100 ns |  | 29.31 ns | ff_cold temp=125 vdd=1.7 | met |
+| output_stage_ratio_trimmed | no limit | 0.7617 ratio | 0.7617 ratio | tt | printed only |
+| settle_diff_offset_trim | at most 100 ns |  | 64.79 ns | ss_cold os_code=-63 | met |
+| settle_cm_offset_trim | at most 100 ns |  | 46.75 ns | ss_cold os_code=-63 | met |
+| settle_diff_cm_range | at most 100 ns |  | 64.25 ns | ss_cold vin_shift=-0.125 | met |
+| settle_cm_cm_range | at most 100 ns |  | 54.28 ns | ss_cold vin_shift=-0.125 | met |
+| pm_main_cm_range | at least 55 deg |  | 78.15 deg | ss_lowrc_hot vin_shift=-0.125 | met |
+| pm_cmfb_cm_range | at least 55 deg |  | 66.70 deg | ff_cold vin_shift=-0.125 | met |
+| thd_cm_range | at most -40 dBc |  | -71.06 dBc | ss_hot temp=-40 vdd=1.7 vin_shift=-0.125 | met |
+| settle_diff_ff_hot | at most 100 ns |  | 31.35 ns | ff_cold temp=125 vdd=1.7 | met |
+| line_share_ff_hot | at least 0.9 share |  | 0.7682 share | ff_cold temp=125 vdd=1.7 | missed, pending |
+| cm_error_ff_hot | -50 to 50 mV |  | 12.53 mV | ff_cold temp=125 vdd=1.9 | met |
+| settle_cm_ff_hot | at most 100 ns |  | 26.26 ns | ff_cold temp=125 vdd=1.7 | met |
 | gain_ff_hot | 11.8 to 12.2 dB |  | 11.99 dB | ff_cold temp=125 vdd=1.7 | met |
-| pm_main_ff_hot | at least 55 deg |  | 82.27 deg | ff_cold temp=125 vdd=1.7 | met |
-| pm_cmfb_ff_hot | at least 55 deg |  | 62.88 deg | ff_cold temp=125 vdd=1.9 | met |
-| thd_ff_hot | at most -40 dBc |  | -62.68 dBc | ff_cold temp=125 vdd=1.7 | met |
-| pm_main_end_codes | at least 45 deg |  | 74.27 deg | ss_lowrc_hot bias_code=31 | met |
-| pm_cmfb_end_codes | at least 45 deg |  | 58.09 deg | ff_cold bias_code=0 | met |
-| dc_operating_point | at most 1 mV | 0.00005777 mV | 0.0005980 mV | ff_cold | met |
+| pm_main_ff_hot | at least 55 deg |  | 80.95 deg | ff_cold temp=125 vdd=1.7 | met |
+| pm_cmfb_ff_hot | at least 55 deg |  | 69.03 deg | ff_cold temp=125 vdd=1.9 | met |
+| thd_ff_hot | at most -40 dBc |  | -62.72 dBc | ff_cold temp=125 vdd=1.7 | met |
+| pm_main_end_codes | at least 45 deg |  | 72.35 deg | ss_lowrc_hot bias_code=31 | met |
+| pm_cmfb_end_codes | at least 45 deg |  | 63.37 deg | ff_cold bias_code=0 | met |
+| dc_operating_point | at most 1 mV | 0.00005644 mV | 0.0005439 mV | ff_cold | met |
 | headroom | at least 100 mV |  | 19.20 mV | ss_lowrc_hot temp=-40 vin_shift=-0.125 | missed, pending |
 | output_stage_current | no limit | 210.7 uA | 210.7 uA | tt | printed only |
 | output_stage_ratio | no limit | 0.7526 ratio | 0.7526 ratio | tt | printed only |
@@ -132,11 +133,11 @@ The figures come from `signoff run signoff/robia.toml` on commit f7af989 (2026-1
 
 <!-- begin generated: core (doc/datasheet.py) -->
 
-robia_core alone (`signoff run signoff/robia_core.toml` on commit f7af989 (2026-12-21), extracted layout, biased by robia_ref): open-loop gain 62.57 dB and unity-gain frequency 143.7 MHz at the worst of its corners. DRC passed, LVS passed, and the planted layout fault was caught.
+robia_core alone (`signoff run signoff/robia_core.toml` on commit ca3ec7f (2026-12-22), extracted layout, biased by robia_ref): open-loop gain 62.57 dB and unity-gain frequency 134.1 MHz at the worst of its corners. DRC passed, LVS passed, and the planted layout fault was caught.
 
 <!-- end generated: core -->
 
-doc/crossings.rst records one run of `make crossings` on commit e7422dc (about 5 minutes on five cores), with the device that sets the least headroom at each point. Its 29 misses are line_share_at_release at two crossings (0.768 at ff, 1.7 V, 125 C with low resistors and capacitors, the case of the row line_share_ff_hot, and 0.808 at ss_lowrc_hot) and headroom at 27 of its 36 points (19.2 mV at worst, at the out_pbias sinks at ss, -40 C with low resistors and capacitors, and 42.2 mV at the top folding cascodes at ff, 125 C with high ones); both rows are pending, with top_stack_ff_hot. doc/cc_sweep.rst records `make cc_sweep` on the same commit.
+doc/crossings.rst records one run of `make crossings` on commit ca3ec7f (2 minutes 25 seconds with six jobs), with the device that sets the least headroom at each point. Its 29 misses are line_share_at_release at two crossings (0.768 at ff, 1.7 V, 125 C with low resistors and capacitors, the case of the row line_share_ff_hot, and 0.808 at ss_lowrc_hot) and headroom at 27 of its 36 points (19.2 mV at worst, at the out_pbias sinks at ss, -40 C with low resistors and capacitors, and 42.2 mV at the top folding cascodes at ff, 125 C with high ones); both rows are pending, with top_stack_ff_hot. doc/cc_sweep.rst records `make cc_sweep` on the same commit.
 
 What is not met or not built yet is listed in signoff/pending, which `make test` prints at its end.
 
@@ -171,7 +172,7 @@ make datasheet    # after make signoff on a committed tree: the run into doc/run
 
 signoff/robia.toml simulates robia_ref and robia_osdac from their schematics' netlists and robia_core from Magic's extraction of its layout (`signoff extract`, capacitance only), each passed through bench/merge_parallel.py, which merges parallel identical transistors (same nodes, model and sizes, drain and source exchanged where their areas go with them) into one instance with m=N and mult=N. The schematics and the layout keep every copy as its own instance, as the plan asks (doc/design_review.rst, row SIM). The kit scales its threshold mismatch by 1/sqrt(l*w*mult), so a merged instance spreads as the mean of its N units; the merge removes 500 of 849 transistor instances, and with exchanged drains and sources left apart it already took one settle run at tt from 144 to 65 s (doc/failures.rst, bench runs). doc/failures.rst (bench runs) gives the checks of this and of the benches' step settings.
 
-`make signoff` took 10 minutes 15 seconds on eight cores on commit 4a0f0c1, the run behind the tables above, its two planted circuit faults (36 s) and the model bench included. Before the merge of parallel transistors and the benches' step settings, `make test` took 92 minutes (clean clone of 4ec5544). .ci/run installs the Python packages and the trim package and runs `make test`.
+`make signoff` took 6 minutes 26 seconds on eight cores on commit ca3ec7f, the run behind the tables above, its two planted circuit faults (24 s) and the model bench included. Before the merge of parallel transistors and the benches' step settings, `make test` took 92 minutes (clean clone of 4ec5544). .ci/run installs the Python packages and the trim package and runs `make test`.
 
 ## Layout of the repository
 
