@@ -150,7 +150,7 @@ The figures come from ``signoff run signoff/robia.toml`` on commit ca3ec7f (2026
 
 .. end generated: runs
 
-The corners are tt; ss at 1.7 V and 125 C (ss_hot) or -40 C (ss_cold) with high resistors and capacitors; ff at 1.9 V and -40 C with low resistors and capacitors (ff_cold); and ss at 1.7 V and 125 C with low resistors and capacitors (ss_lowrc_hot), the worst crossing of passives against transistors.
+The corners are tt; ss at 1.7 V and 125 C (ss_hot) or -40 C (ss_cold) with high resistors and capacitors; ff at 1.9 V and -40 C with low resistors and capacitors (ff_cold); and ss at 1.7 V and 125 C with low resistors and capacitors (ss_lowrc_hot), a crossing of passives against transistors.
 
 .. begin generated: electrical (doc/datasheet.py)
 
