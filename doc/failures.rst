@@ -485,7 +485,7 @@ Figures in this section come from ``signoff sim signoff/robia.toml trimmed_stab 
 Common-mode margin of the trimmed part at ss, -40 C with low resistors and capacitors
    The trim picks bias code 3 there, and pm_cmfb_trimmed_lowrc_cold read 54.61 deg at the low end of the input common-mode range and 55.61 deg at the high end (commit e13113d), with the loop crossing over at 37 MHz. Ten mismatch samples, each trimmed on its own, read 51.7 to 62.8 deg. Cause: the low MIM corner shrinks the Miller capacitors, so the common-mode crossover rises, while the error amplifier's poles are set by transistors. With high capacitors and the same code the margin was 64.6 deg. At the crossover the sense network (feed-forward capacitors against the cm_sense parasitics) lost 4.3 deg, the pair and the cm_load_r mirror 10.8 deg and the cm_ctrl mirror 12.3 deg. Over the mismatch samples the margin falls where the CMFB branch carries less current, because both mirror poles slow with it while the loop gain does not.
    First fix: XM10 at twice XM9 and XM11 at half of XM25 (four fingers each), which doubles the cm_ctrl mirror's current at the same loop gain and operating point, and feed-forward capacitors of 8.5 by 8.5 um. The row read 58.0 and 59.1 deg, but the mismatch samples still read 53.9 to 65.9 deg. In scratch runs on the two lowest samples, capacitors of 10 by 10 um, the pair at L = 0.5 um and six fingers each for XM10 and XM11 each added 0.6 to 1.3 deg, and all three together 2.7 to 2.9 deg.
-   Fix: all three. The row reads 60.03 and 61.14 deg, the mismatch samples 59.9 to 65.8 deg, and the fault of Miller capacitors at half area still takes pm_cmfb to 24.8 deg at ss_lowrc_hot. In the sign-off run of commit ca3ec7f against that of commit f7af989, settle_diff at ss_cold reads 62.44 ns against 62.66 ns and settle_cm 48.91 ns against 47.57 ns. The faster mirrors cost supply current: idd_on at tt reads 1100.4 uA against 1082.5 uA, and the stretch row idd_on_trimmed 1239.2 uA against 1219.8 uA at ss_lowrc_hot and 1212.4 uA against 1192.9 uA at ss_hot, both above its 1200 uA bound.
+   Fix: all three. The row reads 60.03 and 61.14 deg, and the ten mismatch samples 59.9 to 65.8 deg at codes 0 to 6 (the mismatch run again on commit 16e3b5e, whose circuit is that of commit e47b43d). The fault of Miller capacitors at half area is still caught: in .ci/run on a clean clone of commit 16e3b5e its faults check read pm_cmfb 29.6 deg at ss_lowrc_hot. In the sign-off run of commit ca3ec7f against that of commit f7af989, settle_diff at ss_cold reads 62.44 ns against 62.66 ns and settle_cm 48.91 ns against 47.57 ns. The faster mirrors cost supply current: idd_on at tt reads 1100.4 uA against 1082.5 uA, and the stretch row idd_on_trimmed 1239.2 uA against 1219.8 uA at ss_lowrc_hot and 1212.4 uA against 1192.9 uA at ss_hot, both above its 1200 uA bound.
 
 Operating points at ff, -40 C after the mend
    Cause: the first sign-off run of the mended core (commit e47b43d) lost three figures to the operating point, not to a limit: the stab deck at ff_cold (-40 C, 1.9 V) and the low end of the input common-mode range (rows pm_main_cm_range, pm_cmfb_cm_range), and the op deck of trimmed_op at ff_cold, -40 C, code 7 and the high end (row headroom_trimmed). Every stepping method failed, and ngspice's transient fallback stopped with its time step too small. Run by hand without signoff's .spiceinit (so without its HSPICE compatibility mode), the stab deck converged by dynamic gmin stepping, so only copies run with that file beside them reproduce it. Beside it, the fallback finished with KLU instead of ngspice's default solver, with rshunt = 1e10 or 1e11, with gmin = 1e-11 or with reltol = 1e-3; their pm_main and pm_cmfb agreed within 0.003 deg (79.46 and 66.70 deg). For the op deck, KLU with or without rshunt = 1e12, and rshunt alone, agreed within 0.08% on every printed Vds, Vdsat and current.

@@ -98,7 +98,7 @@ C {lab_pin.sym} 1100 410 0 1 {name=l37 lab=cm_load_s}
 C {lab_pin.sym} 1100 470 0 1 {name=l38 lab=cm_tail}
 C {lab_pin.sym} 1060 440 0 0 {name=l39 lab=cm_sense}
 C {lab_pin.sym} 1100 440 0 1 {name=l40 lab=vss}
-T {sense side, 2 x 2 um, l 0.5 for cm offset} 1150 420 0 0 0.2 0.2 {}
+T {sense side, 2 x 2 um, l 0.5 for pm_cmfb over mismatch} 1150 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 440 0 0 {name=M7 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1460 410 0 1 {name=l41 lab=cm_load_r}
 C {lab_pin.sym} 1460 470 0 1 {name=l42 lab=cm_tail}
 C {lab_pin.sym} 1420 440 0 0 {name=l43 lab=cm_ref}
 C {lab_pin.sym} 1460 440 0 1 {name=l44 lab=vss}
-T {reference side, 2 x 2 um, l 0.5 for cm offset} 1510 420 0 0 0.2 0.2 {}
+T {reference side, 2 x 2 um, l 0.5 for pm_cmfb over mismatch} 1510 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=M8 L=0.5 W=2.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -134,7 +134,7 @@ C {lab_pin.sym} 380 690 0 1 {name=l53 lab=cm_ctrl}
 C {lab_pin.sym} 380 630 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 340 660 0 0 {name=l55 lab=cm_load_r}
 C {lab_pin.sym} 380 660 0 1 {name=l56 lab=vdd}
-T {3 x m9, equal fingers} 430 640 0 0 0.2 0.2 {}
+T {3 x m9, equal fingers, current for the cm_ctrl pole} 430 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 660 0 0 {name=M11 L=0.5 W=12.6 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
