@@ -233,7 +233,7 @@ The drawn core was reviewed for speed against the states that ship: the nominal 
      - Followers on in_ptail and in_nbias driven by their own detectors, which fade as the lines near their thresholds, and a quarter more out_pbias sink current while hold is high.
      - settle bench figure hold_ns at every corner and mismatch sample, with its known-answer cases in tests/test_settle_measures.py. Rows line_share_at_release and line_share_mismatch. The datasheet's power-up table.
    * - R24
-     - Trimmed part (code 3) at ss, 1.7 V, -40 C with low resistors and capacitors: pm_cmfb 54.6 deg.
+     - Trimmed part (code 3) at ss, 1.7 V, -40 C with low resistors and capacitors: pm_cmfb 54.6 deg (commit e13113d).
      - moderate
      - Faster cm_ctrl mirror, 200 fF feed-forward capacitors, error amplifier pair at L 0.5 um.
      - row pm_cmfb_trimmed_lowrc_cold.
